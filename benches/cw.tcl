@@ -1,0 +1,242 @@
+# wavbolt CW bench: trim search at 27 C and 1.2 V, then the corner with the
+# chosen code and with code 8, all in one ngspice session so that a mismatch
+# sample stays the same throughout.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts stimulus.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists env($name)]} {
+        puts stderr "cw: $name is not set; run this bench through signoff"
+        exit 2
+    }
+}
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+
+# Schedule
+
+set bit_time $stimulus::bit_time
+set period [expr {4 * $bit_time}]
+set first_bit 0.5e-9
+set trim_vdd 1.2
+set trim_temp 27
+set untrimmed 8
+# Each sweep code gets 2 settling and 2 measured periods; the corner run
+# settles 4 periods at the chosen code, then code 8 settles 2.
+set sweep_periods 4
+set corner_chosen_periods 6
+set corner_untrimmed_periods 4
+set sweep_stop [expr {$first_bit + 16 * $sweep_periods * $period}]
+set corner_switch [expr {$first_bit + $corner_chosen_periods * $period}]
+set corner_stop [expr {$corner_switch + $corner_untrimmed_periods * $period}]
+
+proc code_bit {code bit} {
+    expr {($code >> $bit) & 1}
+}
+
+# A trim pin source: the sweep's code schedule while sweep=1, else the
+# chosen code (parameters chosen0..3) up to corner_switch and code 8 after.
+proc trim_source {bit} {
+    global first_bit period sweep_periods corner_switch untrimmed
+    set times [list 0.0 $corner_switch]
+    for {set code 1} {$code < 16} {incr code} {
+        lappend times [expr {$first_bit + $code * $sweep_periods * $period}]
+    }
+    set times [lsort -real -unique $times]
+    set points {}
+    set ramp 20e-12
+    set previous ""
+    foreach at $times {
+        set code [expr {$at < $first_bit ? 0 : min(15, int(($at - $first_bit) / ($sweep_periods * $period) + 1e-6))}]
+        set late [expr {$at >= $corner_switch}]
+        set hold [expr {$late ? [code_bit $untrimmed $bit] : "chosen$bit"}]
+        set value "{vdd*(sweep*[code_bit $code $bit]+(1-sweep)*$hold)}"
+        if {$previous ne ""} {
+            lappend points [format %.4e $at] $previous
+        }
+        lappend points [format %.4e [expr {$at + ($at > 0 ? $ramp : 0)}]] $value
+        set previous $value
+    }
+    return "vtrim$bit trim${bit}_source 0 pwl([join $points { }])\nrtrim$bit trim$bit trim${bit}_source 1k\n"
+}
+
+# Deck
+
+set top {}
+set channel [open [file join $root circuits wavbolt.spice] r]
+foreach line [split [read $channel] \n] {
+    # The blocks come from the sign-off netlist, not from their own files
+    if {![regexp -nocase {^\s*\.include} $line]} {
+        lappend top $line
+    }
+}
+close $channel
+
+set bits [stimulus::repeat {1 1 0 0} [expr {16 * $sweep_periods + 1}]]
+set deck "* wavbolt cw bench
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+[join $top \n]
+.include [file join $root circuits resonator.spice]
+.param sweep=1 chosen0=0 chosen1=0 chosen2=0 chosen3=0
+
+vvdd vdd 0 {vdd}
+vvddpa vddpa 0 {vdd}
+iibias ibias 0 10u
+ribias ibias 0 1meg
+venable enable_source 0 {vdd}
+ren en enable_source 1k
+[trim_source 0][trim_source 1][trim_source 2][trim_source 3]
+[stimulus::sources $bits $first_bit]
+xdut inp inn en trim0 trim1 trim2 trim3 ibias sw vddpa 0 vdd 0 wavbolt
+xres sw out resonator
+rload out 0 50
+.end
+"
+set path [file join $folder cw.sp]
+set channel [open $path w]
+puts $channel $deck
+close $channel
+
+# ngspice session
+
+set log [open [file join $folder ngspice.log] w]
+set session [open "|ngspice -p [list $path] 2>@1" r+]
+fconfigure $session -buffering line
+
+proc send {commands marker} {
+    global session log
+    foreach command $commands {
+        puts $session $command
+    }
+    puts $session "echo $marker"
+    set failures {}
+    while {[gets $session line] >= 0} {
+        puts $log $line
+        if {$line eq $marker} {
+            break
+        }
+        if {[regexp -nocase {^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|can't find|unable to} $line]} {
+            lappend failures $line
+        }
+    }
+    if {[eof $session]} {
+        lappend failures "ngspice ended before $marker"
+    }
+    flush $log
+    if {[llength $failures]} {
+        puts stderr "cw: ngspice failed: [lindex $failures 0] (see [file join $folder ngspice.log])"
+        exit 1
+    }
+}
+
+set vectors {
+    "let vout = v(out)"
+    "let ivdd = -i(vvdd)"
+    "let ivddpa = -i(vvddpa)"
+    "let gate_p = v(xdut.xcore.pgate)"
+    "let gate_n = v(xdut.xcore.ngate)"
+    "set wr_vecnames"
+    "set wr_singlescale"
+}
+
+set saves "save v(out) i(vvdd) i(vvddpa) v(xdut.xcore.pgate) v(xdut.xcore.ngate)"
+send [list "alterparam vdd=$trim_vdd" reset "option temp=$trim_temp" $saves \
+    "tran 1p [format %.4e $sweep_stop]" {*}$vectors \
+    "wrdata [file join $folder sweep.dat] vout ivdd ivddpa gate_p gate_n"] "@@sweep-done"
+
+# Trim search
+
+set table [measure::read_table [file join $folder sweep.dat]]
+set time [measure::column $table time]
+set vout [measure::column $table vout]
+set ivddpa [measure::column $table ivddpa]
+set gate_p [measure::column $table gate_p]
+set gate_n [measure::column $table gate_n]
+
+set current {}
+set efficiency {}
+set sweep_rows {}
+for {set code 0} {$code < 16} {incr code} {
+    set start [expr {$first_bit + ($code * $sweep_periods + 2) * $period}]
+    set stop [expr {$start + 2 * $period}]
+    set amplitude [lindex [measure::dft $time $vout 900e6 $start $stop] 0]
+    set power [expr {$amplitude * $amplitude / 100.0}]
+    set supply [measure::mean $time $ivddpa $start $stop]
+    lappend current $supply
+    lappend efficiency [expr {100.0 * $power / ($trim_vdd * $supply)}]
+    lassign [measure::nonoverlap $time $gate_p $gate_n [expr {$trim_vdd / 2.0}] $start $stop] rise fall
+    lappend sweep_rows [list $code [expr {$supply * 1e3}] [lindex $efficiency end] [expr {$rise * 1e12}] [expr {$fall * 1e12}]]
+}
+
+# The first code whose VDDPA current is less than 1% below that of the code
+# before; 15 where no step qualifies
+set chosen 15
+for {set code 1} {$code < 16} {incr code} {
+    if {[lindex $current $code] > 0.99 * [lindex $current [expr {$code - 1}]]} {
+        set chosen $code
+        break
+    }
+}
+set best [tcl::mathfunc::max {*}$efficiency]
+set gap [expr {$best - [lindex $efficiency $chosen]}]
+
+set channel [open [file join $folder sweep.csv] w]
+puts $channel "code,ivddpa_ma,drain_eff_pct,nol_rise_ps,nol_fall_ps"
+foreach row $sweep_rows {
+    puts $channel [join [lmap value $row {format %.4g $value}] ,]
+}
+close $channel
+
+# Corner run
+
+set commands [list "alterparam sweep=0"]
+for {set bit 0} {$bit < 4} {incr bit} {
+    lappend commands "alterparam chosen$bit=[code_bit $chosen $bit]"
+}
+lappend commands "alterparam vdd=$vdd" reset "option temp=$env(SIGNOFF_TEMP)" $saves \
+    "tran 1p [format %.4e $corner_stop]" {*}$vectors \
+    "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n" quit
+send [lrange $commands 0 end-1] "@@corner-done"
+puts $session quit
+catch {close $session}
+close $log
+
+set table [measure::read_table [file join $folder corner.dat]]
+set time [measure::column $table time]
+set vout [measure::column $table vout]
+set ivdd [measure::column $table ivdd]
+set ivddpa [measure::column $table ivddpa]
+set gate_p [measure::column $table gate_p]
+set gate_n [measure::column $table gate_n]
+set half [expr {$vdd / 2.0}]
+
+set start [expr {$corner_switch - 2 * $period}]
+set stop $corner_switch
+set fundamental [lindex [measure::dft $time $vout 900e6 $start $stop] 0]
+set third [lindex [measure::dft $time $vout 2.7e9 $start $stop] 0]
+set final_stage [expr {$vdd * [measure::mean $time $ivddpa $start $stop]}]
+set drivers [expr {$vdd * [measure::mean $time $ivdd $start $stop]}]
+set power [expr {$fundamental * $fundamental / 100.0}]
+lassign [measure::nonoverlap $time $gate_p $gate_n $half $start $stop] rise fall
+lassign [measure::nonoverlap $time $gate_p $gate_n $half [expr {$corner_stop - 2 * $period}] $corner_stop] rise8 fall8
+
+# Figures
+
+foreach row $sweep_rows {
+    lassign $row code milliamps percent
+    puts "sweep_ivddpa_ma = [format %.4f $milliamps]"
+    puts "sweep_eff_pct = [format %.3f $percent]"
+}
+puts "code = $chosen"
+puts "trim_gap_pts = [format %.3f $gap]"
+puts "nol_ps = [format %.2f [expr {$rise * 1e12}]]"
+puts "nol_ps = [format %.2f [expr {$fall * 1e12}]]"
+puts "nol_untrimmed_ps = [format %.2f [expr {$rise8 * 1e12}]]"
+puts "nol_untrimmed_ps = [format %.2f [expr {$fall8 * 1e12}]]"
+puts "pout_dbm = [format %.3f [measure::dbm $fundamental 50]]"
+puts "drain_eff_pct = [format %.2f [expr {100.0 * $power / $final_stage}]]"
+puts "supply_mw = [format %.3f [expr {($final_stage + $drivers) * 1e3}]]"
+puts "h3_dbc = [format %.2f [expr {20.0 * log10($third / $fundamental)}]]"

@@ -1,0 +1,168 @@
+* dac and nol block bench: non-overlap per code, pulse width, power, enable sequencing
+.include ../circuits/dac.spice
+.include ../circuits/nol.spice
+.param vdd=1.2
+
+* supplies, dac and nol apart from the bench drivers and loads
+vdac vdda 0 {vdd}
+vnol vddn 0 {vdd}
+vbench vddb 0 {vdd}
+vhalf half 0 {vdd/2}
+
+* IBIAS, 10 uA sink with 1 Mohm across
+ibias ibias 0 10u
+rbias ibias 0 1meg
+
+* EN low until 2 ns, high until 20 ns
+ven enpin 0 pwl(0 0 2n 0 2.05n {vdd} 20n {vdd} 20.05n 0)
+ren enpin en 1k
+
+* code 0, code 8 from 10.25 ns, code 15 from 15.25 ns
+vt0 t0pin 0 pwl(0 0 15.25n 0 15.3n {vdd})
+vt1 t1pin 0 pwl(0 0 15.25n 0 15.3n {vdd})
+vt2 t2pin 0 pwl(0 0 15.25n 0 15.3n {vdd})
+vt3 t3pin 0 pwl(0 0 10.25n 0 10.3n {vdd})
+rt0 t0pin trim0 1k
+rt1 t1pin trim1 1k
+rt2 t2pin trim2 1k
+rt3 t3pin trim3 1k
+
+* data word 000100110110011011 at 3.6 Gb/s, 35 ps edges (10-90%), repeated every 5 ns
+* Time zero of the word is the middle of its first bit, so the word starts at 0.25 ns.
+vdata din 0 pwl(0 0 672.57p 0 716.32p {vdd} 950.35p {vdd} 994.10p 0 1505.91p 0 1549.66p {vdd}
++ 2061.47p {vdd} 2105.22p 0 2339.25p 0 2383.00p {vdd} 2894.81p {vdd} 2938.56p 0 3450.37p 0
++ 3494.12p {vdd} 4005.93p {vdd} 4049.68p 0 4283.71p 0 4327.46p {vdd} 4839.27p {vdd} 4883.02p 0
++ 5000.04p 0) r=0 td=388.89p
+
+* two inverters give d a CMOS edge
+xi1n db din 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xi1p db din vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2
+xi2n d db 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xi2p d db vddb vddb sg13_lv_pmos w=16u l=0.13u ng=8
+
+xdac ibias en trim0 trim1 trim2 trim3 iref idac irx id2c vdda 0 dac
+xnol d en iref idac sp sn vddn 0 nol
+
+* receiver tails into NMOS diodes
+xrxd irx irx 0 0 sg13_lv_nmos w=4u l=0.3u ng=4
+xd2cd id2c id2c 0 0 sg13_lv_nmos w=4u l=0.3u ng=4
+
+* sp and sn loads as in drvp and drvn: wire estimate 2 fF, reader, 8u/16u stage,
+* and the gate of a core final driver (60u/140u) on the 8u/16u output
+csp sp 0 2f
+xrpn rp sp 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xrpp rp sp vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2
+xqpn qp rp 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xqpp qp rp vddb vddb sg13_lv_pmos w=16u l=0.13u ng=8
+csn sn 0 2f
+xrnn rn sn 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xrnp rn sn vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2
+xqnn qn rn 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xqnp qn rn vddb vddb sg13_lv_pmos w=16u l=0.13u ng=8
+xfpn 0 qp 0 0 sg13_lv_nmos w=60u l=0.13u ng=12
+xfpp vddb qp vddb vddb sg13_lv_pmos w=140u l=0.13u ng=28
+xfnn 0 qn 0 0 sg13_lv_nmos w=60u l=0.13u ng=12
+xfnp vddb qn vddb vddb sg13_lv_pmos w=140u l=0.13u ng=28
+
+.control
+set num_threads=1
+save v(half) v(d) v(sp) v(sn) v(rp) v(rn) v(qp) v(qn) v(iref) v(xnol.ap) v(xnol.an)
++ v(xnol.dis_p) v(xnol.dis_n) i(vdac) i(vnol)
+tran 1p 23n
+
+let h = v(half)[0]
+let vsupply = 2*h
+let tbit = 277.78e-12
+
+* non-overlap and isolated pulses, word k holds code 0, 8, 15
+* Widths are taken after the 8u/16u stages, where the slow reads of both paths have
+* passed the same kind of stage.
+let k = 1
+foreach code 0 8 15
+  let w = 0.25e-9 + 5.00004e-9*k
+  let a1 = w + 3*tbit - 60e-12
+  let a2 = w + 4*tbit - 60e-12
+  let a3 = w + 8*tbit - 60e-12
+  let a4 = w + 9*tbit - 60e-12
+
+  meas tran d_r1 when v(d)=$&h rise=1 td=$&a1
+  meas tran d_f1 when v(d)=$&h fall=1 td=$&a2
+  meas tran d_f0 when v(d)=$&h fall=1 td=$&a3
+  meas tran d_r0 when v(d)=$&h rise=1 td=$&a4
+  meas tran p_on1 when v(rp)=$&h fall=1 td=$&a1
+  meas tran n_off1 when v(rn)=$&h fall=1 td=$&a1
+  meas tran p_off1 when v(rp)=$&h rise=1 td=$&a2
+  meas tran n_on1 when v(rn)=$&h rise=1 td=$&a2
+  meas tran p_q1 when v(qp)=$&h rise=1 td=$&a1
+  meas tran n_q1 when v(qn)=$&h fall=1 td=$&a2
+  meas tran n_q0 when v(qn)=$&h fall=1 td=$&a3
+  meas tran p_q0 when v(qp)=$&h rise=1 td=$&a4
+
+  let nol_rise = (p_on1 - n_off1)*1e12
+  let nol_fall = (n_on1 - p_off1)*1e12
+  let width_high = ((n_q1 - p_q1) - (d_f1 - d_r1))*1e12
+  let width_low = ((p_q0 - n_q0) - (d_r0 - d_f0))*1e12
+  echo "nol_rise_ps_code$code = $&nol_rise"
+  echo "nol_fall_ps_code$code = $&nol_fall"
+  echo "width_high_error_ps_code$code = $&width_high"
+  echo "width_low_error_ps_code$code = $&width_low"
+  let k = k + 1
+end
+
+* starved stage 1 of the P path at I_ref
+let a1 = 0.25e-9 + 5.00004e-9 + 3*tbit - 60e-12
+meas tran d_r1 when v(d)=$&h rise=1 td=$&a1
+meas tran ap_fall when v(xnol.ap)=$&h fall=1 td=$&a1
+let starved = (ap_fall - d_r1)*1e12
+echo "starved_delay_ps = $&starved"
+
+* supply, dac and nol while enabled
+meas tran idac_avg avg i(vdac) from=6n to=20n
+meas tran inol_avg avg i(vnol) from=6n to=20n
+let dac_mw = -idac_avg*vsupply*1e3
+let nol_mw = -inol_avg*vsupply*1e3
+let supply_mw = dac_mw + nol_mw
+echo "dac_mw = $&dac_mw"
+echo "nol_mw = $&nol_mw"
+echo "supply_mw = $&supply_mw"
+
+* enable sequencing at the forcing gates
+meas tran n_release when v(xnol.dis_n)=$&h fall=1 td=2n
+meas tran p_release when v(xnol.dis_p)=$&h fall=1 td=2n
+meas tran p_force when v(xnol.dis_p)=$&h rise=1 td=20n
+meas tran n_force when v(xnol.dis_n)=$&h rise=1 td=20n
+let n_release_ns = n_release*1e9
+let p_release_ns = p_release*1e9
+let p_force_ns = p_force*1e9
+let n_force_ns = n_force*1e9
+let release_gap_ps = (p_release - n_release)*1e12
+let force_gap_ps = (n_force - p_force)*1e12
+echo "n_release_ns = $&n_release_ns"
+echo "p_release_ns = $&p_release_ns"
+echo "release_gap_ps = $&release_gap_ps"
+echo "p_force_ns = $&p_force_ns"
+echo "n_force_ns = $&n_force_ns"
+echo "force_gap_ps = $&force_gap_ps"
+
+* bias settled to 1% after EN rise
+meas tran iref_final find v(iref) at=9n
+let iref_good = 0.99*iref_final
+meas tran bias_good when v(iref)=$&iref_good rise=1 td=2n
+let bias_good_ns = bias_good*1e9
+echo "bias_good_ns = $&bias_good_ns"
+
+* held states while EN is low
+meas tran sp_low_max max v(sp) from=0.5n to=1.95n
+meas tran sn_low_max max v(sn) from=0.5n to=1.95n
+meas tran ap_high_min min v(xnol.ap) from=0.5n to=1.95n
+meas tran an_high_min min v(xnol.an) from=0.5n to=1.95n
+meas tran sp_off_max max v(sp) from=21.5n to=23n
+meas tran sn_off_max max v(sn) from=21.5n to=23n
+echo "sp_max_disabled_v = $&sp_low_max"
+echo "sn_max_disabled_v = $&sn_low_max"
+echo "ap_min_disabled_v = $&ap_high_min"
+echo "an_min_disabled_v = $&an_high_min"
+echo "sp_max_after_disable_v = $&sp_off_max"
+echo "sn_max_after_disable_v = $&sn_off_max"
+.endc
+.end

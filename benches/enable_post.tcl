@@ -1,0 +1,30 @@
+# Receiver valid time and VDDPA peak current of the enable bench
+
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+set vdd $env(SIGNOFF_VDD)
+set table [measure::read_table [file join $env(SIGNOFF_DIR) enable.dat]]
+set time [measure::column $table time]
+set half [expr {$vdd / 2.0}]
+
+set en [measure::crossings $time [measure::column $table ven] $half]
+set en_rise [lindex [measure::edges $en 1] 0]
+set en_fall [lindex [measure::edges $en -1] 0]
+if {$en_rise eq "" || $en_fall eq ""} {
+    error "enable: EN has no rising and falling edge"
+}
+
+set inputs [measure::crossings $time [measure::column $table vin] 0.0]
+set outputs [measure::crossings $time [measure::column $table vd] $half]
+set valid [measure::valid_time $inputs $outputs $en_rise $en_fall 15e-12]
+if {$valid eq ""} {
+    # Fewer than 20 good edges void the figure
+    puts "valid_ns = void"
+} else {
+    puts "valid_ns = [format %.3f [expr {$valid * 1e9}]]"
+}
+
+set current [measure::column $table ivddpa]
+set rise_peak [measure::peak $time $current $en_rise [expr {$en_rise + 10e-9}]]
+set fall_peak [measure::peak $time $current $en_fall [lindex $time end]]
+puts "peak_ma = [format %.3f [expr {max($rise_peak, $fall_peak) * 1e3}]]"

@@ -1,0 +1,29 @@
+* wavbolt isolated one-bit pulses at the switch node, codes 0 and 15
+.include fixture.inc
+.include stimulus/pulse.inc
+.param vdd=1.2
+.param trim_code=0
+.csparam half={vdd/2}
+ven en_source 0 {vdd}
+
+.control
+set num_threads=1
+save v(sw)
+* code 0 first, then 15
+foreach code 0 15
+  alterparam trim_code=$code
+  reset
+  tran 1p 17.2n
+  meas tran high_start when v(sw)=$&half rise=1
+  meas tran high_end when v(sw)=$&half fall=1
+  meas tran low_start when v(sw)=$&half fall=2
+  meas tran low_end when v(sw)=$&half rise=3
+  let high_ps = (high_end - high_start) * 1e12
+  let low_ps = (low_end - low_start) * 1e12
+  echo "width_ps = $&high_ps"
+  echo "width_ps = $&low_ps"
+  echo "width_high_ps = $&high_ps"
+  echo "width_low_ps = $&low_ps"
+end
+.endc
+.end

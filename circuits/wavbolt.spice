@@ -1,0 +1,41 @@
+* wavbolt top level
+.include rx.spice
+.include d2c.spice
+.include dac.spice
+.include nol.spice
+.include drvp.spice
+.include drvn.spice
+.include core.spice
+
+.subckt wavbolt inp inn en trim0 trim1 trim2 trim3 ibias sw vddpa vsspa vdd vss
+
+* receiver
+xrx inp inn irx rxp rxn vdd vss rx
+xd2c rxp rxn id2c d vdd vss d2c
+
+* bias and trim
+xdac ibias en trim0 trim1 trim2 trim3 iref idac irx id2c vdd vss dac
+
+* non-overlap generator
+xnol d en iref idac sp sn vdd vss nol
+
+* drivers and output stage
+xdrvp sp pdrive vdd vss drvp
+xdrvn sn ndrive vdd vss drvn
+xcore pdrive ndrive sw vddpa vsspa vdd vss core
+
+* Wire estimates. Bias lines run from the dac across the macro; d and the
+* receiver outputs are short; sp and sn match the 2 fF nol puts on its
+* internal starved nodes.
+cw_rxp rxp vss 3f
+cw_rxn rxn vss 3f
+cw_d d vss 5f
+cw_irx irx vss 10f
+cw_id2c id2c vss 10f
+cw_iref iref vss 10f
+cw_idac idac vss 10f
+cw_sp sp vss 2f
+cw_sn sn vss 2f
+cw_pdrive pdrive vss 5f
+cw_ndrive ndrive vss 5f
+.ends

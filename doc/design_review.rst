@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and again later by a
+second reading of the plan and the specification. Nothing was simulated in
+either review. Each finding below names the run or test that now covers it
+and what that run shows today. "Schematic" means the transistor netlist with
+estimated wire loads; no layout exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, status now
+   * - R1
+     - A fixed turn-on delay against a starved turn-off delay lets the
+       non-overlap drift from 15 ps at trim to about 26 ps at ss and 4 ps at
+       ff.
+     - blocker
+     - Both edges of each path pass the same starved cell, the turn-on edge
+       starved by the reference branch and the turn-off edge by the DAC,
+       from one mirror. Driver chains have equal stage counts.
+     - Row nonoverlap (cw bench, trim at 27 C and 1.2 V, held to the
+       corner), every corner and 8 samples. Crossing runs: not run yet.
+   * - R2
+     - A DAC of 8 + code units steps 4.3 ps at low codes and 0.6 ps at high
+       codes, so the trimmed code can miss the best efficiency by more than a
+       point.
+     - serious
+     - Reference of 32 units, trim branch of 30 base units plus binary 1, 2,
+       4, 8. The search takes the first code whose VDDPA current falls by
+       less than 1%, else 15.
+     - Row trim_efficiency (cw.trim_gap_pts) and the printed code, every
+       corner and 8 samples.
+   * - R3
+     - At EN rise and fall the starving bias is missing while the unstarved
+       edge still acts, so both switches conduct (90 to 200 mA).
+     - blocker
+     - EN forces the nol outputs with unstarved devices (P off before N on,
+       released in the other order), releases only after the bias is good,
+       and gates the mirror outputs, never the IBIAS diode.
+     - enable bench: enable.valid_ns (row enable_time) and enable.peak_ma
+       (project goal of at most 30 mA), every corner.
+   * - R4
+     - A fresh settle for each of 16 codes makes the cw bench overrun CI
+       several times.
+     - serious
+     - One ngspice session a run, the code sweep in one transient with the
+       resonator state carried, then the corner in one more transient.
+     - CPU time of one cw run at tt and of the whole sign-off run, recorded
+       in the README.
+   * - R5
+     - A repeating 1100 shifted by two bits equals its inverse, so an
+       inverted switch node scores no bit errors.
+     - serious
+     - The typ stimulus starts with 24 zeros, an isolated 1 and 24 zeros.
+       The latency comes from the first SW edge after the preamble.
+     - Rows function_typ and function; tcltest cases stream-inverted,
+       stream-too-late, stream-no-edge and stream-lost-pulse.
+   * - R6
+     - The load current slews SW during the dead time, so an isolated pulse
+       narrows as the non-overlap grows and code 8 alone bounds nothing.
+     - serious
+     - The pulse bench runs high and low isolated bits at codes 0 and 15.
+     - Row pulse_width, four widths at every corner.
+   * - R7
+     - A 22 nH coil and 0.8 pF at SW leave drain efficiency near 68% at tt.
+     - serious
+     - 15 nH with 4.24 ohm and 2.08 pF, at most 0.7 pF at SW.
+     - Rows drain_efficiency and drain_efficiency_typ; cw.h3_dbc printed.
+   * - R8
+     - Two starved inverters back to back are read at different thresholds,
+       so the two SW edges part by about 28 ps at ss_cold.
+     - serious
+     - Each path is starved, plain, plain, starved, and every starved node
+       is read by one plain reader cell with one load.
+     - Row pulse_width at ss_cold and every other corner.
+   * - R9
+     - The enable bench would judge the disabled tail of its own run, pass a
+       stuck output, or reject a legal 20 ps duty-cycle skew.
+     - serious
+     - Judge only between the EN edges, with a steady latency for each edge
+       direction and at least 20 good edges.
+     - Row enable_time; tcltest cases valid-stops-at-disable, valid-stuck,
+       valid-duty-skew, valid-stray-edge and valid-too-few.

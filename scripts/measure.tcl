@@ -1,0 +1,431 @@
+# Waveform measurements for the wavbolt benches
+
+namespace eval measure {}
+
+# Table input
+
+# Reads a whitespace table written by ngspice wrdata (set wr_vecnames,
+# set wr_singlescale). Returns a dict of column name to list of values.
+proc measure::read_table {path} {
+    if {![file exists $path]} {
+        error "measure: no such file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "measure: $path holds no data"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} {
+            error "measure: $path has no header line of vector names"
+        }
+    }
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != [llength $names]} {
+            error "measure: $path line $number has [llength $fields] fields, not [llength $names]"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field]} {
+                error "measure: $path line $number: '$field' is not a number"
+            }
+            dict lappend columns $name $field
+        }
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no vector $name in the table (it has [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# Level crossings
+
+# Returns a list of {time direction}, direction 1 for rising and -1 for
+# falling, with the time interpolated between samples.
+proc measure::crossings {times values level} {
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [expr {[lindex $values 0] - $level}]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set here [expr {$value - $level}]
+        if {($previous < 0 && $here >= 0) || ($previous >= 0 && $here < 0)} {
+            set at [expr {$previous_time + ($time - $previous_time) * $previous / ($previous - $here)}]
+            lappend found [list $at [expr {$here >= 0 ? 1 : -1}]]
+        }
+        set previous_time $time
+        set previous $here
+    }
+    return $found
+}
+
+proc measure::edges {crossings direction} {
+    set found {}
+    foreach crossing $crossings {
+        if {[lindex $crossing 1] == $direction} {
+            lappend found [lindex $crossing 0]
+        }
+    }
+    return $found
+}
+
+# Pulse widths between successive crossings, as {start width level} where
+# level is 1 for a high pulse and 0 for a low one.
+proc measure::widths {crossings} {
+    set found {}
+    foreach first [lrange $crossings 0 end-1] second [lrange $crossings 1 end] {
+        lassign $first start direction
+        set width [expr {[lindex $second 0] - $start}]
+        lappend found [list $start $width [expr {$direction > 0 ? 1 : 0}]]
+    }
+    return $found
+}
+
+# The value of a waveform at a time, by linear interpolation
+proc measure::value_at {times values at} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$at < [lindex $times 0] || $at > [lindex $times $high]} {
+        error "measure: time $at lies outside the waveform"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $at} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
+}
+
+# Averages and spectra
+
+proc measure::window {times values start stop} {
+    if {$stop <= $start} {
+        error "measure: empty window $start to $stop"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "measure: window $start to $stop lies outside the waveform"
+    }
+    set t {}
+    set v {}
+    lappend t $start
+    lappend v [value_at $times $values $start]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            lappend t $time
+            lappend v $value
+        }
+    }
+    lappend t $stop
+    lappend v [value_at $times $values $stop]
+    return [list $t $v]
+}
+
+# Time average over a window, trapezoidal
+proc measure::mean {times values start stop} {
+    lassign [window $times $values $start $stop] t v
+    set sum 0.0
+    foreach t0 [lrange $t 0 end-1] t1 [lrange $t 1 end] v0 [lrange $v 0 end-1] v1 [lrange $v 1 end] {
+        set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+    }
+    return [expr {$sum / ($stop - $start)}]
+}
+
+# Peak amplitude and phase (degrees, of a cosine) of the term at freq over a
+# window of whole periods. The integral is exact for a waveform that is
+# linear between samples.
+proc measure::dft {times values freq start stop} {
+    set periods [expr {($stop - $start) * $freq}]
+    if {$periods < 0.999 || abs($periods - round($periods)) > 1e-3} {
+        error "measure: the window holds [format %.4f $periods] periods, not a whole number"
+    }
+    lassign [window $times $values $start $stop] t v
+    set omega [expr {2.0 * acos(-1) * $freq}]
+    set re 0.0
+    set im 0.0
+    foreach t0 [lrange $t 0 end-1] t1 [lrange $t 1 end] v0 [lrange $v 0 end-1] v1 [lrange $v 1 end] {
+        set h [expr {$t1 - $t0}]
+        if {$h <= 0} {
+            continue
+        }
+        # Exact integral of a linear segment times cos and sin
+        set slope [expr {($v1 - $v0) / $h}]
+        set c0 [expr {cos($omega * $t0)}]
+        set c1 [expr {cos($omega * $t1)}]
+        set s0 [expr {sin($omega * $t0)}]
+        set s1 [expr {sin($omega * $t1)}]
+        set re [expr {$re + ($v1 * $s1 - $v0 * $s0) / $omega + $slope * ($c1 - $c0) / ($omega * $omega)}]
+        set im [expr {$im + (-$v1 * $c1 + $v0 * $c0) / $omega + $slope * ($s1 - $s0) / ($omega * $omega)}]
+    }
+    set span [expr {$stop - $start}]
+    set a [expr {2.0 * $re / $span}]
+    set b [expr {2.0 * $im / $span}]
+    return [list [expr {hypot($a, $b)}] [expr {atan2(-$b, $a) * 180.0 / acos(-1)}]]
+}
+
+proc measure::dbm {amplitude ohms} {
+    if {$amplitude <= 0} {
+        error "measure: no power at amplitude $amplitude"
+    }
+    return [expr {10.0 * log10($amplitude * $amplitude / (2.0 * $ohms) / 1e-3)}]
+}
+
+# Bits
+
+# Samples a waveform at the middle of each bit, delayed by latency, and
+# returns a list of 0 and 1.
+proc measure::sample_bits {times values level first_bit bit_time count latency} {
+    set bits {}
+    for {set index 0} {$index < $count} {incr index} {
+        set at [expr {$first_bit + ($index + 0.5) * $bit_time + $latency}]
+        lappend bits [expr {[value_at $times $values $at] > $level ? 1 : 0}]
+    }
+    return $bits
+}
+
+proc measure::bit_errors {sent received} {
+    if {[llength $sent] != [llength $received]} {
+        error "measure: [llength $sent] bits sent and [llength $received] received"
+    }
+    set errors 0
+    foreach a $sent b $received {
+        if {$a != $b} {
+            incr errors
+        }
+    }
+    return $errors
+}
+
+# The first output crossing at or after a time, or an empty string
+proc measure::first_after {crossings at} {
+    foreach crossing $crossings {
+        if {[lindex $crossing 0] >= $at} {
+            return [lindex $crossing 0]
+        }
+    }
+    return ""
+}
+
+# Bit errors of an output against its input, with the latency taken from the
+# first output edge after the preamble. A latency outside 0 to the limit, or
+# no such edge, counts every bit as an error. Returns {errors latency}, the
+# latency empty where there is none.
+proc measure::compare_stream {input_times input_values output_times output_values level first_bit bit_time count preamble_bits max_latency} {
+    set sent [sample_bits $input_times $input_values 0.0 $first_bit $bit_time $count 0.0]
+    set start [expr {$first_bit + $preamble_bits * $bit_time}]
+    set input_edge [first_after [crossings $input_times $input_values 0.0] $start]
+    if {$input_edge eq ""} {
+        error "measure: the input has no edge after the preamble"
+    }
+    set output_edge [first_after [crossings $output_times $output_values $level] $input_edge]
+    if {$output_edge eq ""} {
+        return [list $count ""]
+    }
+    set latency [expr {$output_edge - $input_edge}]
+    if {$latency < 0 || $latency > $max_latency} {
+        return [list $count $latency]
+    }
+    # The edge sits at the start of a bit, so sampling moves by its latency
+    set received [sample_bits $output_times $output_values $level $first_bit $bit_time $count $latency]
+    return [list [bit_errors $sent $received] $latency]
+}
+
+# Receiver valid time
+
+proc measure::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count == 0} {
+        error "measure: median of nothing"
+    }
+    if {$count % 2} {
+        return [lindex $sorted [expr {$count / 2}]]
+    }
+    return [expr {0.5 * ([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]])}]
+}
+
+# Time from en_rise to the first input edge after which every input edge up
+# to en_fall has exactly one output edge of the same direction within
+# tolerance of its own steady latency, and the output has no other edge.
+# Each direction takes the median latency of its last 10 edges before
+# en_fall. Returns an empty string (a void figure) where fewer than
+# min_edges edges qualify.
+proc measure::valid_time {input_crossings output_crossings en_rise en_fall tolerance {min_edges 20}} {
+    set inputs {}
+    foreach crossing $input_crossings {
+        if {[lindex $crossing 0] > $en_rise && [lindex $crossing 0] < $en_fall} {
+            lappend inputs $crossing
+        }
+    }
+    set outputs {}
+    foreach crossing $output_crossings {
+        if {[lindex $crossing 0] > $en_rise && [lindex $crossing 0] < $en_fall} {
+            lappend outputs $crossing
+        }
+    }
+    # Steady latency of each direction
+    foreach direction {1 -1} {
+        set pairs {}
+        foreach crossing $inputs {
+            lassign $crossing at sense
+            if {$sense != $direction} {
+                continue
+            }
+            foreach output $outputs {
+                if {[lindex $output 1] == $direction && [lindex $output 0] >= $at} {
+                    if {[lindex $output 0] < $en_fall} {
+                        lappend pairs [expr {[lindex $output 0] - $at}]
+                    }
+                    break
+                }
+            }
+        }
+        if {[llength $pairs] < 10} {
+            return ""
+        }
+        set steady($direction) [median [lrange $pairs end-9 end]]
+    }
+    # Match every input edge to its output edge
+    set matched {}
+    set used {}
+    foreach crossing $inputs {
+        lassign $crossing at sense
+        set expected [expr {$at + $steady($sense)}]
+        set hits {}
+        set index 0
+        foreach output $outputs {
+            if {[lindex $output 1] == $sense && abs([lindex $output 0] - $expected) <= $tolerance} {
+                lappend hits $index
+            }
+            incr index
+        }
+        if {$expected >= $en_fall} {
+            break
+        }
+        lappend matched [expr {[llength $hits] == 1}]
+        lappend used $hits
+    }
+    # Output edges that belong to no input edge
+    set stray {}
+    set index 0
+    foreach output $outputs {
+        if {[lsearch -exact [concat {*}$used] $index] < 0} {
+            lappend stray [lindex $output 0]
+        }
+        incr index
+    }
+    # Walk back from the last input edge while every edge is good
+    set first ""
+    set good 0
+    for {set index [expr {[llength $matched] - 1}]} {$index >= 0} {incr index -1} {
+        if {![lindex $matched $index]} {
+            break
+        }
+        set at [lindex $inputs $index 0]
+        set clean 1
+        foreach time $stray {
+            if {$time >= $at} {
+                set clean 0
+                break
+            }
+        }
+        if {!$clean} {
+            break
+        }
+        set first $at
+        incr good
+    }
+    if {$good < $min_edges} {
+        return ""
+    }
+    return [expr {$first - $en_rise}]
+}
+
+# Non-overlap at the switch gates
+
+# For each rising SW edge: N gate falling to the next P gate falling; for each
+# falling SW edge: P gate rising to the next N gate rising. Returns {rise fall},
+# each the mean over the edges in the window.
+proc measure::nonoverlap {times gate_p gate_n level start stop} {
+    set p [crossings $times $gate_p $level]
+    set n [crossings $times $gate_n $level]
+    set rise {}
+    foreach at [edges $n -1] {
+        if {$at < $start || $at > $stop} {
+            continue
+        }
+        set next [first_in [edges $p -1] [expr {$at - 200e-12}]]
+        if {$next ne ""} {
+            lappend rise [expr {$next - $at}]
+        }
+    }
+    set fall {}
+    foreach at [edges $p 1] {
+        if {$at < $start || $at > $stop} {
+            continue
+        }
+        set next [first_in [edges $n 1] [expr {$at - 200e-12}]]
+        if {$next ne ""} {
+            lappend fall [expr {$next - $at}]
+        }
+    }
+    if {![llength $rise] || ![llength $fall]} {
+        error "measure: no switch-gate edges between $start and $stop"
+    }
+    return [list [average $rise] [average $fall]]
+}
+
+proc measure::first_in {times after} {
+    foreach time $times {
+        if {$time >= $after} {
+            return $time
+        }
+    }
+    return ""
+}
+
+proc measure::average {values} {
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+# The largest magnitude in a window
+proc measure::peak {times values start stop} {
+    set found ""
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop} {
+            set size [expr {abs($value)}]
+            if {$found eq "" || $size > $found} {
+                set found $size
+            }
+        }
+    }
+    if {$found eq ""} {
+        error "measure: no samples between $start and $stop"
+    }
+    return $found
+}

@@ -1,0 +1,331 @@
+# Tests of scripts/measure.tcl against waveforms of known answer
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts measure.tcl]
+set cases [file join $here cases]
+
+# Waveform makers
+
+# A piecewise-linear waveform from levels held for bit_time each, with edges
+# of rise seconds, sampled every step seconds.
+proc bit_wave {bits bit_time low high rise step {delay 0.0} {skew 0.0}} {
+    set times {}
+    set values {}
+    set count [llength $bits]
+    set stop [expr {($count + 2) * $bit_time + $delay}]
+    set edges {}
+    set previous [lindex $bits 0]
+    set index 0
+    foreach bit $bits {
+        if {$bit != $previous} {
+            # skew delays the falling edges only
+            set extra [expr {$bit ? 0.0 : $skew}]
+            lappend edges [list [expr {$index * $bit_time + $delay + $extra}] $bit]
+        }
+        set previous $bit
+        incr index
+    }
+    set level [expr {[lindex $bits 0] ? $high : $low}]
+    set steps [expr {int(round($stop / $step))}]
+    set edge_index 0
+    set from $level
+    set to $level
+    set start -1.0
+    for {set n 0} {$n <= $steps} {incr n} {
+        set t [expr {$n * $step}]
+        while {$edge_index < [llength $edges] && [lindex $edges $edge_index 0] <= $t} {
+            set from [expr {$start >= 0 && $t < $start + $rise ? $from + ($to - $from) * ($t - $start) / $rise : $to}]
+            set start [lindex $edges $edge_index 0]
+            set to [expr {[lindex $edges $edge_index 1] ? $high : $low}]
+            incr edge_index
+        }
+        if {$start >= 0 && $t < $start + $rise} {
+            set v [expr {$from + ($to - $from) * ($t - $start) / $rise}]
+        } else {
+            set v $to
+            set from $to
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+proc repeat {pattern count} {
+    set bits {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend bits {*}$pattern
+    }
+    return $bits
+}
+
+set bit_time [expr {1.0 / 3.6e9}]
+
+# Spectra
+
+test dft-square-fundamental {a 0 to 1 V square wave at 900 MHz has 2/pi of its swing} -body {
+    lassign [bit_wave [repeat {1 1 0 0} 8] $bit_time 0.0 1.0 1e-12 1e-12] t v
+    lassign [measure::dft $t $v 900e6 [expr {2 * 4 * $bit_time}] [expr {6 * 4 * $bit_time}]] amplitude phase
+    expr {abs($amplitude - 2.0 / acos(-1)) < 2e-3}
+} -result 1
+
+test dft-swing-scales {a 0 to 2 V square wave has twice the fundamental} -body {
+    lassign [bit_wave [repeat {1 1 0 0} 8] $bit_time 0.0 2.0 1e-12 1e-12] t v
+    lassign [measure::dft $t $v 900e6 [expr {2 * 4 * $bit_time}] [expr {6 * 4 * $bit_time}]] amplitude phase
+    expr {abs($amplitude - 4.0 / acos(-1)) < 4e-3}
+} -result 1
+
+test dft-third-harmonic {the third harmonic of a square wave is a third of its fundamental} -body {
+    lassign [bit_wave [repeat {1 1 0 0} 8] $bit_time 0.0 1.0 1e-12 1e-12] t v
+    lassign [measure::dft $t $v 2.7e9 [expr {2 * 4 * $bit_time}] [expr {6 * 4 * $bit_time}]] amplitude phase
+    expr {abs($amplitude - 2.0 / (3.0 * acos(-1))) < 2e-3}
+} -result 1
+
+test dft-no-dc {a constant has no fundamental} -body {
+    set t {0 1e-9 2e-9 3e-9}
+    set v {0.7 0.7 0.7 0.7}
+    lassign [measure::dft $t $v 1e9 0 2e-9] amplitude phase
+    expr {$amplitude < 1e-9}
+} -result 1
+
+test dft-part-period {a window of no whole number of periods is refused} -body {
+    lassign [bit_wave [repeat {1 1 0 0} 8] $bit_time 0.0 1.0 1e-12 1e-12] t v
+    measure::dft $t $v 900e6 0 1.5e-9
+} -returnCodes error -match glob -result {*not a whole number}
+
+test dbm-one-volt {1 V peak into 50 ohm is 10 dBm} -body {
+    format %.3f [measure::dbm 1.0 50]
+} -result 10.000
+
+test dbm-zero {no amplitude has no power level} -body {
+    measure::dbm 0.0 50
+} -returnCodes error -match glob -result {*no power*}
+
+test mean-ramp {the mean of a ramp from 0 to 1 is one half} -body {
+    format %.6f [measure::mean {0 1 2} {0 0.5 1} 0 2]
+} -result 0.500000
+
+# Crossings and widths
+
+test width-high-and-low {a high pulse and a low pulse each keep their own width and level} -body {
+    set t {0 1e-9 1.001e-9 1.278e-9 1.279e-9 3e-9 3.001e-9 3.251e-9 3.252e-9 5e-9}
+    set v {0 0 1 1 0 0 1 1 0 0}
+    set widths [measure::widths [measure::crossings $t $v 0.5]]
+    set out {}
+    foreach w $widths {
+        lappend out [list [expr {round([lindex $w 1] * 1e12)}] [lindex $w 2]]
+    }
+    set out
+} -result {{278 1} {1722 0} {251 1}}
+
+test width-swapped-edges {a waveform with its edges swapped gives a low pulse, not a high one} -body {
+    set t {0 1e-9 1.001e-9 1.278e-9 1.279e-9 3e-9}
+    set v {1 1 0 0 1 1}
+    set w [lindex [measure::widths [measure::crossings $t $v 0.5]] 0]
+    list [expr {round([lindex $w 1] * 1e12)}] [lindex $w 2]
+} -result {278 0}
+
+test crossing-direction {crossings carry their direction} -body {
+    set found [measure::crossings {0 1 2 3} {0 1 0 1} 0.5]
+    lmap c $found {lindex $c 1}
+} -result {1 -1 1}
+
+# Bits
+
+set preamble [concat [repeat 0 24] 1 [repeat 0 24]]
+set stream [concat $preamble [repeat {1 1 0 0} 6]]
+set first_bit 1e-9
+
+proc stream_case {bits delay {invert 0}} {
+    global stream bit_time first_bit
+    lassign [bit_wave $stream $bit_time -0.15 0.15 20e-12 2e-12 $first_bit] ti vi
+    set out $bits
+    if {$invert} {
+        set out [lmap b $out {expr {!$b}}]
+    }
+    lassign [bit_wave $out $bit_time 0.0 1.2 20e-12 2e-12 [expr {$first_bit + $delay}]] to vo
+    measure::compare_stream $ti $vi $to $vo 0.6 $first_bit $bit_time [llength $stream] 49 600e-12
+}
+
+test stream-correct {a copy 300 ps late has no bit errors and a 300 ps latency} -body {
+    lassign [stream_case $stream 300e-12] errors latency
+    list $errors [expr {round($latency * 1e12)}]
+} -result {0 300}
+
+test stream-inverted {an inverted output gives bit errors} -body {
+    lassign [stream_case $stream 300e-12 1] errors latency
+    expr {$errors > 20}
+} -result 1
+
+test stream-too-late {a latency over 600 ps counts every bit as an error} -body {
+    lassign [stream_case $stream 700e-12] errors latency
+    expr {$errors == [llength $stream]}
+} -result 1
+
+test stream-no-edge {an output with no edge counts every bit as an error} -body {
+    lassign [stream_case [repeat 0 [llength $stream]] 300e-12] errors latency
+    list [expr {$errors == [llength $stream]}] $latency
+} -result {1 {}}
+
+test stream-lost-pulse {an output that loses the isolated 1 has exactly one bit error} -body {
+    set out [concat [repeat 0 49] [repeat {1 1 0 0} 6]]
+    lassign [stream_case $out 300e-12] errors latency
+    set errors
+} -result 1
+
+# Receiver valid time
+
+# Input edges of an alternating pattern every 278 ps from 0 to 45 ns
+proc toggle_inputs {start stop} {
+    global bit_time
+    set found {}
+    set direction 1
+    for {set t $start} {$t < $stop} {set t [expr {$t + $bit_time}]} {
+        lappend found [list $t $direction]
+        set direction [expr {-$direction}]
+    }
+    return $found
+}
+
+proc follow {inputs rise_latency fall_latency {from 0.0} {until 1.0}} {
+    set found {}
+    foreach crossing $inputs {
+        lassign $crossing at direction
+        if {$at < $from || $at > $until} {
+            continue
+        }
+        set late [expr {$direction > 0 ? $rise_latency : $fall_latency}]
+        lappend found [list [expr {$at + $late}] $direction]
+    }
+    return $found
+}
+
+test valid-from-start {an output that follows from 8 ns is valid 3 ns after a 5 ns enable} -body {
+    set inputs [toggle_inputs 5.1e-9 48e-9]
+    set outputs [follow $inputs 200e-12 200e-12 8e-9]
+    set first [lindex $inputs [lsearch -real -index 0 -bisect -increasing $inputs 8e-9] 0]
+    if {$first < 8e-9} {
+        set first [lindex $inputs [expr {[lsearch -real -index 0 -bisect -increasing $inputs 8e-9] + 1}] 0]
+    }
+    set valid [measure::valid_time $inputs $outputs 5e-9 45e-9 15e-12]
+    expr {abs($valid - ($first - 5e-9)) < 1e-15 && $valid > 2.7e-9 && $valid < 3.3e-9}
+} -result 1
+
+test valid-stops-at-disable {an output that stops at the enable fall is still valid} -body {
+    set inputs [toggle_inputs 5.1e-9 60e-9]
+    set outputs [follow $inputs 200e-12 200e-12 6e-9 45e-9]
+    set valid [measure::valid_time $inputs $outputs 5e-9 45e-9 15e-12]
+    expr {$valid ne "" && $valid < 1.5e-9}
+} -result 1
+
+test valid-stuck {a stuck output has no valid time} -body {
+    set inputs [toggle_inputs 5.1e-9 48e-9]
+    measure::valid_time $inputs {} 5e-9 45e-9 15e-12
+} -result {}
+
+test valid-duty-skew {a 20 ps duty-cycle skew between edge directions is still valid} -body {
+    set inputs [toggle_inputs 5.1e-9 48e-9]
+    set outputs [follow $inputs 200e-12 220e-12 6e-9]
+    set valid [measure::valid_time $inputs $outputs 5e-9 45e-9 15e-12]
+    expr {$valid ne "" && $valid < 1.5e-9}
+} -result 1
+
+test valid-stray-edge {a stray output edge late in the window moves the valid time past it} -body {
+    set inputs [toggle_inputs 5.1e-9 48e-9]
+    set outputs [follow $inputs 200e-12 200e-12 6e-9]
+    lappend outputs [list 30.05e-9 1] [list 30.06e-9 -1]
+    set outputs [lsort -real -index 0 $outputs]
+    set valid [measure::valid_time $inputs $outputs 5e-9 45e-9 15e-12]
+    expr {$valid > 25e-9}
+} -result 1
+
+test valid-too-few {fewer than 20 good edges void the figure} -body {
+    set inputs [toggle_inputs 5.1e-9 48e-9]
+    set outputs [follow $inputs 200e-12 200e-12 41e-9]
+    measure::valid_time $inputs $outputs 5e-9 45e-9 15e-12
+} -result {}
+
+# Worst values, in both orders
+
+test peak-order-a {the peak magnitude is found wherever it stands} -body {
+    measure::peak {0 1 2} {1.0 -3.0 2.0} 0 2
+} -result 3.0
+
+test peak-order-b {the peak magnitude is found wherever it stands} -body {
+    measure::peak {0 1 2} {2.0 1.0 -3.0} 0 2
+} -result 3.0
+
+test median-order {the median does not depend on order} -body {
+    list [measure::median {3 1 2}] [measure::median {1 2 3}] [measure::median {4 1 3 2}]
+} -result {2 2 2.5}
+
+# Non-overlap
+
+proc gate_pair {rise_gap fall_gap} {
+    # N gate falls at 1 ns, P gate falls rise_gap later (SW rising); P gate
+    # rises at 2 ns, N gate rises fall_gap later (SW falling). 20 ps ramps.
+    set t {0 1e-9 1.02e-9 2e-9 2.02e-9 3e-9}
+    set n [list 1.2 1.2 0 0 0 1.2]
+    set p [list 1.2 1.2 1.2 1.2 1.2 1.2]
+    set pt [list 0 [expr {1e-9 + $rise_gap}] [expr {1.02e-9 + $rise_gap}] 2e-9 2.02e-9 3e-9]
+    set pv [list 1.2 1.2 0 0 1.2 1.2]
+    set nt [list 0 1e-9 1.02e-9 [expr {2e-9 + $fall_gap}] [expr {2.02e-9 + $fall_gap}] 3e-9]
+    set nv [list 1.2 1.2 0 0 1.2 1.2]
+    # Put both on one time base
+    set times [lsort -real -unique [concat $pt $nt]]
+    set gp {}
+    set gn {}
+    foreach time $times {
+        lappend gp [measure::value_at $pt $pv $time]
+        lappend gn [measure::value_at $nt $nv $time]
+    }
+    return [list $times $gp $gn]
+}
+
+test nonoverlap-both-edges {gaps of 12 ps and -5 ps keep their own edge and sign} -body {
+    lassign [gate_pair 12e-12 -5e-12] t gp gn
+    lassign [measure::nonoverlap $t $gp $gn 0.6 0 3e-9] rise fall
+    list [format %.1f [expr {$rise * 1e12}]] [format %.1f [expr {$fall * 1e12}]]
+} -result {12.0 -5.0}
+
+test nonoverlap-swapped {the gaps swapped give the figures swapped} -body {
+    lassign [gate_pair -5e-12 12e-12] t gp gn
+    lassign [measure::nonoverlap $t $gp $gn 0.6 0 3e-9] rise fall
+    list [format %.1f [expr {$rise * 1e12}]] [format %.1f [expr {$fall * 1e12}]]
+} -result {-5.0 12.0}
+
+# Table input
+
+test table-good {a table is read by column} -body {
+    set table [measure::read_table [file join $cases good.dat]]
+    measure::column $table v(out)
+} -result {0 0.5 1.0}
+
+test table-missing {a missing file fails} -body {
+    measure::read_table [file join $cases absent.dat]
+} -returnCodes error -match glob -result {measure: no such file*}
+
+test table-empty {an empty file fails} -body {
+    measure::read_table [file join $cases empty.dat]
+} -returnCodes error -match glob -result {*holds no data}
+
+test table-garbled {a field that is no number fails} -body {
+    measure::read_table [file join $cases garbled.dat]
+} -returnCodes error -match glob -result {*'abc' is not a number}
+
+test table-short-row {a row with a field missing fails} -body {
+    measure::read_table [file join $cases short_row.dat]
+} -returnCodes error -match glob -result {*line 3 has 2 fields, not 3}
+
+test table-no-header {a table without vector names fails} -body {
+    measure::read_table [file join $cases no_header.dat]
+} -returnCodes error -match glob -result {*no header line*}
+
+test table-no-vector {asking for a vector the table lacks fails} -body {
+    measure::column [measure::read_table [file join $cases good.dat]] v(sw)
+} -returnCodes error -match glob -result {*no vector v(sw)*}
+
+cleanupTests
