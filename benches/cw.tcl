@@ -144,7 +144,7 @@ set vectors {
 
 set saves "save v(out) i(vvdd) i(vvddpa) v(xdut.xcore.pgate) v(xdut.xcore.ngate)"
 send [list "alterparam vdd=$trim_vdd" reset "option temp=$trim_temp" $saves \
-    "tran 1p [format %.4e $sweep_stop]" {*}$vectors \
+    "tran 1p [format %.6e [expr {$sweep_stop + 20e-12}]]" {*}$vectors \
     "wrdata [file join $folder sweep.dat] vout ivdd ivddpa gate_p gate_n"] "@@sweep-done"
 
 # Trim search
@@ -197,7 +197,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     lappend commands "alterparam chosen$bit=[code_bit $chosen $bit]"
 }
 lappend commands "alterparam vdd=$vdd" reset "option temp=$env(SIGNOFF_TEMP)" $saves \
-    "tran 1p [format %.4e $corner_stop]" {*}$vectors \
+    "tran 1p [format %.6e [expr {$corner_stop + 20e-12}]]" {*}$vectors \
     "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n" quit
 send [lrange $commands 0 end-1] "@@corner-done"
 puts $session quit

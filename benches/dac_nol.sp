@@ -70,6 +70,8 @@ save v(half) v(d) v(sp) v(sn) v(rp) v(rn) v(qp) v(qn) v(iref) v(xnol.ap) v(xnol.
 + v(xnol.dis_p) v(xnol.dis_n) i(vdac) i(vnol)
 tran 1p 23n
 
+* meas prints its own lines; they go to /dev/null so that only the figures below are read
+
 let h = v(half)[0]
 let vsupply = 2*h
 let tbit = 277.78e-12
@@ -85,18 +87,18 @@ foreach code 0 8 15
   let a3 = w + 8*tbit - 60e-12
   let a4 = w + 9*tbit - 60e-12
 
-  meas tran d_r1 when v(d)=$&h rise=1 td=$&a1
-  meas tran d_f1 when v(d)=$&h fall=1 td=$&a2
-  meas tran d_f0 when v(d)=$&h fall=1 td=$&a3
-  meas tran d_r0 when v(d)=$&h rise=1 td=$&a4
-  meas tran p_on1 when v(rp)=$&h fall=1 td=$&a1
-  meas tran n_off1 when v(rn)=$&h fall=1 td=$&a1
-  meas tran p_off1 when v(rp)=$&h rise=1 td=$&a2
-  meas tran n_on1 when v(rn)=$&h rise=1 td=$&a2
-  meas tran p_q1 when v(qp)=$&h rise=1 td=$&a1
-  meas tran n_q1 when v(qn)=$&h fall=1 td=$&a2
-  meas tran n_q0 when v(qn)=$&h fall=1 td=$&a3
-  meas tran p_q0 when v(qp)=$&h rise=1 td=$&a4
+  meas tran d_r1 when v(d)=$&h rise=1 td=$&a1 > /dev/null
+  meas tran d_f1 when v(d)=$&h fall=1 td=$&a2 > /dev/null
+  meas tran d_f0 when v(d)=$&h fall=1 td=$&a3 > /dev/null
+  meas tran d_r0 when v(d)=$&h rise=1 td=$&a4 > /dev/null
+  meas tran p_on1 when v(rp)=$&h fall=1 td=$&a1 > /dev/null
+  meas tran n_off1 when v(rn)=$&h fall=1 td=$&a1 > /dev/null
+  meas tran p_off1 when v(rp)=$&h rise=1 td=$&a2 > /dev/null
+  meas tran n_on1 when v(rn)=$&h rise=1 td=$&a2 > /dev/null
+  meas tran p_q1 when v(qp)=$&h rise=1 td=$&a1 > /dev/null
+  meas tran n_q1 when v(qn)=$&h fall=1 td=$&a2 > /dev/null
+  meas tran n_q0 when v(qn)=$&h fall=1 td=$&a3 > /dev/null
+  meas tran p_q0 when v(qp)=$&h rise=1 td=$&a4 > /dev/null
 
   let nol_rise = (p_on1 - n_off1)*1e12
   let nol_fall = (n_on1 - p_off1)*1e12
@@ -111,14 +113,14 @@ end
 
 * starved stage 1 of the P path at I_ref
 let a1 = 0.25e-9 + 5.00004e-9 + 3*tbit - 60e-12
-meas tran d_r1 when v(d)=$&h rise=1 td=$&a1
-meas tran ap_fall when v(xnol.ap)=$&h fall=1 td=$&a1
+meas tran d_r1 when v(d)=$&h rise=1 td=$&a1 > /dev/null
+meas tran ap_fall when v(xnol.ap)=$&h fall=1 td=$&a1 > /dev/null
 let starved = (ap_fall - d_r1)*1e12
 echo "starved_delay_ps = $&starved"
 
 * supply, dac and nol while enabled
-meas tran idac_avg avg i(vdac) from=6n to=20n
-meas tran inol_avg avg i(vnol) from=6n to=20n
+meas tran idac_avg avg i(vdac) from=6n to=20n > /dev/null
+meas tran inol_avg avg i(vnol) from=6n to=20n > /dev/null
 let dac_mw = -idac_avg*vsupply*1e3
 let nol_mw = -inol_avg*vsupply*1e3
 let supply_mw = dac_mw + nol_mw
@@ -127,10 +129,10 @@ echo "nol_mw = $&nol_mw"
 echo "supply_mw = $&supply_mw"
 
 * enable sequencing at the forcing gates
-meas tran n_release when v(xnol.dis_n)=$&h fall=1 td=2n
-meas tran p_release when v(xnol.dis_p)=$&h fall=1 td=2n
-meas tran p_force when v(xnol.dis_p)=$&h rise=1 td=20n
-meas tran n_force when v(xnol.dis_n)=$&h rise=1 td=20n
+meas tran n_release when v(xnol.dis_n)=$&h fall=1 td=2n > /dev/null
+meas tran p_release when v(xnol.dis_p)=$&h fall=1 td=2n > /dev/null
+meas tran p_force when v(xnol.dis_p)=$&h rise=1 td=20n > /dev/null
+meas tran n_force when v(xnol.dis_n)=$&h rise=1 td=20n > /dev/null
 let n_release_ns = n_release*1e9
 let p_release_ns = p_release*1e9
 let p_force_ns = p_force*1e9
@@ -145,19 +147,19 @@ echo "n_force_ns = $&n_force_ns"
 echo "force_gap_ps = $&force_gap_ps"
 
 * bias settled to 1% after EN rise
-meas tran iref_final find v(iref) at=9n
+meas tran iref_final find v(iref) at=9n > /dev/null
 let iref_good = 0.99*iref_final
-meas tran bias_good when v(iref)=$&iref_good rise=1 td=2n
+meas tran bias_good when v(iref)=$&iref_good rise=1 td=2n > /dev/null
 let bias_good_ns = bias_good*1e9
 echo "bias_good_ns = $&bias_good_ns"
 
 * held states while EN is low
-meas tran sp_low_max max v(sp) from=0.5n to=1.95n
-meas tran sn_low_max max v(sn) from=0.5n to=1.95n
-meas tran ap_high_min min v(xnol.ap) from=0.5n to=1.95n
-meas tran an_high_min min v(xnol.an) from=0.5n to=1.95n
-meas tran sp_off_max max v(sp) from=21.5n to=23n
-meas tran sn_off_max max v(sn) from=21.5n to=23n
+meas tran sp_low_max max v(sp) from=0.5n to=1.95n > /dev/null
+meas tran sn_low_max max v(sn) from=0.5n to=1.95n > /dev/null
+meas tran ap_high_min min v(xnol.ap) from=0.5n to=1.95n > /dev/null
+meas tran an_high_min min v(xnol.an) from=0.5n to=1.95n > /dev/null
+meas tran sp_off_max max v(sp) from=21.5n to=23n > /dev/null
+meas tran sn_off_max max v(sn) from=21.5n to=23n > /dev/null
 echo "sp_max_disabled_v = $&sp_low_max"
 echo "sn_max_disabled_v = $&sn_low_max"
 echo "ap_min_disabled_v = $&ap_high_min"

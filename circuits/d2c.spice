@@ -3,25 +3,22 @@
 
 * tail bias
 xmdiode ibn ibn vss vss sg13_lv_nmos w=1u l=0.26u ng=1
-xmtail tail ibn vss vss sg13_lv_nmos w=40u l=0.26u ng=8 $ 1:40, 800 uA
+xmtail tail ibn vss vss sg13_lv_nmos w=60u l=0.26u ng=12 $ 1:60, 1.2 mA
 
 * input pair on pmos diode loads
-xminp loadp inp tail vss sg13_lv_nmos w=16u l=0.13u ng=8 $ switches fully on the rx swing
-xminn loadn inn tail vss sg13_lv_nmos w=16u l=0.13u ng=8
-xmloadp loadp loadp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xmloadn loadn loadn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xminp up inp tail vss sg13_lv_nmos w=16u l=0.13u ng=8 $ steers fully on the rx swing
+xminn down inn tail vss sg13_lv_nmos w=16u l=0.13u ng=8
+* Wide diodes keep the pair out of triode. With 14u diodes at 1.6 mA the off
+* side kept conducting and d stopped about 60 mV short of vdd.
+xmdiodeup up up vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
+xmdiodedown down down vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
 
-* rail-to-rail output node
-xmsource amp loadp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 $ 1:1 source
-xmcopy sink loadn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xmsinkdiode sink sink vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-* The sink mirror gain is 1.2 rather than 1 because the falling edge passes
-* one mirror more than the rising edge. This balances the two d delays.
-xmsink amp sink vss vss sg13_lv_nmos w=6u l=0.13u ng=3
-
-* output buffer
-xmn1 ampb amp vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmp1 ampb amp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xmn2 d ampb vss vss sg13_lv_nmos w=6u l=0.13u ng=4 $ drives two reader inputs and wire
-xmp2 d ampb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+* push-pull output
+* The mirrors drive d with no buffer. The d edges are slower than an inverter's,
+* but the delay to the nol reader outputs is still shorter. The pull-down passes
+* one mirror more than the pull-up, so its gain is 1.8 against 1.4.
+xmsource d up vdd vdd sg13_lv_pmos w=28u l=0.13u ng=14 $ gain 1.4
+xmcopy sink down vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ gain 0.8
+xmsinkdiode sink sink vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+xmsink d sink vss vss sg13_lv_nmos w=18u l=0.13u ng=9 $ gain 2.25
 .ends

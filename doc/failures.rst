@@ -30,6 +30,27 @@ Receiver tail source node at 0.150 V at ss_cold
    Cause: the pair's gate-source voltage at 0.8 V common mode, slow and cold.
    Fix: the pair widened from 30 um to 40 um, which gives 0.170 V.
 
+Receiver delay of 150 ps at tt
+   Cause: the first d2c ended in two buffer inverters after its mirrors, and
+   the whole macro's latency reached 597 ps at tt against 600 ps at every
+   corner.
+   Fix: a push-pull d2c output driven by its mirrors alone (source gain 1.4,
+   sink gain 1.8), 83 to 86 ps at tt and at most 102 ps at every corner. The
+   edges of d are slower (95 ps rising at tt), which gives back part of the
+   gain in the nol reader.
+
+d2c output 60 mV short of the supply
+   Cause: the diode drop pushed the on side of the pair into triode, so the
+   off side kept conducting.
+   Fix: 20 um diode loads and a 1.2 mA tail. A bleed current into the diode
+   nodes made it worse and was dropped.
+
+Output balance of the push-pull d2c
+   Cause: the duty-cycle skew moves about 12 ps for a 15% change in the
+   source or sink mirror gain.
+   Fix: gains tuned at tt and ss. Mismatch samples will use part of the
+   20 ps skew budget, which no row measures yet.
+
 Output stage (drvp, drvn, core)
 -------------------------------
 
@@ -47,6 +68,53 @@ P and N chain delays drifting apart at ss
    24 um NMOS in the N final driver the rising-edge skew moved from 2.5 ps at
    tt to 5.9 ps at ss.
    Fix: the N final driver's NMOS reduced to 22 um.
+
+Bias, trim and non-overlap (dac, nol)
+-------------------------------------
+
+Release after the measured edges
+   Cause: the first bias-good delay released the forcing at 6.1 ns, after the
+   code-0 edges of the dac_nol bench.
+   Fix: a delay of about 2 ns, still after the bias settles.
+
+Kickback on the shared bias nodes
+   Cause: each starved edge coupled through the starving device onto the
+   iref and idac nodes, which sped that edge by about 13% and moved the next
+   edge from the same bias by about 5 ps.
+   Fix: 150 fF of cap_cmim on each bias node, with the unit current doubled
+   to 2 uA so that the bias still settles in about 2 ns.
+
+Width error of 13 ps at the reader outputs
+   Cause: the slow reads land in the nol's own 8u/16u stage on one path and
+   in the driver's 8u/16u stage on the other, so widths taken at the reader
+   outputs compare unlike loads.
+   Fix: widths are taken after the 8u/16u stage, with the next stage's gate
+   load in place.
+
+P forcing 300 ps after EN fell
+   Cause: five small gates between EN and the P forcing devices.
+   Fix: the P force comes from the buffered EN through one NAND with larger
+   EN buffers, about 130 ps.
+
+Block-bench measures read as figures
+   Cause: every meas line prints "name = value", and sign-off reads each such
+   line as a figure.
+   Fix: intermediate measures go to /dev/null.
+
+Isolated pulses shortened at ss and ss_cold
+   Cause: with a starved stage of about 104 ps the starved ramps take about
+   200 ps from rail to rail at ss_cold, close to the 278 ps bit, so isolated
+   high pulses through nol lost 30 to 130 ps and the falling-edge
+   non-overlap drifted by 32 ps at ss_cold (dac_nol bench).
+   Fix: the starved stage halved to about 52 ps, with binary trim units three
+   times the base unit so that code 15 still reaches 30 ps.
+
+Trim search stopping in overlap
+   Cause: the VDDPA current falls only 0.1 to 0.3% per ps of non-overlap, so
+   with steps of 2 to 5 ps the first step under 1% came at code 3, about
+   1 ps of non-overlap, and the trimmed efficiency lay 2.96 points below the
+   sweep's best (cw bench at tt, first-cut blocks).
+   Fix: see the second cut of the dac and nol.
 
 Benches
 -------
