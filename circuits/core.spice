@@ -2,20 +2,14 @@
 .subckt core pin nin sw vddpa vsspa vdd vss
 
 * P final driver
-* Sized for the fastest P gate edges that the fixed 8u/16u stage can feed at ss.
-* A larger driver slows its own input edge by more than it gains.
-xpdn pgate pin vss vss sg13_lv_nmos w=60u l=0.13u ng=12
-xpdp pgate pin vdd vdd sg13_lv_pmos w=140u l=0.13u ng=28
+* The pull-down turns the P switch on against the Miller charge of a rising SW, so it is the wider side
+xpdn pgate pin vss vss sg13_lv_nmos w=190u l=0.13u ng=38
+xpdp pgate pin vdd vdd sg13_lv_pmos w=330u l=0.13u ng=66
 
 * N final driver
-* Widths set for equal pin-to-pgate and nin-to-ngate delays at tt, both edges
-xndn ngate nin vss vss sg13_lv_nmos w=22u l=0.13u ng=4
-xndp ngate nin vdd vdd sg13_lv_pmos w=34u l=0.13u ng=7
-
-* dummy gate load on nin
-* Brings the nin load up to the P driver's 60u/140u input, so both 8u/16u stages see the same load
-xdumn vss nin vss vss sg13_lv_nmos w=38u l=0.13u ng=8
-xdump vdd nin vdd vdd sg13_lv_pmos w=106u l=0.13u ng=21
+* The pull-up turns the N switch on against a falling SW
+xndn ngate nin vss vss sg13_lv_nmos w=40u l=0.13u ng=8
+xndp ngate nin vdd vdd sg13_lv_pmos w=190u l=0.13u ng=38
 
 * switches
 * 4 ohm at tt and under 6 ohm at ss, 5u fingers

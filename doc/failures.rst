@@ -60,7 +60,21 @@ Switch gate edges of 88 to 140 ps with two-stage drivers
    115 ps for every final driver from 40u/100u to 90u/220u, and the whole
    macro's latency reached 597 ps at tt (typ bench), against 600 ps at every
    corner.
-   Fix: two more taper stages in each driver chain.
+   Fix: two more taper stages in each driver chain (reader, 8u/16u, then
+   28u/56u and 90u/180u on the P side), which gives 26 to 44.6 ps edges at
+   tt and ss for 5.99 mW on VDD at tt (output bench). The extra stages cost
+   10 to 28 ps more delay than the sharper edges save.
+
+Equal driver chains made the N side 21 ps fast
+   Cause: the N switch has about a third of the P switch's gate load.
+   Fix: the N chain is scaled down from stage 3, with a small dummy gate load
+   on its stage-2 output and a wide stage-4 pull-up to match both edges.
+
+Turn-on gate edges of 52 to 56 ps at ss
+   Cause: the gate-drain charge from a moving SW works against the pull that
+   turns each switch on.
+   Fix: that pull is the wide side of each final driver (190 um NMOS for the
+   P gate, 190 um PMOS for the N gate).
 
 P and N chain delays drifting apart at ss
    Cause: the P gate's turn-on plateau coincides with SW rising while the N
@@ -118,6 +132,11 @@ Trim search stopping in overlap
 
 Benches
 -------
+
+Edge time of 588 ps at ff in the output bench
+   Cause: the SW rise lifts the idle N gate to 0.134 V, just over its 10%
+   level, and the measurement fired on that bump.
+   Fix: each edge is timed from 60 ps before its own 50% crossing.
 
 Negative delays in the output bench
    Cause: edge searches started 7.5 ps after an input edge, so they caught the
