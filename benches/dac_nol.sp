@@ -48,25 +48,30 @@ xrxd irx irx 0 0 sg13_lv_nmos w=4u l=0.3u ng=4
 xd2cd id2c id2c 0 0 sg13_lv_nmos w=4u l=0.3u ng=4
 
 * sp and sn loads as in drvp and drvn: wire estimate 2 fF, reader, 8u/16u stage,
-* and the gate of a core final driver (60u/140u) on the 8u/16u output
+* then stage 3 (20u/40u), itself loaded by a stage-4 gate (60u/120u)
 csp sp 0 2f
 xrpn rp sp 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
 xrpp rp sp vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2
 xqpn qp rp 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 xqpp qp rp vddb vddb sg13_lv_pmos w=16u l=0.13u ng=8
+xtpn tp qp 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+xtpp tp qp vddb vddb sg13_lv_pmos w=40u l=0.13u ng=8
+xfpn 0 tp 0 0 sg13_lv_nmos w=60u l=0.13u ng=12
+xfpp vddb tp vddb vddb sg13_lv_pmos w=120u l=0.13u ng=24
 csn sn 0 2f
 xrnn rn sn 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
 xrnp rn sn vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2
 xqnn qn rn 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 xqnp qn rn vddb vddb sg13_lv_pmos w=16u l=0.13u ng=8
-xfpn 0 qp 0 0 sg13_lv_nmos w=60u l=0.13u ng=12
-xfpp vddb qp vddb vddb sg13_lv_pmos w=140u l=0.13u ng=28
-xfnn 0 qn 0 0 sg13_lv_nmos w=60u l=0.13u ng=12
-xfnp vddb qn vddb vddb sg13_lv_pmos w=140u l=0.13u ng=28
+xtnn tn qn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
+xtnp tn qn vddb vddb sg13_lv_pmos w=40u l=0.13u ng=8
+xfnn 0 tn 0 0 sg13_lv_nmos w=60u l=0.13u ng=12
+xfnp vddb tn vddb vddb sg13_lv_pmos w=120u l=0.13u ng=24
 
 .control
 set num_threads=1
 save v(half) v(d) v(sp) v(sn) v(rp) v(rn) v(qp) v(qn) v(iref) v(xnol.ap) v(xnol.an)
++ v(xnol.cp) v(xnol.cn)
 + v(xnol.dis_p) v(xnol.dis_n) i(vdac) i(vnol)
 tran 1p 23n
 
@@ -75,6 +80,7 @@ tran 1p 23n
 let h = v(half)[0]
 let vsupply = 2*h
 let tbit = 277.78e-12
+let h90 = 1.8*h
 
 * non-overlap and isolated pulses, word k holds code 0, 8, 15
 * Widths are taken after the 8u/16u stages, where the slow reads of both paths have
@@ -108,6 +114,17 @@ foreach code 0 8 15
   echo "nol_fall_ps_code$code = $&nol_fall"
   echo "width_high_error_ps_code$code = $&width_high"
   echo "width_low_error_ps_code$code = $&width_low"
+
+  * Level of each starved node as its input starts the opposite edge; near 0 V
+  * means the starved ramp reached its rail within the isolated bit.
+  meas tran ap_floor find v(xnol.ap) when v(d)=$&h90 fall=1 td=$&a2 > /dev/null
+  meas tran an_floor find v(xnol.an) when v(d)=$&h90 fall=1 td=$&a2 > /dev/null
+  meas tran sp_floor find v(sp) when v(xnol.cp)=$&h90 fall=1 td=$&a4 > /dev/null
+  meas tran sn_floor find v(sn) when v(xnol.cn)=$&h90 fall=1 td=$&a4 > /dev/null
+  echo "ap_floor_v_code$code = $&ap_floor"
+  echo "an_floor_v_code$code = $&an_floor"
+  echo "sp_floor_v_code$code = $&sp_floor"
+  echo "sn_floor_v_code$code = $&sn_floor"
   let k = k + 1
 end
 
@@ -117,6 +134,18 @@ meas tran d_r1 when v(d)=$&h rise=1 td=$&a1 > /dev/null
 meas tran ap_fall when v(xnol.ap)=$&h fall=1 td=$&a1 > /dev/null
 let starved = (ap_fall - d_r1)*1e12
 echo "starved_delay_ps = $&starved"
+
+* d to sp and sn, turn-on edges at code 8
+let a1 = 0.25e-9 + 2*5.00004e-9 + 3*tbit - 60e-12
+let a2 = a1 + tbit
+meas tran d_r1 when v(d)=$&h rise=1 td=$&a1 > /dev/null
+meas tran d_f1 when v(d)=$&h fall=1 td=$&a2 > /dev/null
+meas tran sp_r1 when v(sp)=$&h rise=1 td=$&a1 > /dev/null
+meas tran sn_f1 when v(sn)=$&h fall=1 td=$&a2 > /dev/null
+let delay_p = (sp_r1 - d_r1)*1e12
+let delay_n = (sn_f1 - d_f1)*1e12
+echo "delay_p_on_ps = $&delay_p"
+echo "delay_n_on_ps = $&delay_n"
 
 * supply, dac and nol while enabled
 meas tran idac_avg avg i(vdac) from=6n to=20n > /dev/null

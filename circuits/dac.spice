@@ -4,9 +4,9 @@
 * Every mirror device is built of one PMOS finger, w=0.3u l=0.3u, which carries
 * 2 uA (one unit) at 10 uA IBIAS. Weights are finger counts, never m.
 
-* Fingers in one binary trim unit. Set 3 to make the binary units three times
-* larger against the 30-unit base; nothing else needs to change.
-.param trim_unit=1
+* Fingers in one binary trim unit. At 3 the trim steps are large enough for the
+* supply-current search; the trim switches below are sized for 3.
+.param trim_unit=3
 
 * pin buffers
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the 1 kohm pin
@@ -22,12 +22,16 @@ xt3p trimb3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * IBIAS diode
 * Never switched: EN gates the outputs only, so the bias is back within a few ns.
-* The short 0.3u fingers keep the IBIAS node near 90 fF against the 0.15 pF limit.
-xdiode ibias ibias vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=5 $ 5 fingers for 10 uA
+* The short 0.3u fingers keep the IBIAS node near 120 fF against the 0.15 pF limit.
+xdiode diode ibias vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=5 $ 5 fingers for 10 uA
+* The EN switches below sit saturated with their gates at 0 V, which holds every
+* mirror drain near 0.7 V. The replica holds the diode drain at the same level, so
+* the mirrors keep their ratio at 1.08 V (iref moved -7% at ss_cold without it).
+xreplica ibias vss diode vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 $ EN switch density at 10 uA
 
 * reference branch, 32 units
 xref refm ibias vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=32 $ 64 uA
-xrefen iref enb refm vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ EN switch, tens of mV drop
+xrefen iref enb refm vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ EN switch, same as xdacen
 
 * trim branch, 30 base units
 xbase dacm ibias vdd vdd sg13_lv_pmos w=9u l=0.3u ng=30 $ 60 uA
@@ -37,11 +41,11 @@ xbit0 bit0 ibias vdd vdd sg13_lv_pmos w={0.3u*trim_unit} l=0.3u ng={trim_unit} $
 xbit1 bit1 ibias vdd vdd sg13_lv_pmos w={0.6u*trim_unit} l=0.3u ng={2*trim_unit} $ 2 units
 xbit2 bit2 ibias vdd vdd sg13_lv_pmos w={1.2u*trim_unit} l=0.3u ng={4*trim_unit} $ 4 units
 xbit3 bit3 ibias vdd vdd sg13_lv_pmos w={2.4u*trim_unit} l=0.3u ng={8*trim_unit} $ 8 units
-xsw0 dacm trimb0 bit0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ trim switch, drop under 20 mV
-xsw1 dacm trimb1 bit1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xsw2 dacm trimb2 bit2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xsw3 dacm trimb3 bit3 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xdacen idac enb dacm vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ EN switch, as xrefen
+xsw0 dacm trimb0 bit0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 6 uA per um in every switch, so the drops match
+xsw1 dacm trimb1 bit1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xsw2 dacm trimb2 bit2 vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xsw3 dacm trimb3 bit3 vdd sg13_lv_pmos w=8u l=0.13u ng=8
+xdacen idac enb dacm vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ wide, so dacm rises little up to 150 uA
 
 * receiver tails, 20 uA each
 xrx rxm ibias vdd vdd sg13_lv_pmos w=3u l=0.3u ng=10 $ 10 units

@@ -2,18 +2,21 @@
 .subckt nol d en iref idac sp sn vdd vss
 
 * bias diodes
-* One 1u/0.3u finger per 8 uA, the same finger as the starving devices.
-xdref iref iref vss vss sg13_lv_nmos w=8u l=0.3u ng=8 $ 64 uA from the dac
-xddac idac idac vss vss sg13_lv_nmos w=8u l=0.3u ng=8 $ 60 to 90 uA from the dac
+* Starving fingers are 0.43u/0.13u, four per diode finger. The short length keeps
+* the tail node small: the charge it takes from the starved node at the start of
+* each edge depends on thresholds and made the non-overlap drift 11% at ss_cold
+* with 0.3u fingers.
+xdref iref iref vss vss sg13_lv_nmos w=3.44u l=0.13u ng=8 $ 64 uA from the dac
+xddac idac idac vss vss sg13_lv_nmos w=3.44u l=0.13u ng=8 $ 60 to 150 uA from the dac
 * Decoupling keeps the kick from one starved edge off the next edge on the same
 * bias. Larger caps hold off the bias for longer after EN rises.
 xcref iref vss cap_cmim w=10u l=10u $ about 150 fF, settles about 2 ns after EN rises
 xcdac idac vss cap_cmim w=10u l=10u $ same as iref, so both settle alike
 
 * P path, stage 1 starved from iref
-xp1p ap d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ fast unstarved rise, so one-bit pulses reach the rail
-xp1n ap d tp1 vss sg13_lv_nmos w=2u l=0.13u ng=2 $ stays in triode above the starving device
-xp1s tp1 iref vss vss sg13_lv_nmos w=14u l=0.3u ng=14 $ 14/8 of the diode, sets -7 ps at code 0 and 30 ps at code 15 (tt)
+xp1p ap d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ small, the starved node carries little else
+xp1n ap d tp1 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ stays in triode above the starving device
+xp1s tp1 iref vss vss sg13_lv_nmos w=12.04u l=0.13u ng=28 $ 3.5 times the diode, code 15 near 34 ps at tt, so at least 30 ps at ss and ff
 cwp ap vss 2f $ wire estimate, as on sp and sn at the top level
 
 * P path, reader and plain stage
@@ -23,14 +26,14 @@ xp3n cp bp vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ reader load stage
 xp3p cp bp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ reader load stage
 
 * P path, stage 4 starved from idac
-xp4p sp cp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ same cell as stage 1
-xp4n sp cp tp4 vss sg13_lv_nmos w=2u l=0.13u ng=2 $ same cell as stage 1
-xp4s tp4 idac vss vss sg13_lv_nmos w=14u l=0.3u ng=14 $ same ratio as stage 1
+xp4p sp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ same cell as stage 1
+xp4n sp cp tp4 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ same cell as stage 1
+xp4s tp4 idac vss vss sg13_lv_nmos w=12.04u l=0.13u ng=28 $ same ratio as stage 1
 
 * N path, stage 1 starved from idac
-xn1p an d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ same cell as P stage 1
-xn1n an d tn1 vss sg13_lv_nmos w=2u l=0.13u ng=2 $ same cell as P stage 1
-xn1s tn1 idac vss vss sg13_lv_nmos w=14u l=0.3u ng=14 $ same ratio as P stage 1
+xn1p an d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ same cell as P stage 1
+xn1n an d tn1 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ same cell as P stage 1
+xn1s tn1 idac vss vss sg13_lv_nmos w=12.04u l=0.13u ng=28 $ same ratio as P stage 1
 cwn an vss 2f $ wire estimate, as on sp and sn at the top level
 
 * N path, reader and plain stage
@@ -40,21 +43,21 @@ xn3n cn bn vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ reader load stage
 xn3p cn bn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ reader load stage
 
 * N path, stage 4 starved from iref
-xn4p sn cn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 $ same cell as P stage 1
-xn4n sn cn tn4 vss sg13_lv_nmos w=2u l=0.13u ng=2 $ same cell as P stage 1
-xn4s tn4 iref vss vss sg13_lv_nmos w=14u l=0.3u ng=14 $ same ratio as P stage 1
+xn4p sn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ same cell as P stage 1
+xn4n sn cn tn4 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ same cell as P stage 1
+xn4s tn4 iref vss vss sg13_lv_nmos w=12.04u l=0.13u ng=28 $ same ratio as P stage 1
 
 * forcing
 * Stage 1 nodes are pulled high and sp, sn low, which is the d = 0 state of both
 * paths. Every starved node carries one forcing device and one off dummy of the
 * other type, so stage 1 and stage 4 see the same load.
 xpfa ap en_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ beats the starved pull-down
-xpda ap vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dummy, matches xpfs
-xpfs sp dis_p vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ beats xp4p until cp goes high
+xpda ap vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ dummy, matches xpfs
+xpfs sp dis_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds sp low once cp is high
 xpds sp vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ dummy, matches xpfa
 xnfa an en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xpfa
-xnda an vss vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ dummy, matches xnfs
-xnfs sn dis_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ as xpfs
+xnda an vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ dummy, matches xnfs
+xnfs sn dis_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as xpfs
 xnds sn vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ dummy, matches xnfa
 
 * EN buffer
