@@ -7,14 +7,15 @@ ven en_source 0 pwl(0 0 4.978n 0 5.022n {vdd} 44.978n {vdd} 45.022n 0)
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(en) v(xdut.d) i(vvddpa)
+save v(inp) v(inn) v(en) v(xdut.d) i(vvddpa) i(vvsspa)
 tran 1p 50n
 let vin = v(inp) - v(inn)
 let ven = v(en)
 let vd = v(xdut.d)
 let ivddpa = -i(vvddpa)
+let ivsspa = i(vvsspa)
 set wr_vecnames
 set wr_singlescale
-wrdata enable.dat vin ven vd ivddpa
+wrdata enable.dat vin ven vd ivddpa ivsspa
 .endc
 .end

@@ -2,6 +2,14 @@
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
+proc window_peak {time values windows} {
+    set peak 0.0
+    foreach {start stop} $windows {
+        set peak [expr {max($peak, [measure::peak $time $values $start $stop])}]
+    }
+    return $peak
+}
+
 set vdd $env(SIGNOFF_VDD)
 set table [measure::read_table [file join $env(SIGNOFF_DIR) enable.dat]]
 set time [measure::column $table time]
@@ -24,7 +32,14 @@ if {$valid eq ""} {
     puts "valid_ns = [format %.3f [expr {$valid * 1e9}]]"
 }
 
-set current [measure::column $table ivddpa]
-set rise_peak [measure::peak $time $current $en_rise [expr {$en_rise + 10e-9}]]
-set fall_peak [measure::peak $time $current $en_fall [lindex $time end]]
-puts "peak_ma = [format %.3f [expr {max($rise_peak, $fall_peak) * 1e3}]]"
+# VDDPA peak over both EN edges: 10 ns from the rise, and from the fall to
+# the end of the run
+set windows [list $en_rise [expr {$en_rise + 10e-9}] $en_fall [lindex $time end]]
+set supply [measure::column $table ivddpa]
+puts "peak_ma = [format %.3f [expr {[window_peak $time $supply $windows] * 1e3}]]"
+
+# Current through both switches at once, the smaller of the VDDPA current in
+# and the VSSPA current out. Normal switching charges SW from VDDPA alone, so
+# this separates shoot-through from it.
+set through [lmap in $supply out [measure::column $table ivsspa] {expr {max(0.0, min($in, $out))}}]
+puts "shoot_ma = [format %.3f [expr {[window_peak $time $through $windows] * 1e3}]]"

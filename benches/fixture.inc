@@ -6,6 +6,7 @@
 * supplies
 vvdd vdd 0 {vdd}
 vvddpa vddpa 0 {vdd}
+vvsspa vsspa 0 0
 
 * 10 uA drawn out of IBIAS, with 1 Mohm across the source
 iibias ibias 0 10u
@@ -22,6 +23,6 @@ rtrim2 trim2 trim2_source 1k
 rtrim3 trim3 trim3_source 1k
 ren en en_source 1k
 
-xdut inp inn en trim0 trim1 trim2 trim3 ibias sw vddpa 0 vdd 0 wavbolt
+xdut inp inn en trim0 trim1 trim2 trim3 ibias sw vddpa vsspa vdd 0 wavbolt
 xres sw out resonator
 rload out 0 50

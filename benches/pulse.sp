@@ -14,10 +14,13 @@ foreach code 0 15
   alterparam trim_code=$code
   reset
   tran 1p 17.2n
-  meas tran high_start when v(sw)=$&half rise=1
-  meas tran high_end when v(sw)=$&half fall=1
-  meas tran low_start when v(sw)=$&half fall=2
-  meas tran low_end when v(sw)=$&half rise=3
+  * The crossings are cleared first so that a measure which finds nothing
+  * leaves no old value behind and the widths below fail instead.
+  unlet high_start high_end low_start low_end
+  meas tran high_start when v(sw)=$&half rise=1 > /dev/null
+  meas tran high_end when v(sw)=$&half fall=1 > /dev/null
+  meas tran low_start when v(sw)=$&half fall=2 > /dev/null
+  meas tran low_end when v(sw)=$&half rise=3 > /dev/null
   let high_ps = (high_end - high_start) * 1e12
   let low_ps = (low_end - low_start) * 1e12
   echo "width_ps = $&high_ps"
