@@ -8,7 +8,9 @@ ven en_source 0 pwl(0 0 4.978n 0 5.022n {vdd} 44.978n {vdd} 45.022n 0)
 .control
 set num_threads=1
 save v(inp) v(inn) v(en) v(xdut.d) i(vvddpa) i(vvsspa)
-tran 1p 50n
+* A 0.5 ps step limit: with 1 ps ngspice stalled at an input edge at 9.94 ns
+* (timestep too small on the VSSPA source branch) at ss.
+tran 1p 50n 0 0.5p
 let vin = v(inp) - v(inn)
 let ven = v(en)
 let vd = v(xdut.d)

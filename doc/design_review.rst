@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and again later by a
 second reading of the plan and the specification. Nothing was simulated in
-either review. Each finding below names the run or test that now covers it
-and what that run shows today. "Schematic" means the transistor netlist with
-estimated wire loads; no layout exists yet.
+either review. The first review gave R1 to R9 and the second gave S1. Each
+finding below names the run or test that now covers it and what that run
+shows today. "Schematic" means the transistor netlist with estimated wire
+loads, since no layout exists yet.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +88,16 @@ estimated wire loads; no layout exists yet.
        direction and at least 20 good edges.
      - Row enable_time; tcltest cases valid-stops-at-disable, valid-stuck,
        valid-duty-skew, valid-stray-edge and valid-too-few.
+   * - S1
+     - With steps of 2 to 4 ps the 1% trim rule stops before the non-overlap
+       reaches 5 ps, because one step removes too little shoot-through charge
+       to lower the VDDPA current by 1%. Held: with the first-cut dac and nol
+       (binary units equal to the base unit) the cw bench at tt stopped at
+       code 3, 0.8 to 1.5 ps of non-overlap.
+     - serious
+     - Binary trim units three times the base unit, with the starved stage
+       shortened so that code 15 stays near 30 ps.
+     - Rows nonoverlap and trim_efficiency (cw bench). At tt the search now
+       stops at code 2, 7.2 to 7.5 ps. The trimmed code's efficiency still
+       lies 2.6 points below the sweep's best, because efficiency keeps rising
+       with non-overlap up to code 15; open, listed in signoff/pending.

@@ -83,6 +83,19 @@ P and N chain delays drifting apart at ss
    tt to 5.9 ps at ss.
    Fix: the N final driver's NMOS reduced to 22 um.
 
+Whole macro
+-----------
+
+Input-to-SW latency over 600 ps at ss and ss_cold
+   Cause: the path holds about thirteen inverting stages (receiver, d2c
+   mirrors, four nol stages, four driver stages and the final driver), at
+   45 to 70 ps each at 1.08 V. The typ bench measured 502 ps at tt and
+   709 ps at ss, where the 600 ps sampling window counts every bit as an
+   error.
+   Fix: not found yet. The receiver was cut from 150 ps to 85 ps and the
+   starved stage from about 104 ps to 61 ps, which took 95 ps off at tt.
+   The function row stays open at ss and ss_cold.
+
 Bias, trim and non-overlap (dac, nol)
 -------------------------------------
 
@@ -128,10 +141,30 @@ Trim search stopping in overlap
    with steps of 2 to 5 ps the first step under 1% came at code 3, about
    1 ps of non-overlap, and the trimmed efficiency lay 2.96 points below the
    sweep's best (cw bench at tt, first-cut blocks).
-   Fix: see the second cut of the dac and nol.
+   Fix, in part: binary trim units three times the base unit. At tt the
+   search now stops at code 2, 7.2 to 7.5 ps (cw bench, signoff sim at tt).
+   Over the 8 mismatch samples of each corner the trimmed non-overlap still
+   spans -4.3 to 19 ps, because the two SW edges part by up to 15 ps in a
+   sample, and the efficiency keeps rising with non-overlap up to code 15,
+   so the trimmed code lies 0.1 to 3.9 points below the sweep's best. Both
+   rows stay open.
 
 Benches
 -------
+
+Enable bench stalling at ss
+   Cause: with a 1 ps step limit ngspice stopped at 9.94 ns, at an input
+   edge, with "timestep too small" on the VSSPA source branch. Looser
+   tolerances, gmin and a lower integration order did not help.
+   Fix: a 0.5 ps step limit in the enable bench.
+
+Enable peak current set by normal switching
+   Cause: charging the 0.58 pF switch node through the PMOS switch draws 44
+   to 49 mA from VDDPA at tt on every rising SW edge, so the VDDPA peak over
+   the EN edges cannot tell shoot-through from normal switching.
+   Fix: none for the figure, which stays listed. The enable bench also
+   prints shoot_ma, the current through both switches at once, which shows
+   shoot-through alone.
 
 Edge time of 588 ps at ff in the output bench
    Cause: the SW rise lifts the idle N gate to 0.134 V, just over its 10%
