@@ -35,4 +35,6 @@ signoff:
 	done
 
 test: unit
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 	$(MAKE) --no-print-directory signoff

@@ -149,12 +149,16 @@ send [list "alterparam vdd=$trim_vdd" reset "option temp=$trim_temp" $saves \
 
 # Trim search
 
-set table [measure::read_table [file join $folder sweep.dat]]
-set time [measure::column $table time]
-set vout [measure::column $table vout]
-set ivddpa [measure::column $table ivddpa]
-set gate_p [measure::column $table gate_p]
-set gate_n [measure::column $table gate_n]
+# Sets a variable of each vector's name in the caller
+proc load_vectors {path} {
+    set table [measure::read_table $path]
+    foreach name {time vout ivdd ivddpa gate_p gate_n} {
+        upvar 1 $name vector
+        set vector [measure::column $table $name]
+    }
+}
+
+load_vectors [file join $folder sweep.dat]
 
 set current {}
 set efficiency {}
@@ -204,13 +208,7 @@ puts $session quit
 catch {close $session}
 close $log
 
-set table [measure::read_table [file join $folder corner.dat]]
-set time [measure::column $table time]
-set vout [measure::column $table vout]
-set ivdd [measure::column $table ivdd]
-set ivddpa [measure::column $table ivddpa]
-set gate_p [measure::column $table gate_p]
-set gate_n [measure::column $table gate_n]
+load_vectors [file join $folder corner.dat]
 set half [expr {$vdd / 2.0}]
 
 set start [expr {$corner_switch - 2 * $period}]

@@ -1,0 +1,88 @@
+# wavbolt
+
+wavbolt is a voltage-mode class-D output macro for IHP SG13G2. It takes a 1-bit bandpass delta-sigma bitstream at 3.6 Gb/s on a 100 ohm differential input and switches an sg13_lv class-D stage whose switch node SW drives an external series resonator (15 nH at Q = 20, 2.08 pF) into 50 ohm. The carrier sits at fs/4 = 900 MHz. The macro runs from one supply of 1.08 to 1.32 V over -40 to 105 C.
+
+The NMOS and PMOS switches get separate gate paths (dual-input drive). In each path both edges pass a current-starved inverter of the same cell, read by the same plain inverter. The edge that turns a switch on is starved by a fixed reference current and the edge that turns it off by the current of a 4-bit trim DAC, both mirrored from one diode. The non-overlap between the switch gates therefore follows C V (1/I_ref - 1/I_dac), and the trim code on the TRIM pins sets it without shortening short pulses. The code is chosen once for each part at 27 C and 1.2 V.
+
+## Block diagram
+
+```
+ INP/INN --> rx --> d2c --d--> nol --sp--> drvp --> core --SW--> resonator --> 50 ohm
+  (100 ohm diff)                  --sn--> drvn -->  (final drivers + switches)
+ IBIAS --> dac (diode, reference branch, trim branch, receiver bias) --> nol, rx, d2c
+ TRIM[3:0], EN ----^                 EN --> nol (enable sequencing, forcing)
+```
+
+| Block | File | Function |
+|---|---|---|
+| rx | circuits/rx.spice | 100 ohm termination, NMOS pair with rppd loads, tail mirrored from `irx` |
+| d2c | circuits/d2c.spice | differential to CMOS `d` through a push-pull mirror output |
+| dac | circuits/dac.spice | PMOS diode on IBIAS, reference branch of 32 units, trim branch of 30 units plus 3, 6, 12 and 24 units, receiver bias; EN gates the outputs |
+| nol | circuits/nol.spice | P and N paths of starved, plain, plain, starved inverters, enable forcing and sequencing |
+| drvp, drvn | circuits/drvp.spice, circuits/drvn.spice | four-stage tapered chains, the first stage the same reader cell as in nol |
+| core | circuits/core.spice | final drivers, 520 um PMOS and 165 um NMOS switches |
+| wavbolt | circuits/wavbolt.spice | top level with estimated wire loads |
+| resonator | circuits/resonator.spice | lumped 15 nH, 4.24 ohm and a 2.08 pF cap_cmim, outside the macro |
+
+## Results
+
+Every figure below comes from one run of `signoff run signoff/wavbolt.toml` on commit ef5ab8a, on the schematic (transistor netlists with junction areas and estimated wire loads, no layout yet). Rows with 8 samples give the range over the fixed-seed mismatch samples of all four corners. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C).
+
+| Row | Limit | tt | ss | ss_cold | ff | Status |
+|---|---|---|---|---|---|---|
+| function_typ, bit errors (typ) | 0 at tt | 0 | | | | met |
+| function, bit errors (typ) | 0 | 0 | 105 | 105 | 0 | open |
+| latency, input to SW (typ, printed) | 0 to 600 ps | 502 ps | 709 ps | 710 ps | 380 ps | |
+| pout, output power (cw) | at least 4 dBm | 6.34 | 5.08 | 5.21 | 7.21 | met |
+| drain_efficiency (cw) | at least 55% | 77.6 | 76.9 | 78.5 | 77.6 | met |
+| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | -4.3 to 19.0 over all corners | | | | open |
+| nonoverlap after trim, nominal (cw) | 5 to 25 ps | 7.6, 7.3 | 6.3, 7.9 | 7.8, 10.2 | 6.3, 5.2 | |
+| trim_efficiency, 8 samples (cw) | at most 1 point | 0.12 to 3.86 over all corners | | | | open |
+| trimmed code, nominal (cw) | | 2 | 2 | 2 | 2 | |
+| pulse_width, high and low, codes 0 and 15 (pulse) | 222 to 334 ps | 262 to 286 | 222 to 286 | 193 to 296 | 272 to 283 | open |
+| supply_power (cw) | at most 22 mW at tt | 15.96 | | | | met |
+| enable_time (enable) | at most 20 ns | 3.30 | 3.30 | 3.30 | 2.18 | met |
+| model_agreement, model_gain_change | 0.5 dB, 1 dB | | | | | not built |
+| enable_peak_current, project row (enable) | at most 30 mA | 47.4 | 26.6 | 29.0 | 78.4 | open |
+| enable_shoot_through, project row (enable) | at most 30 mA | 11.9 | 7.5 | 8.1 | 17.2 | met |
+| nonoverlap_untrimmed, code 8, reported | 5 to 25 ps | 7.0 to 39.5 over all corners | | | | stretch |
+| drain_efficiency_typ | at least 70% | 77.6 | | | | met (stretch) |
+| h3_dbc, third harmonic (cw, printed) | | -21.5 dBc | -21.4 | -21.6 | -21.5 | |
+
+The verdict of that run was SIGNOFF OPEN: every failed item is on the open list in signoff/pending, with its figure and reason. The whole macro works at tt and ff. At ss and ss_cold the input-to-SW latency exceeds the 600 ps sampling window, so every bit counts as an error. Trimming holds the nominal part between 5 and 25 ps at every corner, but mismatch samples part the two SW edges by up to 15 ps and the trimmed efficiency lies up to 3.9 points below the sweep's best. doc/failures.rst gives the causes, and doc/design_review.rst maps each review finding to its run.
+
+CPU time, measured on this machine with one ngspice thread a run: one cw run at tt takes 142 s (`signoff sim signoff/wavbolt.toml cw --corner tt --samples 0`), and the whole `signoff run` takes 105 CPU-minutes, 14 minutes on 8 cores.
+
+## Use
+
+```
+make typ     # whole macro on transistors at tt, code 8, preamble then 1100
+make test    # Tcl tests, then signoff run on every configuration in signoff/
+```
+
+`make cw`, `make pulse` and `make enable` run one whole-macro bench at one corner (`CORNER=ss`, for example), and `make stimulus` rewrites the generated input files under benches/stimulus.
+
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, Tcl 8.6 and the IHP SG13G2 PDK under `PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. `make test` stops on SIGNOFF FAIL or SIGNOFF ERROR.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| INP, INN | in | bitstream, 300 mV p-p differential at 0.8 V common mode; INP above INN is a 1 and drives SW high |
+| EN | in | high enables; low powers the receiver and bias outputs down and holds SW low |
+| TRIM[3:0] | in | non-overlap trim code; 0 gives the least non-overlap, 8 is the untrimmed default |
+| IBIAS | in | 10 uA drawn out of the pin |
+| SW | out | switch node, to the series resonator |
+| VDDPA, VSSPA | supply | output switches only; drain efficiency counts VDDPA alone |
+| VDD, VSS | supply | everything else, final drivers included |
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| circuits | one block a file, hand-written SPICE |
+| benches | plain ngspice decks, the Tcl command bench cw, Tcl post-processing, the shared bench fixture and generated inputs |
+| scripts | measure.tcl (DFT, crossings, widths, bit comparison, valid time, non-overlap) and stimulus.tcl (input generator) |
+| tests | tcltest cases of the measurement code; inputs written by the project are in tests/cases |
+| signoff | the configuration, the locked limits and the list of open items |
+| doc | design review table and design failure notes |
