@@ -175,17 +175,8 @@ for {set code 0} {$code < 16} {incr code} {
     lappend sweep_rows [list $code [expr {$supply * 1e3}] [lindex $efficiency end] [expr {$rise * 1e12}] [expr {$fall * 1e12}]]
 }
 
-# The first code whose VDDPA current is less than 1% below that of the code
-# before; 15 where no step qualifies
-set chosen 15
-for {set code 1} {$code < 16} {incr code} {
-    if {[lindex $current $code] > 0.99 * [lindex $current [expr {$code - 1}]]} {
-        set chosen $code
-        break
-    }
-}
-set best [tcl::mathfunc::max {*}$efficiency]
-set gap [expr {$best - [lindex $efficiency $chosen]}]
+set chosen [measure::trim_search $current]
+set gap [measure::best_gap $efficiency $chosen]
 
 set channel [open [file join $folder sweep.csv] w]
 puts $channel "code,ivddpa_ma,drain_eff_pct,nol_rise_ps,nol_fall_ps"

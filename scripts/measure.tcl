@@ -429,3 +429,24 @@ proc measure::peak {times values start stop} {
     }
     return $found
 }
+
+# Trim search
+
+# The first code whose current lies less than the fraction below that of the
+# code before, or the last code where every step falls by more
+proc measure::trim_search {currents {fraction 0.01}} {
+    if {[llength $currents] < 2} {
+        error "measure: a trim search needs at least two codes"
+    }
+    for {set code 1} {$code < [llength $currents]} {incr code} {
+        if {[lindex $currents $code] > (1.0 - $fraction) * [lindex $currents [expr {$code - 1}]]} {
+            return $code
+        }
+    }
+    return [expr {[llength $currents] - 1}]
+}
+
+# How far the chosen code's value lies below the best of the sweep
+proc measure::best_gap {values chosen} {
+    return [expr {[tcl::mathfunc::max {*}$values] - [lindex $values $chosen]}]
+}

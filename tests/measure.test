@@ -262,6 +262,36 @@ test median-order {the median does not depend on order} -body {
     list [measure::median {3 1 2}] [measure::median {1 2 3}] [measure::median {4 1 3 2}]
 } -result {2 2 2.5}
 
+# Trim search
+
+test trim-search-knee {the search stops at the first step under 1%} -body {
+    measure::trim_search {5.0 4.8 4.6 4.59 4.5}
+} -result 3
+
+test trim-search-rise {a current that rises counts as a step under 1%} -body {
+    measure::trim_search {5.0 4.8 4.85 4.5}
+} -result 2
+
+test trim-search-none {where every step falls by 1% or more, the last code is taken} -body {
+    measure::trim_search {5.0 4.9 4.8 4.7}
+} -result 3
+
+test trim-search-one-code {one code is no search} -body {
+    measure::trim_search {5.0}
+} -returnCodes error -match glob -result {*at least two codes}
+
+test best-gap-order-a {the gap is taken from the best value wherever it stands} -body {
+    measure::best_gap {77.0 80.0 79.0} 0
+} -result 3.0
+
+test best-gap-order-b {the gap is taken from the best value wherever it stands} -body {
+    measure::best_gap {80.0 77.0 79.0} 1
+} -result 3.0
+
+test best-gap-chosen-best {the best code has no gap} -body {
+    measure::best_gap {77.0 80.0 79.0} 1
+} -result 0.0
+
 # Non-overlap
 
 proc gate_pair {rise_gap fall_gap} {
