@@ -2,14 +2,6 @@
 
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
-proc window_peak {time values windows} {
-    set peak 0.0
-    foreach {start stop} $windows {
-        set peak [expr {max($peak, [measure::peak $time $values $start $stop])}]
-    }
-    return $peak
-}
-
 set vdd $env(SIGNOFF_VDD)
 set table [measure::read_table [file join $env(SIGNOFF_DIR) enable.dat]]
 set time [measure::column $table time]
@@ -36,10 +28,10 @@ if {$valid eq ""} {
 # the end of the run
 set windows [list $en_rise [expr {$en_rise + 10e-9}] $en_fall [lindex $time end]]
 set supply [measure::column $table ivddpa]
-puts "peak_ma = [format %.3f [expr {[window_peak $time $supply $windows] * 1e3}]]"
+puts "peak_ma = [format %.3f [expr {[measure::window_peak $time $supply $windows] * 1e3}]]"
 
 # Current through both switches at once, the smaller of the VDDPA current in
 # and the VSSPA current out. Normal switching charges SW from VDDPA alone, so
 # this separates shoot-through from it.
 set through [lmap in $supply out [measure::column $table ivsspa] {expr {max(0.0, min($in, $out))}}]
-puts "shoot_ma = [format %.3f [expr {[window_peak $time $through $windows] * 1e3}]]"
+puts "shoot_ma = [format %.3f [expr {[measure::window_peak $time $through $windows] * 1e3}]]"

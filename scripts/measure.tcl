@@ -430,6 +430,19 @@ proc measure::peak {times values start stop} {
     return $found
 }
 
+# The largest magnitude over several windows, given as a flat list of
+# start and stop times
+proc measure::window_peak {times values windows} {
+    if {![llength $windows] || [llength $windows] % 2} {
+        error "measure: windows come in start and stop pairs"
+    }
+    set found 0.0
+    foreach {start stop} $windows {
+        set found [expr {max($found, [peak $times $values $start $stop])}]
+    }
+    return $found
+}
+
 # Trim search
 
 # The first code whose current lies less than the fraction below that of the

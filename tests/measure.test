@@ -258,6 +258,22 @@ test peak-order-b {the peak magnitude is found wherever it stands} -body {
     measure::peak {0 1 2} {2.0 1.0 -3.0} 0 2
 } -result 3.0
 
+test window-peak-order-a {the peak over two windows is found in either window} -body {
+    measure::window_peak {0 1 2 3 4 5} {1.0 9.0 1.0 1.0 4.0 1.0} {0 2 3 5}
+} -result 9.0
+
+test window-peak-order-b {the peak over two windows is found in either window} -body {
+    measure::window_peak {0 1 2 3 4 5} {1.0 4.0 1.0 1.0 9.0 1.0} {0 2 3 5}
+} -result 9.0
+
+test window-peak-outside {a peak between the windows is not counted} -body {
+    measure::window_peak {0 1 2 3 4 5} {1.0 2.0 1.0 9.0 3.0 1.0} {0 2 4 5}
+} -result 3.0
+
+test window-peak-odd {an unpaired window fails} -body {
+    measure::window_peak {0 1 2} {1.0 2.0 1.0} {0 1 2}
+} -returnCodes error -match glob -result {*pairs}
+
 test median-order {the median does not depend on order} -body {
     list [measure::median {3 1 2}] [measure::median {1 2 3}] [measure::median {4 1 3 2}]
 } -result {2 2 2.5}
