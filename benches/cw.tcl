@@ -193,8 +193,8 @@ for {set bit 0} {$bit < 4} {incr bit} {
 }
 lappend commands "alterparam vdd=$vdd" reset "option temp=$env(SIGNOFF_TEMP)" $saves \
     "tran 1p [format %.6e [expr {$corner_stop + 20e-12}]]" {*}$vectors \
-    "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n" quit
-send [lrange $commands 0 end-1] "@@corner-done"
+    "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n"
+send $commands "@@corner-done"
 puts $session quit
 catch {close $session}
 close $log
