@@ -8,7 +8,7 @@ ven en_source 0 {vdd}
 .control
 set num_threads=1
 save v(inp) v(inn) v(sw) v(out) i(vvdd) i(vvddpa)
-tran 1p 31n
+tran 1p 31.7n
 let vin = v(inp) - v(inn)
 let ivdd = -i(vvdd)
 let ivddpa = -i(vvddpa)

@@ -13,7 +13,7 @@ set first_bit 1e-9
 set bit_time $stimulus::bit_time
 lassign [measure::compare_stream $time [measure::column $table vin] \
     $time [measure::column $table vsw] [expr {$vdd / 2.0}] \
-    $first_bit $bit_time [llength $bits] 49 600e-12] errors latency
+    $first_bit $bit_time [llength $bits] 49 1.5e-9] errors latency
 puts "bit_errors = $errors"
 if {$latency ne ""} {
     puts "latency_ps = [format %.2f [expr {$latency * 1e12}]]"

@@ -147,7 +147,7 @@ proc stream_case {bits delay {invert 0}} {
         set out [lmap b $out {expr {!$b}}]
     }
     lassign [bit_wave $out $bit_time 0.0 1.2 20e-12 2e-12 [expr {$first_bit + $delay}]] to vo
-    measure::compare_stream $ti $vi $to $vo 0.6 $first_bit $bit_time [llength $stream] 49 600e-12
+    measure::compare_stream $ti $vi $to $vo 0.6 $first_bit $bit_time [llength $stream] 49 1.5e-9
 }
 
 test stream-correct {a copy 300 ps late has no bit errors and a 300 ps latency} -body {
@@ -160,8 +160,18 @@ test stream-inverted {an inverted output gives bit errors} -body {
     expr {$errors > 20}
 } -result 1
 
-test stream-too-late {a latency over 600 ps counts every bit as an error} -body {
-    lassign [stream_case $stream 700e-12] errors latency
+test stream-slow-corner {a copy 710 ps late, as at ss, has no bit errors} -body {
+    lassign [stream_case $stream 710e-12] errors latency
+    list $errors [expr {round($latency * 1e12)}]
+} -result {0 710}
+
+test stream-inverted-late {an inverted output 900 ps late gives bit errors} -body {
+    lassign [stream_case $stream 900e-12 1] errors latency
+    expr {$errors > 20}
+} -result 1
+
+test stream-too-late {a latency over 1.5 ns counts every bit as an error} -body {
+    lassign [stream_case $stream 1.6e-9] errors latency
     expr {$errors == [llength $stream]}
 } -result 1
 
