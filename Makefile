@@ -2,7 +2,10 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable
+.PHONY: typ test unit signoff stimulus cw pulse enable core core-gds core-png
+
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Whole macro at typical, code 8, preamble then 1100
 typ:
@@ -15,6 +18,19 @@ cw pulse enable:
 
 stimulus:
 	tclsh scripts/stimulus.tcl
+
+# Core layout, then its extraction and LVS match
+core: core-gds
+	signoff extract signoff/core.toml core
+
+core-gds:
+	@mkdir -p build/gds
+	@rm -f build/gds/core.gds
+	$(MAGIC) layout/core.tcl < /dev/null > build/core-magic.log 2>&1 || { cat build/core-magic.log; exit 1; }
+	@test -s build/gds/core.gds || { cat build/core-magic.log; echo "make: layout/core.tcl wrote no build/gds/core.gds"; exit 1; }
+
+core-png: core-gds
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/core.gds doc/core_layout.png
 
 unit:
 	tclsh tests/all.tcl
@@ -34,7 +50,7 @@ signoff:
 		esac; \
 	done
 
-test: unit
+test: unit core
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 	$(MAKE) --no-print-directory signoff
