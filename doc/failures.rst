@@ -180,3 +180,48 @@ typ bench sampling past the end of the run
    Cause: the last bits were sampled at their input time plus the latency,
    which lay after the 30.3 ns stop.
    Fix: the run stops at 31 ns, leaving room for a 600 ps latency.
+
+Layout (core)
+-------------
+
+Generator called through gencell in a batch run
+   Cause: with magic -dnull there is no window, so ``magic::gencell`` stops
+   at "Box tool must be present" and ``findlabel`` cannot place the box.
+   Fix: ``magic::gencell_makecell`` makes each row's cell, ``getcell`` places
+   it by its centre, and the straps are placed from the row's measured
+   geometry rather than from the generator's labels.
+
+VSS and VSSPA shorted through the substrate
+   Cause: the N switch's guard ring (VSSPA) and the driver NMOS rings (VSS)
+   both tap the one p-substrate, so extraction gave a single net and LVS
+   reported the two ports as shorted.
+   Fix: Magic's isolated-substrate layer (digisub) over the N switch and its
+   ring, which extraction treats as a separate substrate region. Magic
+   writes it as GDS 16/0, the layer that the KLayout deck reads as DigiBnd,
+   and no rule fired on it. It only separates the nets in extraction: on
+   silicon VSSPA and VSS stay linked through the substrate resistance.
+
+Small Metal2 pads over the gate contacts (M2.d)
+   Cause: the generator's gate vias come with Metal2 pads of about
+   0.06 um2, under the 0.144 um2 minimum.
+   Fix: the generator draws no vias (viagate, viasrc and viadrn 0). The
+   script draws the gate vias under a Metal2 gate bar that runs the length
+   of the row.
+
+Gate contacts on one side only (pSD.j)
+   Cause: with ``botc 0`` (gate contacts on the gate bar side only) the
+   KLayout deck found the guard ring's pSD closer than 0.30 um to the NMOS
+   gate.
+   Fix: both rows of gate contacts are drawn. The far row is strapped on
+   Metal1 only, so the source strips can pass over it on Metal2.
+
+Guard ring Metal1 widened along its length (M1.e)
+   Cause: the ring's Metal1 was widened to 0.49 um to take Via1 to the
+   source bus. A line that wide needs 0.22 um to the strapped gate contacts
+   over a parallel run above 1 um, and it had 0.21 um on every row.
+   Fix: the ring is widened in 0.4 um tabs under each source strip only.
+
+No label for nin
+   Cause: both input labels sat at the left edge of the wider P driver, which
+   is beyond the end of the N driver's input bar.
+   Fix: each input label is placed from its own driver's first strip.
