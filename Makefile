@@ -19,8 +19,12 @@ cw pulse enable:
 stimulus:
 	tclsh scripts/stimulus.tcl
 
-# Core layout, then its extraction and LVS match
+# Core layout, then its extraction and LVS match, then the extraction with
+# each device's fingers merged, which the benches simulate
 core: core-gds
+	signoff extract layout/extract.toml core
+	mv build/extracted/core.spice build/extracted/core.fingers.spice
+	tclsh scripts/merge_fingers.tcl build/extracted/core.fingers.spice build/extracted/core.merged.spice
 	signoff extract signoff/core.toml core
 
 core-gds:

@@ -225,3 +225,24 @@ No label for nin
    Cause: both input labels sat at the left edge of the wider P driver, which
    is beyond the end of the N driver's input bar.
    Fix: each input label is placed from its own driver's first strip.
+
+cw bench timed out on the extracted core
+   Cause: Magic extracts one device a finger, 287 in the core against 6 in
+   the schematic. The output bench took 441 s instead of 14 s, and cw at tt
+   did not finish within its 15 minutes.
+   Fix: scripts/merge_fingers.tcl merges the fingers of each device into one
+   instance with ng set and the junction areas summed, and keeps every
+   capacitor. The benches simulate that netlist (``extracted`` in both
+   configurations), the way the schematic describes the devices. cw at tt
+   then took 5.3 minutes. Note that the kit's PSP model gives 104 separate
+   one-finger devices about 26% more off-state drain and gate charge than
+   one 104-finger device of the same areas, so on the per-finger netlist the
+   output bench showed 72.9% drain efficiency against 74.5% merged.
+
+On-resistance of 143 ohm at ss_cold
+   Cause: with ``extracted`` set, ``signoff extract`` writes the project's
+   netlist to build/extracted/core.spice, so the merge read its own output
+   and set ng to 1 on a 520 um device.
+   Fix: Magic's extraction comes from layout/extract.toml, a configuration
+   without ``extracted``, and is kept as core.fingers.spice. The merge also
+   reads ng where a device already has it.

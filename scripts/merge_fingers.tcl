@@ -1,0 +1,120 @@
+# Merges the parallel fingers of an extracted netlist into one multi-finger device each.
+# Usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice
+#
+# Magic gives one sg13_lv device a finger, which made the whole-macro benches
+# about five times slower than on the schematic. Fingers that share gate,
+# body, size and the pair of source/drain nets become one device with
+# w = fingers * w and ng = fingers. Junction areas and perimeters are summed
+# on the side they belong to, since the models take as and ad as given
+# whenever as is not zero. Every capacitor is kept.
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice"
+    exit 2
+}
+lassign $argv source_path merged_path
+
+proc value {text} {
+    array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $text -> number unit]} {
+        if {$unit eq ""} {
+            return $number
+        }
+        return [expr {$number * $scale($unit)}]
+    }
+    error "merge_fingers: cannot read the value '$text'"
+}
+
+set channel [open $source_path r]
+set lines [split [read $channel] \n]
+close $channel
+
+set head {}
+set tail {}
+set groups {}
+array set fingers {}
+set devices 0
+set inside 0
+foreach line $lines {
+    if {[regexp -nocase {^\s*\.subckt} $line]} {
+        set inside 1
+        lappend head $line
+        continue
+    }
+    if {!$inside || ![regexp -nocase {^X} $line]} {
+        if {$inside} {
+            lappend tail $line
+        } else {
+            lappend head $line
+        }
+        continue
+    }
+    set fields [regexp -all -inline {\S+} $line]
+    lassign $fields name drain gate source body model
+    if {![string match sg13_* $model]} {
+        error "merge_fingers: $name is not a kit MOS device: $line"
+    }
+    array unset parameter
+    foreach pair [lrange $fields 6 end] {
+        lassign [split $pair =] key text
+        set parameter($key) $text
+    }
+    foreach key {w l as ad ps pd} {
+        if {![info exists parameter($key)]} {
+            error "merge_fingers: $name has no $key: $line"
+        }
+    }
+    set count [expr {[info exists parameter(ng)] ? $parameter(ng) : 1}]
+    set width [expr {[value $parameter(w)] / $count}]
+    set ends [lsort [list $drain $source]]
+    set key [list $model $gate $body [format %.6g $width] $parameter(l) $ends]
+    if {![info exists fingers($key)]} {
+        lappend groups $key
+        set fingers($key) [dict create drain $drain source $source count 0 \
+            ad 0.0 as 0.0 pd 0.0 ps 0.0 rest [array get parameter]]
+    }
+    set group $fingers($key)
+    if {$drain eq [dict get $group drain]} {
+        set drain_side ad
+        set source_side as
+    } else {
+        set drain_side as
+        set source_side ad
+    }
+    dict incr group count $count
+    dict set group $drain_side [expr {[dict get $group $drain_side] + [value $parameter(ad)]}]
+    dict set group $source_side [expr {[dict get $group $source_side] + [value $parameter(as)]}]
+    set drain_perimeter [string map {a p} $drain_side]
+    set source_perimeter [string map {a p} $source_side]
+    dict set group $drain_perimeter [expr {[dict get $group $drain_perimeter] + [value $parameter(pd)]}]
+    dict set group $source_perimeter [expr {[dict get $group $source_perimeter] + [value $parameter(ps)]}]
+    set fingers($key) $group
+    incr devices $count
+}
+
+set out [open $merged_path w]
+foreach line $head {
+    puts $out $line
+}
+set index 0
+foreach key $groups {
+    lassign $key model gate body width length
+    set group $fingers($key)
+    set count [dict get $group count]
+    set extra {}
+    foreach {name text} [dict get $group rest] {
+        if {$name ni {w l as ad ps pd ng m}} {
+            append extra " $name=$text"
+        }
+    }
+    puts $out [format "X%d %s %s %s %s %s w=%.6g l=%s ng=%d ad=%.6g pd=%.6g as=%.6g ps=%.6g%s" \
+        $index [dict get $group drain] $gate [dict get $group source] $body $model \
+        [expr {$count * $width}] $length $count \
+        [dict get $group ad] [dict get $group pd] [dict get $group as] [dict get $group ps] $extra]
+    incr index
+}
+foreach line $tail {
+    puts $out $line
+}
+close $out
+puts "merge_fingers: $devices fingers into $index devices in $merged_path"
