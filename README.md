@@ -85,4 +85,20 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 | scripts | measure.tcl (DFT, crossings, widths, bit comparison, valid time, non-overlap) and stimulus.tcl (input generator) |
 | tests | tcltest cases of the measurement code; inputs written by the project are in tests/cases |
 | signoff | the configuration, the locked limits and the list of open items |
-| doc | design review table and design failure notes |
+| layout | the core's Magic script, its extraction configuration and the picture script |
+| doc | design review table, design failure notes and the core layout picture |
+
+## Core layout
+
+The core (final drivers and switches) is drawn by layout/core.tcl with the kit's Magic device generators, and `make core` writes build/gds/core.gds and its extraction. Every device is a row of 5 um fingers in its own guard ring. The switches sit on either side of the SW band, each with its gate bar facing the band, and the two final drivers are mirrored about the band so that both outputs reach their gates over the same path. The N switch lies under Magic's isolated-substrate layer so that its VSSPA body stays apart from the drivers' VSS in extraction. On silicon the two grounds are still joined through the substrate.
+
+![core layout](doc/core_layout.png)
+
+`signoff run signoff/core.toml` ended SIGNOFF PASS on commit aad4b7a:
+
+| Figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| P switch on-resistance, at most 8 ohm | 3.97 | 5.86 | 5.09 | 2.62 |
+| N switch on-resistance, at most 8 ohm | 3.89 | 5.80 | 4.64 | 3.09 |
+
+The core takes 3672 um2 and its wiring adds 753 fF, mostly between the source and drain strips of the switches and drivers. The whole-macro benches simulate the extracted core with the fingers of each device merged (scripts/merge_fingers.tcl), since Magic's one device a finger made the cw bench run past its time limit. At tt the cw bench gives 6.33 dBm and 74.2% drain efficiency on the extracted core, against 6.34 dBm and 77.6% on the schematic.
