@@ -186,8 +186,12 @@ let widthlops = widthlo*1e12
 let delayriseps = delayrise*1e12
 let delayfallps = delayfall*1e12
 let skewps = abs(delayrise - delayfall)*1e12
+let errorhips = abs(widthhi - bit)*1e12
+let errorlops = abs(widthlo - bit)*1e12
 echo "width_hi_ps = $&widthhips"
 echo "width_lo_ps = $&widthlops"
+echo "width_hi_error_ps = $&errorhips"
+echo "width_lo_error_ps = $&errorlops"
 echo "delay_ps = $&delayriseps"
 echo "delay_ps = $&delayfallps"
 echo "skew_ps = $&skewps"

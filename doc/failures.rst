@@ -51,132 +51,80 @@ Output balance of the push-pull d2c
    Fix: gains tuned at tt and ss. Mismatch samples will use part of the
    20 ps skew budget, which no row measures yet.
 
-Output stage (drvp, drvn, core)
--------------------------------
+Width distortion of isolated pulses in d2c, 8 ps budget
+   Cause, corners: at ss_cold the falling delay was 11.6 ps longer than the
+   rising one and the isolated low pulse lost 14.2 ps, while at ff the rising
+   delay was 6.9 ps longer (rx_d2c bench). Runs at single process, supply,
+   temperature and passive steps from tt put about 4 ps on each of supply
+   (1.08 against 1.32 V), temperature (-40 against 105 C), process (ss
+   against ff) and passives (wcs against bcs), all in the same direction:
+   less headroom slows the falling edge. The falling edge passes the PMOS
+   copy mirror, whose drain sits one NMOS Vgs above ground while its diode
+   sits at the full PMOS Vgs. With d held at mid-supply the copy gain was
+   0.72 at ff and 0.56 at ss_cold, against 1.34 and 1.23 for the pull-up
+   mirror and 2.17 and 2.07 for the NMOS sink mirror. A diagnostic run that
+   replaced the copy device by a behavioural current source cut the corner
+   spread of the isolated high width from 16 ps to 4 ps, so the copy mirror
+   sets the spread. The off diode also carried 81 uA at ff and 4 uA at
+   ss_cold, so each mirror turned on from a different point.
 
-Switch gate edges of 88 to 140 ps with two-stage drivers
-   Cause: the reader and one 8u/16u stage cannot feed a final driver large
-   enough for a 520 um PMOS switch. At ss the P gate edges stayed above
-   115 ps for every final driver from 40u/100u to 90u/220u, and the whole
-   macro's latency reached 597 ps at tt (typ bench), against 600 ps at every
-   corner.
-   Fix: two more taper stages in each driver chain (reader, 8u/16u, then
-   28u/56u and 90u/180u on the P side), which gives 26 to 44.6 ps edges at
-   tt and ss for 5.99 mW on VDD at tt (output bench). The extra stages cost
-   10 to 28 ps more delay than the sharper edges save.
+   Cause, mismatch: 3.5 to 4 ps sigma on each isolated width over the 8
+   samples. Gate-offset and length steps of one device at a time give
+   2.3 ps from threshold mismatch (the 8 um sink diode 1.5 ps, the 18 um sink
+   1.1 ps, the pair 0.8 ps each) and 2.6 ps from length mismatch, which the
+   kit draws as 2 nm a device whatever its width (the pull-up mirror 1.5 ps,
+   the copy 1.2 ps, the diodes 0.9 ps each). At 0.13 um only a longer
+   channel reduces the second part.
 
-Equal driver chains made the N side 21 ps fast
-   Cause: the N switch has about a third of the P switch's gate load.
-   Fix: the N chain is scaled down from stage 3, with a small dummy gate load
-   on its stage-2 output and a wide stage-4 pull-up to match both edges.
+   Fix, in part: a floor current of about 60 uA in each PMOS diode (3 um
+   NMOS from ``ibn``), with the pair widened from 16 um to 20 um. The
+   nominal corners now lie within 8.6 ps and ss_cold is 7 ps faster, but
+   the corner spread (about 16 ps) and the mismatch remain, so the budget
+   is still missed over the samples at tt, ss_cold and ff.
 
-Turn-on gate edges of 52 to 56 ps at ss
-   Cause: the gate-drain charge from a moving SW works against the pull that
-   turns each switch on.
-   Fix: that pull is the wide side of each final driver (190 um NMOS for the
-   P gate, 190 um PMOS for the N gate).
+   ======== ======================= ======================= ===================
+   corner   before: high, low (ps)  after: high, low (ps)   after, 8 samples
+   ======== ======================= ======================= ===================
+   tt       274.5, 280.8            272.9, 282.5            266.0 to 289.4
+   ss       279.7, 274.8            278.2, 277.0            270.2 to 284.9
+   ss_cold  286.4, 263.6            285.0, 270.2            268.1 to 286.9
+   ff       270.7, 284.7            269.2, 286.3            262.2 to 293.3
+   ======== ======================= ======================= ===================
 
-P and N chain delays drifting apart at ss
-   Cause: the P gate's turn-on plateau coincides with SW rising while the N
-   switch is still partly on, so the P delay depends on the N timing. With a
-   24 um NMOS in the N final driver the rising-edge skew moved from 2.5 ps at
-   tt to 5.9 ps at ss.
-   Fix: the N final driver's NMOS reduced to 22 um.
+   Before the change the 8 samples spanned 259.1 to 289.3 ps at ss_cold,
+   268.3 to 287.0 ps at tt, 271.4 to 283.4 ps at ss and 263.9 to 291.5 ps
+   at ff. Rising and falling delays went from 85.7 and 82.5 ps to 86.5 and
+   81.7 ps at tt, from 90.9 and 102.5 ps to 88.0 and 95.4 ps at ss_cold, and
+   from 82.5 and 75.6 ps to 83.8 and 75.2 ps at ff. Supply at tt went from
+   3.80 to 4.18 mW. The floor current in the sink mirror costs level at d:
+   its high level lies 46 mV under the supply at tt (27 mV before).
 
-Whole macro
------------
+   Attempts that were not kept, each on all four corners:
 
-Input-to-SW latency over 600 ps at ss and ss_cold
-   Cause: the path holds about thirteen inverting stages (receiver, d2c
-   mirrors, four nol stages, four driver stages and the final driver), at
-   45 to 70 ps each at 1.08 V. The typ bench measured 502 ps at tt and
-   709 ps at ss, where the 600 ps sampling window counts every bit as an
-   error.
-   Fix: not found yet. The receiver was cut from 150 ps to 85 ps and the
-   starved stage from about 104 ps to 61 ps, which took 95 ps off at tt.
-   The function row stays open at ss and ss_cold.
+   ====================================== =========================================
+   change                                 result
+   ====================================== =========================================
+   sink or pull-up mirror gain +-15%,     moves the centre by 9 to 12 ps, the
+   sink mirror half or twice the area     corner spread stays 14 to 18 ps
+   20 to 40 fF from ``up`` to ``sink``    spread 15 ps
+   resistor of 150 to 500 ohm in the      centre moves, spread unchanged, since
+   diode drains                           the drop grows with current at ff
+   every mirror at l = 0.26 um            mid-supply gain drift 19% against 29%,
+                                          but 170 ps delay at tt
+   second pair, folded into the NMOS      the sink current is the difference of
+   sink diode                             two currents, 30 ps for 20% of one
+   constant pull-down from ``ibn``        spread 13 to 44 ps, the d2c tail is in
+                                          triode at ss_cold
+   complementary second output averaged   worst 4.5 ps nominal, delay 106 ps at
+   onto d through an inverter             tt and 122 ps at ss_cold
+   PMOS with its gate at vss between the  worst 5.5 ps nominal and 11.6 ps over
+   pull-up and d (30 um, pull-up 32 um,   the samples, but 9 to 15 ps more
+   with the floor currents)               delay and d 68 mV under the supply
+   ====================================== =========================================
 
-Bias, trim and non-overlap (dac, nol)
--------------------------------------
+   The pass device weakens the pull-up at low supply, cold and slow by about
+   as much as the copy mirror weakens the pull-down, which is why it evens
+   out the corners. It was not kept because of its delay. The open cure is
+   a pull-down path that does not stack a PMOS and an NMOS Vgs, together
+   with longer mirror channels, at a delay no longer than today's.
 
-Release after the measured edges
-   Cause: the first bias-good delay released the forcing at 6.1 ns, after the
-   code-0 edges of the dac_nol bench.
-   Fix: a delay of about 2 ns, still after the bias settles.
-
-Kickback on the shared bias nodes
-   Cause: each starved edge coupled through the starving device onto the
-   iref and idac nodes, which sped that edge by about 13% and moved the next
-   edge from the same bias by about 5 ps.
-   Fix: 150 fF of cap_cmim on each bias node, with the unit current doubled
-   to 2 uA so that the bias still settles in about 2 ns.
-
-Width error of 13 ps at the reader outputs
-   Cause: the slow reads land in the nol's own 8u/16u stage on one path and
-   in the driver's 8u/16u stage on the other, so widths taken at the reader
-   outputs compare unlike loads.
-   Fix: widths are taken after the 8u/16u stage, with the next stage's gate
-   load in place.
-
-P forcing 300 ps after EN fell
-   Cause: five small gates between EN and the P forcing devices.
-   Fix: the P force comes from the buffered EN through one NAND with larger
-   EN buffers, about 130 ps.
-
-Block-bench measures read as figures
-   Cause: every meas line prints "name = value", and sign-off reads each such
-   line as a figure.
-   Fix: intermediate measures go to /dev/null.
-
-Isolated pulses shortened at ss and ss_cold
-   Cause: with a starved stage of about 104 ps the starved ramps take about
-   200 ps from rail to rail at ss_cold, close to the 278 ps bit, so isolated
-   high pulses through nol lost 30 to 130 ps and the falling-edge
-   non-overlap drifted by 32 ps at ss_cold (dac_nol bench).
-   Fix: the starved stage halved to about 52 ps, with binary trim units three
-   times the base unit so that code 15 still reaches 30 ps.
-
-Trim search stopping in overlap
-   Cause: the VDDPA current falls only 0.1 to 0.3% per ps of non-overlap, so
-   with steps of 2 to 5 ps the first step under 1% came at code 3, about
-   1 ps of non-overlap, and the trimmed efficiency lay 2.96 points below the
-   sweep's best (cw bench at tt, first-cut blocks).
-   Fix, in part: binary trim units three times the base unit. At tt the
-   search now stops at code 2, 7.2 to 7.5 ps (cw bench, signoff sim at tt).
-   Over the 8 mismatch samples of each corner the trimmed non-overlap still
-   spans -4.3 to 19 ps, because the two SW edges part by up to 15 ps in a
-   sample, and the efficiency keeps rising with non-overlap up to code 15,
-   so the trimmed code lies 0.1 to 3.9 points below the sweep's best. Both
-   rows stay open.
-
-Benches
--------
-
-Enable bench stalling at ss
-   Cause: with a 1 ps step limit ngspice stopped at 9.94 ns, at an input
-   edge, with "timestep too small" on the VSSPA source branch. Looser
-   tolerances, gmin and a lower integration order did not help.
-   Fix: a 0.5 ps step limit in the enable bench.
-
-Enable peak current set by normal switching
-   Cause: charging the 0.58 pF switch node through the PMOS switch draws 44
-   to 49 mA from VDDPA at tt on every rising SW edge, so the VDDPA peak over
-   the EN edges cannot tell shoot-through from normal switching.
-   Fix: none for the figure, which stays listed. The enable bench also
-   prints shoot_ma, the current through both switches at once, which shows
-   shoot-through alone.
-
-Edge time of 588 ps at ff in the output bench
-   Cause: the SW rise lifts the idle N gate to 0.134 V, just over its 10%
-   level, and the measurement fired on that bump.
-   Fix: each edge is timed from 60 ps before its own 50% crossing.
-
-Negative delays in the output bench
-   Cause: edge searches started 7.5 ps after an input edge, so they caught the
-   next edge a period later.
-   Fix: the searches start 80 ps earlier, where no node is switching.
-
-typ bench sampling past the end of the run
-   Cause: the last bits were sampled at their input time plus the latency,
-   which lay after the 30.3 ns stop.
-   Fix: the run stops at 31 ns, leaving room for a 600 ps latency.
