@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable
+.PHONY: typ test unit signoff stimulus cw pulse enable crossings
 
 # Whole macro at typical, code 8, preamble then 1100
 typ:
@@ -15,6 +15,15 @@ cw pulse enable:
 
 stimulus:
 	tclsh scripts/stimulus.tcl
+
+# Block benches at the crossings of the specification's ranges, outside CI.
+# The tables for doc/crossings.rst are written to build/crossings/tables.rst.
+CROSSINGS := ss_low_cold,ff_low_hot,ss_bcs,ff_wcs
+crossings:
+	signoff sim crossings/crossings.toml rx_d2c dac_nol output \
+		--corner $(CROSSINGS) -j 3 --out build/crossings
+	tclsh scripts/crossings.tcl build/crossings > build/crossings/tables.rst
+	cat build/crossings/tables.rst
 
 unit:
 	tclsh tests/all.tcl
