@@ -118,8 +118,8 @@ Width distortion of isolated pulses in d2c, 8 ps budget
    complementary second output averaged   worst 4.5 ps nominal, delay 106 ps at
    onto d through an inverter             tt and 122 ps at ss_cold
    PMOS with its gate at vss between the  worst 5.5 ps nominal and 11.6 ps over
-   pull-up and d (30 um, pull-up 32 um,   the samples, but 9 to 15 ps more
-   with the floor currents)               delay and d 68 mV under the supply
+   pull-up and d (30 um, pull-up 32 um,   the samples, but 8 to 16 ps more
+   with the floor currents)               delay and d 67 mV under 1.2 V at tt
    ====================================== =========================================
 
    The pass device weakens the pull-up at low supply, cold and slow by about
@@ -128,3 +128,132 @@ Width distortion of isolated pulses in d2c, 8 ps budget
    a pull-down path that does not stack a PMOS and an NMOS Vgs, together
    with longer mirror channels, at a delay no longer than today's.
 
+Output stage (drvp, drvn, core)
+-------------------------------
+
+Switch gate edges of 88 to 140 ps with two-stage drivers
+   Cause: the reader and one 8u/16u stage cannot feed a final driver large
+   enough for a 520 um PMOS switch. At ss the P gate edges stayed above
+   115 ps for every final driver from 40u/100u to 90u/220u, and the whole
+   macro's latency reached 597 ps at tt (typ bench), against 600 ps at every
+   corner.
+   Fix: two more taper stages in each driver chain (reader, 8u/16u, then
+   28u/56u and 90u/180u on the P side), which gives 26 to 44.6 ps edges at
+   tt and ss for 5.99 mW on VDD at tt (output bench). The extra stages cost
+   10 to 28 ps more delay than the sharper edges save.
+
+Equal driver chains made the N side 21 ps fast
+   Cause: the N switch has about a third of the P switch's gate load.
+   Fix: the N chain is scaled down from stage 3, with a small dummy gate load
+   on its stage-2 output and a wide stage-4 pull-up to match both edges.
+
+Turn-on gate edges of 52 to 56 ps at ss
+   Cause: the gate-drain charge from a moving SW works against the pull that
+   turns each switch on.
+   Fix: that pull is the wide side of each final driver (190 um NMOS for the
+   P gate, 190 um PMOS for the N gate).
+
+P and N chain delays drifting apart at ss
+   Cause: the P gate's turn-on plateau coincides with SW rising while the N
+   switch is still partly on, so the P delay depends on the N timing. With a
+   24 um NMOS in the N final driver the rising-edge skew moved from 2.5 ps at
+   tt to 5.9 ps at ss.
+   Fix: the N final driver's NMOS reduced to 22 um.
+
+Whole macro
+-----------
+
+Input-to-SW latency over 600 ps at ss and ss_cold
+   Cause: the path holds about thirteen inverting stages (receiver, d2c
+   mirrors, four nol stages, four driver stages and the final driver), at
+   45 to 70 ps each at 1.08 V. The typ bench measured 502 ps at tt and
+   709 ps at ss, where the 600 ps sampling window counts every bit as an
+   error.
+   Fix: not found yet. The receiver was cut from 150 ps to 85 ps and the
+   starved stage from about 104 ps to 61 ps, which took 95 ps off at tt.
+   The function row stays open at ss and ss_cold.
+
+Bias, trim and non-overlap (dac, nol)
+-------------------------------------
+
+Release after the measured edges
+   Cause: the first bias-good delay released the forcing at 6.1 ns, after the
+   code-0 edges of the dac_nol bench.
+   Fix: a delay of about 2 ns, still after the bias settles.
+
+Kickback on the shared bias nodes
+   Cause: each starved edge coupled through the starving device onto the
+   iref and idac nodes, which sped that edge by about 13% and moved the next
+   edge from the same bias by about 5 ps.
+   Fix: 150 fF of cap_cmim on each bias node, with the unit current doubled
+   to 2 uA so that the bias still settles in about 2 ns.
+
+Width error of 13 ps at the reader outputs
+   Cause: the slow reads land in the nol's own 8u/16u stage on one path and
+   in the driver's 8u/16u stage on the other, so widths taken at the reader
+   outputs compare unlike loads.
+   Fix: widths are taken after the 8u/16u stage, with the next stage's gate
+   load in place.
+
+P forcing 300 ps after EN fell
+   Cause: five small gates between EN and the P forcing devices.
+   Fix: the P force comes from the buffered EN through one NAND with larger
+   EN buffers, about 130 ps.
+
+Block-bench measures read as figures
+   Cause: every meas line prints "name = value", and sign-off reads each such
+   line as a figure.
+   Fix: intermediate measures go to /dev/null.
+
+Isolated pulses shortened at ss and ss_cold
+   Cause: with a starved stage of about 104 ps the starved ramps take about
+   200 ps from rail to rail at ss_cold, close to the 278 ps bit, so isolated
+   high pulses through nol lost 30 to 130 ps and the falling-edge
+   non-overlap drifted by 32 ps at ss_cold (dac_nol bench).
+   Fix: the starved stage halved to about 52 ps, with binary trim units three
+   times the base unit so that code 15 still reaches 30 ps.
+
+Trim search stopping in overlap
+   Cause: the VDDPA current falls only 0.1 to 0.3% per ps of non-overlap, so
+   with steps of 2 to 5 ps the first step under 1% came at code 3, about
+   1 ps of non-overlap, and the trimmed efficiency lay 2.96 points below the
+   sweep's best (cw bench at tt, first-cut blocks).
+   Fix, in part: binary trim units three times the base unit. At tt the
+   search now stops at code 2, 7.2 to 7.5 ps (cw bench, signoff sim at tt).
+   Over the 8 mismatch samples of each corner the trimmed non-overlap still
+   spans -4.3 to 19 ps, because the two SW edges part by up to 15 ps in a
+   sample, and the efficiency keeps rising with non-overlap up to code 15,
+   so the trimmed code lies 0.1 to 3.9 points below the sweep's best. Both
+   rows stay open.
+
+Benches
+-------
+
+Enable bench stalling at ss
+   Cause: with a 1 ps step limit ngspice stopped at 9.94 ns, at an input
+   edge, with "timestep too small" on the VSSPA source branch. Looser
+   tolerances, gmin and a lower integration order did not help.
+   Fix: a 0.5 ps step limit in the enable bench.
+
+Enable peak current set by normal switching
+   Cause: charging the 0.58 pF switch node through the PMOS switch draws 44
+   to 49 mA from VDDPA at tt on every rising SW edge, so the VDDPA peak over
+   the EN edges cannot tell shoot-through from normal switching.
+   Fix: none for the figure, which stays listed. The enable bench also
+   prints shoot_ma, the current through both switches at once, which shows
+   shoot-through alone.
+
+Edge time of 588 ps at ff in the output bench
+   Cause: the SW rise lifts the idle N gate to 0.134 V, just over its 10%
+   level, and the measurement fired on that bump.
+   Fix: each edge is timed from 60 ps before its own 50% crossing.
+
+Negative delays in the output bench
+   Cause: edge searches started 7.5 ps after an input edge, so they caught the
+   next edge a period later.
+   Fix: the searches start 80 ps earlier, where no node is switching.
+
+typ bench sampling past the end of the run
+   Cause: the last bits were sampled at their input time plus the latency,
+   which lay after the 30.3 ns stop.
+   Fix: the run stops at 31 ns, leaving room for a 600 ps latency.
