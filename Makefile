@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable core core-gds core-png
+.PHONY: typ test unit signoff stimulus cw pulse enable core core-gds core-png crossings
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -35,6 +35,15 @@ core-gds:
 
 core-png: core-gds
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/core.gds doc/core_layout.png
+
+# Block benches at the crossings of the specification's ranges, outside CI.
+# The tables for doc/crossings.rst are written to build/crossings/tables.rst.
+CROSSINGS := ss_low_cold,ff_low_hot,ss_bcs,ff_wcs
+crossings:
+	signoff sim crossings/crossings.toml rx_d2c dac_nol output \
+		--corner $(CROSSINGS) -j 3 --out build/crossings
+	tclsh scripts/crossings.tcl build/crossings > build/crossings/tables.rst
+	cat build/crossings/tables.rst
 
 unit:
 	tclsh tests/all.tcl

@@ -51,6 +51,83 @@ Output balance of the push-pull d2c
    Fix: gains tuned at tt and ss. Mismatch samples will use part of the
    20 ps skew budget, which no row measures yet.
 
+Width distortion of isolated pulses in d2c, 8 ps budget
+   Cause, corners: at ss_cold the falling delay was 11.6 ps longer than the
+   rising one and the isolated low pulse lost 14.2 ps, while at ff the rising
+   delay was 6.9 ps longer (rx_d2c bench). Runs at single process, supply,
+   temperature and passive steps from tt put about 4 ps on each of supply
+   (1.08 against 1.32 V), temperature (-40 against 105 C), process (ss
+   against ff) and passives (wcs against bcs), all in the same direction:
+   less headroom slows the falling edge. The falling edge passes the PMOS
+   copy mirror, whose drain sits one NMOS Vgs above ground while its diode
+   sits at the full PMOS Vgs. With d held at mid-supply the copy gain was
+   0.72 at ff and 0.56 at ss_cold, against 1.34 and 1.23 for the pull-up
+   mirror and 2.17 and 2.07 for the NMOS sink mirror. A diagnostic run that
+   replaced the copy device by a behavioural current source cut the corner
+   spread of the isolated high width from 16 ps to 4 ps, so the copy mirror
+   sets the spread. The off diode also carried 81 uA at ff and 4 uA at
+   ss_cold, so each mirror turned on from a different point.
+
+   Cause, mismatch: 3.5 to 4 ps sigma on each isolated width over the 8
+   samples. Gate-offset and length steps of one device at a time give
+   2.3 ps from threshold mismatch (the 8 um sink diode 1.5 ps, the 18 um sink
+   1.1 ps, the pair 0.8 ps each) and 2.6 ps from length mismatch, which the
+   kit draws as 2 nm a device whatever its width (the pull-up mirror 1.5 ps,
+   the copy 1.2 ps, the diodes 0.9 ps each). At 0.13 um only a longer
+   channel reduces the second part.
+
+   Fix, in part: a floor current of about 60 uA in each PMOS diode (3 um
+   NMOS from ``ibn``), with the pair widened from 16 um to 20 um. The
+   nominal corners now lie within 8.6 ps and ss_cold is 7 ps faster, but
+   the corner spread (about 16 ps) and the mismatch remain, so the budget
+   is still missed over the samples at tt, ss_cold and ff.
+
+   ======== ======================= ======================= ===================
+   corner   before: high, low (ps)  after: high, low (ps)   after, 8 samples
+   ======== ======================= ======================= ===================
+   tt       274.5, 280.8            272.9, 282.5            266.0 to 289.4
+   ss       279.7, 274.8            278.2, 277.0            270.2 to 284.9
+   ss_cold  286.4, 263.6            285.0, 270.2            268.1 to 286.9
+   ff       270.7, 284.7            269.2, 286.3            262.2 to 293.3
+   ======== ======================= ======================= ===================
+
+   Before the change the 8 samples spanned 259.1 to 289.3 ps at ss_cold,
+   268.3 to 287.0 ps at tt, 271.4 to 283.4 ps at ss and 263.9 to 291.5 ps
+   at ff. Rising and falling delays went from 85.7 and 82.5 ps to 86.5 and
+   81.7 ps at tt, from 90.9 and 102.5 ps to 88.0 and 95.4 ps at ss_cold, and
+   from 82.5 and 75.6 ps to 83.8 and 75.2 ps at ff. Supply at tt went from
+   3.80 to 4.18 mW. The floor current in the sink mirror costs level at d:
+   its high level lies 46 mV under the supply at tt (27 mV before).
+
+   Attempts that were not kept, each on all four corners:
+
+   ====================================== =========================================
+   change                                 result
+   ====================================== =========================================
+   sink or pull-up mirror gain +-15%,     moves the centre by 9 to 12 ps, the
+   sink mirror half or twice the area     corner spread stays 14 to 18 ps
+   20 to 40 fF from ``up`` to ``sink``    spread 15 ps
+   resistor of 150 to 500 ohm in the      centre moves, spread unchanged, since
+   diode drains                           the drop grows with current at ff
+   every mirror at l = 0.26 um            mid-supply gain drift 19% against 29%,
+                                          but 170 ps delay at tt
+   second pair, folded into the NMOS      the sink current is the difference of
+   sink diode                             two currents, 30 ps for 20% of one
+   constant pull-down from ``ibn``        spread 13 to 44 ps, the d2c tail is in
+                                          triode at ss_cold
+   complementary second output averaged   worst 4.5 ps nominal, delay 106 ps at
+   onto d through an inverter             tt and 122 ps at ss_cold
+   PMOS with its gate at vss between the  worst 5.5 ps nominal and 11.6 ps over
+   pull-up and d (30 um, pull-up 32 um,   the samples, but 8 to 16 ps more
+   with the floor currents)               delay and d 67 mV under 1.2 V at tt
+   ====================================== =========================================
+
+   The pass device weakens the pull-up at low supply, cold and slow by about
+   as much as the copy mirror weakens the pull-down, which is why it evens
+   out the corners. It was not kept because of its delay. The open cure is
+   a pull-down path that does not stack a PMOS and an NMOS Vgs, together
+   with longer mirror channels, at a delay no longer than today's.
+
 Output stage (drvp, drvn, core)
 -------------------------------
 
