@@ -13,15 +13,16 @@ vhalf half 0 {vdd/2}
 ibias ibias 0 10u
 rbias ibias 0 1meg
 
-* EN low until 2 ns, high until 20 ns
-ven enpin 0 pwl(0 0 2n 0 2.05n {vdd} 20n {vdd} 20.05n 0)
+* EN low until 0.5 ns, high until 25 ns. The bias lines take about 7 ns to
+* settle after EN rises, so the first measured word starts at 10.25 ns.
+ven enpin 0 pwl(0 0 0.5n 0 0.55n {vdd} 25n {vdd} 25.05n 0)
 ren enpin en 1k
 
-* code 0, code 8 from 10.25 ns, code 15 from 15.25 ns
-vt0 t0pin 0 pwl(0 0 15.25n 0 15.3n {vdd})
-vt1 t1pin 0 pwl(0 0 15.25n 0 15.3n {vdd})
-vt2 t2pin 0 pwl(0 0 15.25n 0 15.3n {vdd})
-vt3 t3pin 0 pwl(0 0 10.25n 0 10.3n {vdd})
+* code 0, code 8 from 15.25 ns, code 15 from 20.25 ns
+vt0 t0pin 0 pwl(0 0 20.25n 0 20.3n {vdd})
+vt1 t1pin 0 pwl(0 0 20.25n 0 20.3n {vdd})
+vt2 t2pin 0 pwl(0 0 20.25n 0 20.3n {vdd})
+vt3 t3pin 0 pwl(0 0 15.25n 0 15.3n {vdd})
 rt0 t0pin trim0 1k
 rt1 t1pin trim1 1k
 rt2 t2pin trim2 1k
@@ -73,7 +74,7 @@ set num_threads=1
 save v(half) v(d) v(sp) v(sn) v(rp) v(rn) v(qp) v(qn) v(iref) v(xnol.ap) v(xnol.an)
 + v(xnol.cp) v(xnol.cn)
 + v(xnol.dis_p) v(xnol.dis_n) i(vdac) i(vnol)
-tran 1p 23n
+tran 1p 28n
 
 * meas prints its own lines; they go to /dev/null so that only the figures below are read
 
@@ -85,7 +86,7 @@ let h90 = 1.8*h
 * non-overlap and isolated pulses, word k holds code 0, 8, 15
 * Widths are taken after the 8u/16u stages, where the slow reads of both paths have
 * passed the same kind of stage.
-let k = 1
+let k = 2
 foreach code 0 8 15
   let w = 0.25e-9 + 5.00004e-9*k
   let a1 = w + 3*tbit - 60e-12
@@ -129,14 +130,14 @@ foreach code 0 8 15
 end
 
 * starved stage 1 of the P path at I_ref
-let a1 = 0.25e-9 + 5.00004e-9 + 3*tbit - 60e-12
+let a1 = 0.25e-9 + 2*5.00004e-9 + 3*tbit - 60e-12
 meas tran d_r1 when v(d)=$&h rise=1 td=$&a1 > /dev/null
 meas tran ap_fall when v(xnol.ap)=$&h fall=1 td=$&a1 > /dev/null
 let starved = (ap_fall - d_r1)*1e12
 echo "starved_delay_ps = $&starved"
 
 * d to sp and sn, turn-on edges at code 8
-let a1 = 0.25e-9 + 2*5.00004e-9 + 3*tbit - 60e-12
+let a1 = 0.25e-9 + 3*5.00004e-9 + 3*tbit - 60e-12
 let a2 = a1 + tbit
 meas tran d_r1 when v(d)=$&h rise=1 td=$&a1 > /dev/null
 meas tran d_f1 when v(d)=$&h fall=1 td=$&a2 > /dev/null
@@ -148,8 +149,8 @@ echo "delay_p_on_ps = $&delay_p"
 echo "delay_n_on_ps = $&delay_n"
 
 * supply, dac and nol while enabled
-meas tran idac_avg avg i(vdac) from=6n to=20n > /dev/null
-meas tran inol_avg avg i(vnol) from=6n to=20n > /dev/null
+meas tran idac_avg avg i(vdac) from=11n to=25n > /dev/null
+meas tran inol_avg avg i(vnol) from=11n to=25n > /dev/null
 let dac_mw = -idac_avg*vsupply*1e3
 let nol_mw = -inol_avg*vsupply*1e3
 let supply_mw = dac_mw + nol_mw
@@ -157,13 +158,14 @@ echo "dac_mw = $&dac_mw"
 echo "nol_mw = $&nol_mw"
 echo "supply_mw = $&supply_mw"
 
-* enable sequencing at the forcing gates
-meas tran n_release when v(xnol.dis_n)=$&h fall=1 td=2n > /dev/null
-meas tran p_release when v(xnol.dis_p)=$&h fall=1 td=2n > /dev/null
-meas tran p_force when v(xnol.dis_p)=$&h rise=1 td=20n > /dev/null
-meas tran n_force when v(xnol.dis_n)=$&h rise=1 td=20n > /dev/null
-let n_release_ns = n_release*1e9
-let p_release_ns = p_release*1e9
+* enable sequencing at the forcing gates, release times from the EN edge
+let en_rise = 0.525e-9
+meas tran n_release when v(xnol.dis_n)=$&h fall=1 td=0.5n > /dev/null
+meas tran p_release when v(xnol.dis_p)=$&h fall=1 td=0.5n > /dev/null
+meas tran p_force when v(xnol.dis_p)=$&h rise=1 td=25n > /dev/null
+meas tran n_force when v(xnol.dis_n)=$&h rise=1 td=25n > /dev/null
+let n_release_ns = (n_release - en_rise)*1e9
+let p_release_ns = (p_release - en_rise)*1e9
 let p_force_ns = p_force*1e9
 let n_force_ns = n_force*1e9
 let release_gap_ps = (p_release - n_release)*1e12
@@ -176,19 +178,19 @@ echo "n_force_ns = $&n_force_ns"
 echo "force_gap_ps = $&force_gap_ps"
 
 * bias settled to 1% after EN rise
-meas tran iref_final find v(iref) at=9n > /dev/null
+meas tran iref_final find v(iref) at=14n > /dev/null
 let iref_good = 0.99*iref_final
-meas tran bias_good when v(iref)=$&iref_good rise=1 td=2n > /dev/null
-let bias_good_ns = bias_good*1e9
+meas tran bias_good when v(iref)=$&iref_good rise=1 td=0.5n > /dev/null
+let bias_good_ns = (bias_good - en_rise)*1e9
 echo "bias_good_ns = $&bias_good_ns"
 
 * held states while EN is low
-meas tran sp_low_max max v(sp) from=0.5n to=1.95n > /dev/null
-meas tran sn_low_max max v(sn) from=0.5n to=1.95n > /dev/null
-meas tran ap_high_min min v(xnol.ap) from=0.5n to=1.95n > /dev/null
-meas tran an_high_min min v(xnol.an) from=0.5n to=1.95n > /dev/null
-meas tran sp_off_max max v(sp) from=21.5n to=23n > /dev/null
-meas tran sn_off_max max v(sn) from=21.5n to=23n > /dev/null
+meas tran sp_low_max max v(sp) from=0.1n to=0.45n > /dev/null
+meas tran sn_low_max max v(sn) from=0.1n to=0.45n > /dev/null
+meas tran ap_high_min min v(xnol.ap) from=0.1n to=0.45n > /dev/null
+meas tran an_high_min min v(xnol.an) from=0.1n to=0.45n > /dev/null
+meas tran sp_off_max max v(sp) from=26.5n to=28n > /dev/null
+meas tran sn_off_max max v(sn) from=26.5n to=28n > /dev/null
 echo "sp_max_disabled_v = $&sp_low_max"
 echo "sn_max_disabled_v = $&sn_low_max"
 echo "ap_min_disabled_v = $&ap_high_min"

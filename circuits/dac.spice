@@ -4,10 +4,6 @@
 * Every mirror device is built of one PMOS finger, w=0.3u l=0.3u, which carries
 * 2 uA (one unit) at 10 uA IBIAS. Weights are finger counts, never m.
 
-* Fingers in one binary trim unit. At 3 the trim steps are large enough for the
-* supply-current search; the trim switches below are sized for 3.
-.param trim_unit=3
-
 * pin buffers
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the 1 kohm pin
 xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
@@ -31,21 +27,22 @@ xreplica ibias vss diode vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 $ EN switch densit
 
 * reference branch, 32 units
 xref refm ibias vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=32 $ 64 uA
-xrefen iref enb refm vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ EN switch, same as xdacen
+xrefen iref enb refm vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ EN switch
 
-* trim branch, 30 base units
-xbase dacm ibias vdd vdd sg13_lv_pmos w=9u l=0.3u ng=30 $ 60 uA
-
-* binary units, trim3 is the MSB
-xbit0 bit0 ibias vdd vdd sg13_lv_pmos w={0.3u*trim_unit} l=0.3u ng={trim_unit} $ 1 unit
-xbit1 bit1 ibias vdd vdd sg13_lv_pmos w={0.6u*trim_unit} l=0.3u ng={2*trim_unit} $ 2 units
-xbit2 bit2 ibias vdd vdd sg13_lv_pmos w={1.2u*trim_unit} l=0.3u ng={4*trim_unit} $ 4 units
-xbit3 bit3 ibias vdd vdd sg13_lv_pmos w={2.4u*trim_unit} l=0.3u ng={8*trim_unit} $ 8 units
-xsw0 dacm trimb0 bit0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ 6 uA per um in every switch, so the drops match
-xsw1 dacm trimb1 bit1 vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xsw2 dacm trimb2 bit2 vdd sg13_lv_pmos w=4u l=0.13u ng=4
-xsw3 dacm trimb3 bit3 vdd sg13_lv_pmos w=8u l=0.13u ng=8
-xdacen idac enb dacm vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ wide, so dacm rises little up to 150 uA
+* trim branch
+* The non-overlap goes as the difference of 1/iref and 1/idac, so a base of 18
+* units and binary steps of 15 give large steps through the overlap and a flat
+* top: idac runs from 0.56 to 7.6 times iref.
+xbase dacm ibias vdd vdd sg13_lv_pmos w=5.4u l=0.3u ng=18 $ 36 uA
+xbit0 bit0 ibias vdd vdd sg13_lv_pmos w=4.5u l=0.3u ng=15 $ 30 uA
+xbit1 bit1 ibias vdd vdd sg13_lv_pmos w=9u l=0.3u ng=30
+xbit2 bit2 ibias vdd vdd sg13_lv_pmos w=18u l=0.3u ng=60
+xbit3 bit3 ibias vdd vdd sg13_lv_pmos w=36u l=0.3u ng=120
+xsw0 dacm trimb0 bit0 vdd sg13_lv_pmos w=5u l=0.13u ng=5 $ 6 uA per um in every switch, so the drops match
+xsw1 dacm trimb1 bit1 vdd sg13_lv_pmos w=10u l=0.13u ng=10
+xsw2 dacm trimb2 bit2 vdd sg13_lv_pmos w=20u l=0.13u ng=20
+xsw3 dacm trimb3 bit3 vdd sg13_lv_pmos w=40u l=0.13u ng=40
+xdacen idac enb dacm vdd sg13_lv_pmos w=40u l=0.13u ng=20 $ wide, so dacm rises little up to 486 uA
 
 * receiver tails, 20 uA each
 xrx rxm ibias vdd vdd sg13_lv_pmos w=3u l=0.3u ng=10 $ 10 units

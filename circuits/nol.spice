@@ -2,21 +2,36 @@
 .subckt nol d en iref idac sp sn vdd vss
 
 * bias diodes
-* Starving fingers are 0.43u/0.13u, four per diode finger. The short length keeps
-* the tail node small: the charge it takes from the starved node at the start of
-* each edge depends on thresholds and made the non-overlap drift 11% at ss_cold
-* with 0.3u fingers.
-xdref iref iref vss vss sg13_lv_nmos w=3.44u l=0.13u ng=8 $ 64 uA from the dac
-xddac idac idac vss vss sg13_lv_nmos w=3.44u l=0.13u ng=8 $ 60 to 150 uA from the dac
-* Decoupling keeps the kick from one starved edge off the next edge on the same
-* bias. Larger caps hold off the bias for longer after EN rises.
-xcref iref vss cap_cmim w=10u l=10u $ about 150 fF, settles about 2 ns after EN rises
-xcdac idac vss cap_cmim w=10u l=10u $ same as iref, so both settle alike
+* Long fingers for matching, the 2 nm length error being 0.8% at 0.26 um. Each
+* diode drives two starving devices, one in each path.
+xdref iref iref vss vss sg13_lv_nmos w=5u l=0.26u ng=5 $ 1:12 to the starving devices, 64 uA in
+xddac idac idac vss vss sg13_lv_nmos w=5u l=0.26u ng=5 $ 36 to 486 uA in
+* Every starved edge kicks its bias line through the starving device as the
+* tail node falls at the end of the ramp. With 150 fF the lines rippled by
+* 47 mV over a 1100 period, so the rising and falling edges saw different
+* currents. 0.6 pF holds the ripple near 23 mV, and 1.4 pF (12 mV) took over
+* 8 ns to settle after EN rose.
+xcref iref vss cap_cmim w=20u l=20u $ about 0.6 pF
+xcdac idac vss cap_cmim w=20u l=20u $ same as iref, so both settle alike
+
+* Every starved stage steers its starving current rather than switching it.
+* While the stage input is low, the current flows from vdd through the steering
+* device, which holds the tail node where the switch will hold it, so the
+* large starving device dumps no tail charge into the starved node. The
+* steering gate is the stage input through a local inverter of one size.
+*
+* The plain pull-ups that turn a switch on (P stage 4, N stage 1) are 1.7u
+* against 2u on the turn-off side. That delays both turn-on edges by about
+* 8 ps at every code, which lifts the trim curve so that the supply-current
+* search stops near 14 ps rather than 6 ps (cw sweep at tt).
 
 * P path, stage 1 starved from iref
+xp0n dp d vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ steering inverter
+xp0p dp d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xp1p ap d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ small, the starved node carries little else
-xp1n ap d tp1 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ stays in triode above the starving device
-xp1s tp1 iref vss vss sg13_lv_nmos w=12.04u l=0.13u ng=28 $ 3.5 times the diode, code 15 near 34 ps at tt, so at least 30 ps at ss and ff
+xp1n ap d tp1 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ limits the current at high codes, which flattens the top of the trim curve
+xp1x vdd dp tp1 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ same as the switch, so the tail stays put
+xp1s tp1 iref vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ 768 uA at iref, a starved ramp of about 28 ps
 cwp ap vss 2f $ wire estimate, as on sp and sn at the top level
 
 * P path, reader and plain stage
@@ -26,14 +41,20 @@ xp3n cp bp vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ reader load stage
 xp3p cp bp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ reader load stage
 
 * P path, stage 4 starved from idac
-xp4p sp cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ same cell as stage 1
-xp4n sp cp tp4 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ same cell as stage 1
-xp4s tp4 idac vss vss sg13_lv_nmos w=12.04u l=0.13u ng=28 $ same ratio as stage 1
+xp5n cpb cp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ steering inverter
+xp5p cpb cp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xp4p sp cp vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=2 $ turn-on pull-up
+xp4n sp cp tp4 vss sg13_lv_nmos w=3u l=0.13u ng=3
+xp4x vdd cpb tp4 vss sg13_lv_nmos w=3u l=0.13u ng=3
+xp4s tp4 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ same as P stage 1
 
 * N path, stage 1 starved from idac
-xn1p an d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ same cell as P stage 1
-xn1n an d tn1 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ same cell as P stage 1
-xn1s tn1 idac vss vss sg13_lv_nmos w=12.04u l=0.13u ng=28 $ same ratio as P stage 1
+xn0n dn d vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ same cell as P stage 1
+xn0p dn d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn1p an d vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=2 $ turn-on pull-up
+xn1n an d tn1 vss sg13_lv_nmos w=3u l=0.13u ng=3
+xn1x vdd dn tn1 vss sg13_lv_nmos w=3u l=0.13u ng=3
+xn1s tn1 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ same as P stage 1
 cwn an vss 2f $ wire estimate, as on sp and sn at the top level
 
 * N path, reader and plain stage
@@ -43,9 +64,12 @@ xn3n cn bn vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ reader load stage
 xn3p cn bn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ reader load stage
 
 * N path, stage 4 starved from iref
-xn4p sn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ same cell as P stage 1
-xn4n sn cn tn4 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ same cell as P stage 1
-xn4s tn4 iref vss vss sg13_lv_nmos w=12.04u l=0.13u ng=28 $ same ratio as P stage 1
+xn5n cnb cn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ same cell as P stage 1
+xn5p cnb cn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn4p sn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xn4n sn cn tn4 vss sg13_lv_nmos w=3u l=0.13u ng=3
+xn4x vdd cnb tn4 vss sg13_lv_nmos w=3u l=0.13u ng=3
+xn4s tn4 iref vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ same as P stage 1
 
 * forcing
 * Stage 1 nodes are pulled high and sp, sn low, which is the d = 0 state of both
@@ -67,8 +91,8 @@ xe2n ena enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the P force gate di
 xe2p ena enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * bias-good delay
-* About 2 ns after EN rises, once iref and idac have settled into their caps
-xr1 ena rc1 vss rppd w=0.5u l=24u $ about 12 kohm
+* About 4 ns after EN rises, once iref and idac have settled into their caps
+xr1 ena rc1 vss rppd w=0.5u l=48u $ about 24 kohm
 xc1 rc1 vss cap_cmim w=10u l=10u $ about 150 fF
 xd1n rc1b rc1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, the slow input costs little crowbar
 xd1p rc1b rc1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
