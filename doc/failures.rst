@@ -160,6 +160,78 @@ P and N chain delays drifting apart at ss
    tt to 5.9 ps at ss.
    Fix: the N final driver's NMOS reduced to 22 um.
 
+P and N chains parted by the extracted core
+   Cause: the core's extracted input bars add about 77 fF on the P final
+   driver's input and 36 fF on the N one, so chains matched on the schematic
+   no longer matched. With the extracted core the output bench gave skews
+   (P delay minus N delay, rise/fall) of -0.78/-3.42 ps at tt, -2.62/-5.71
+   at ss, -1.88/-6.73 at ss_cold and -0.91/-1.29 at ff, and the N gate fall
+   at ss took 45.6 ps.
+   Fix: drvn re-tapered. The stage-2 dummies are gone, stage 2 is 6u/12u,
+   stage 3 20u/44u and stage 4 50u/240u. The skews are now 0.13/0.18 ps at
+   tt, -0.56/-1.07 at ss, -0.66/-0.79 at ss_cold and 0.47/1.17 at ff, every
+   gate edge at ss is 43.2 ps or less, and VDD takes 5.53 mW at tt against
+   5.42 mW before. Drain efficiency is 74.49% against 74.53%, and the chain
+   delays are unchanged within 4 ps. The weights were found from one-step
+   changes of each N width at all four corners. A first solve that cut the
+   stage-3 NMOS to 13u slowed the N rising edge by 13 ps at tt and 24 ps at
+   ss, with 50 ps N gate falls at ss.
+   The cw bench at tt on this drvn stops the trim search at code 1, with
+   1.35 and 2.74 ps of non-overlap, 6.33 dBm, 74.08% drain efficiency and
+   16.15 mW in all, so the non-overlap row stays open.
+
+Skew spread of 2.8 to 3.3 ps sigma between the chains
+   Cause: over the 8 tt samples of the output bench the skew had a sigma of
+   2.85 ps on the rising edge and 3.31 ps on the falling edge. The worst
+   sample read -10.2 ps, and the two edges of one sample parted with a sigma
+   of 5.9 ps, because a chain that is slow on one edge adds to one
+   non-overlap and takes from the other. To find the devices we perturbed
+   each one in a nominal tt run by one sigma of threshold (a gate offset),
+   of length (2 nm) and of mobility, and summed the squares. That estimate
+   (2.89/3.49 ps) agrees with the samples. It shows that the PMOS length
+   error sets most of it. At minimum length a 2 nm error moves the PMOS
+   current by 2.5% (0.3% for the NMOS, whose threshold term dominates), and
+   every stage led by a PMOS carries about 3% of its delay. The reader adds
+   1.10/1.55 ps for each chain at its 8u/16u load.
+   Fix, in part: the drvn re-taper above. Its stage 3 now drives a fanout of
+   about 5 instead of 5.4 with a stronger pull-up, and the lighter stage 2
+   eases the reader. The 8-sample sigma is 2.48/2.61 ps, the worst sample
+   4.0/-4.2 ps, and the rise-minus-fall sigma 4.4 ps. The target of about
+   1.5 ps is not met. Attempts, each with the estimate of one chain
+   (P chain at first 2.15/2.28 ps):
+
+   ============================================== ============ ==================
+   Change                                         Estimate, ps Other effect
+   ============================================== ============ ==================
+   PMOS 0.15u in stage 2, 0.18u in stages 3 and 4 3.23/3.71    both chains 65 ps slower
+   PMOS 0.15u in stages 3 and 4, widths x1.25     2.38/2.54    P chain 22 ps slower
+   PMOS 0.15u in stage 4 only                     2.15/2.38    P chain 8 ps slower
+   P stage 2 at 6u/12u, stage 3 at 24u/48u        2.14/2.25    reader 0.90/1.32
+   PMOS three times the NMOS in stages 2 and 3    2.10/2.31    P fall 14 ps slower
+   drvn stage 3 20u/48u, no dummies               1.99/2.22    N chain was 1.92/2.57
+   ============================================== ============ ==================
+
+   A longer channel costs more delay than it saves in current error, since
+   the spread follows the stage delay. The reader's share depends on its
+   load. Halving stage 2 to 4u/8u gives 0.69/1.08 ps for each chain, doubling
+   it 1.81/2.47 ps. The reader cell and its load are kept as nol's.
+
+   Contributors, sigma of the non-overlap over the 8 tt samples with
+   mismatch in one group at a time (rise/fall, ps). The draws differ between
+   the two netlists, so small changes are within the scatter of 8 samples.
+
+   ============================== ============ ============
+   Group                          Before       After
+   ============================== ============ ============
+   reader (stage 1)               1.19/1.44    1.17/1.30
+   stage 2 (with drvn dummies)    1.28/0.80    1.63/1.24
+   stage 3                        0.48/2.48    1.00/3.06
+   stage 4                        0.87/0.79    0.79/0.72
+   final drivers                  0.23/0.44    0.22/0.44
+   switches                       0.13/0.10    0.13/0.10
+   all                            2.84/3.30    2.47/2.60
+   ============================== ============ ============
+
 Whole macro
 -----------
 
