@@ -14,19 +14,21 @@ xmdiodeup up up vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
 xmdiodedown down down vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10
 
 * diode floor currents
-* Each diode keeps about 60 uA while its side of the pair is off, so neither
-* mirror drops into subthreshold between edges. Without the floor the off
-* diode held 4 uA at ss_cold against 80 uA at ff, and the turn-on of each
-* mirror started from a different place at each corner.
-xmfloorup up ibn vss vss sg13_lv_nmos w=3u l=0.26u ng=1
-xmfloordown down ibn vss vss sg13_lv_nmos w=3u l=0.26u ng=1
+* About 30 uA keeps each diode out of subthreshold while its side of the pair
+* is off. Twice that left d 46 mV under vdd, since the sink copies the off
+* diode's current.
+xmfloorup up ibn vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1
+xmfloordown down ibn vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1
 
 * push-pull output
-* The mirrors drive d with no buffer. The d edges are slower than an inverter's,
-* but the delay to the nol reader outputs is still shorter. The pull-down passes
-* one mirror more than the pull-up, so its gain is 1.8 against 1.4.
+* The mirrors drive d with no buffer. The pull-down passes one mirror more
+* than the pull-up, so its gain is 2 against 1.4.
 xmsource d up vdd vdd sg13_lv_pmos w=28u l=0.13u ng=14 $ gain 1.4
-xmcopy sink down vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ gain 0.8
+* The copy is longer than its diode on purpose. Its drain sits one NMOS Vgs
+* above ground, and at 0.13 um its gain fell from 0.72 at ff to 0.56 at
+* ss_cold. At 0.18 um the gain holds over the corners and the isolated widths
+* stay within 2 ps of each other.
+xmcopy sink down vdd vdd sg13_lv_pmos w=22u l=0.18u ng=11
 xmsinkdiode sink sink vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xmsink d sink vss vss sg13_lv_nmos w=18u l=0.13u ng=9 $ gain 2.25
 .ends

@@ -13,6 +13,6 @@ xmtail tail irx vss vss sg13_lv_nmos w=50u l=0.26u ng=10 $ 1:50, 1 mA
 * input pair and loads
 xminp outn inp tail vss sg13_lv_nmos w=40u l=0.13u ng=10 $ wide for tail headroom at ss_cold
 xminn outp inn tail vss sg13_lv_nmos w=40u l=0.13u ng=10
-xrloadn vdd outn vss rppd w=2u l=3.6u $ 500 ohm, about 0.4 V swing a side
-xrloadp vdd outp vss rppd w=2u l=3.6u
+xrloadn vdd outn vss rppd w=2u l=3.95u $ about 550 ohm, so the d2c pair steers fully
+xrloadp vdd outp vss rppd w=2u l=3.95u
 .ends
