@@ -22,12 +22,12 @@ xmfloordown down ibn vss vss sg13_lv_nmos w=1.5u l=0.26u ng=1
 
 * push-pull output
 * The mirrors drive d with no buffer. The pull-down passes one mirror more
-* than the pull-up, so its gain is 2 against 1.4.
+* than the pull-up, so it is made the stronger of the two.
 xmsource d up vdd vdd sg13_lv_pmos w=28u l=0.13u ng=14 $ gain 1.4
 * The copy is longer than its diode on purpose. Its drain sits one NMOS Vgs
-* above ground, and at 0.13 um its gain fell from 0.72 at ff to 0.56 at
-* ss_cold. At 0.18 um the gain holds over the corners and the isolated widths
-* stay within 2 ps of each other.
+* above ground, so at 0.13 um it fell into triode at ss_cold and its gain
+* went from 0.72 at ff to 0.54. At 0.18 um it spans 0.61 to 0.68 and the
+* isolated widths of the four corners lie within 2.1 ps of 277.8 ps.
 xmcopy sink down vdd vdd sg13_lv_pmos w=22u l=0.18u ng=11
 xmsinkdiode sink sink vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xmsink d sink vss vss sg13_lv_nmos w=18u l=0.13u ng=9 $ gain 2.25

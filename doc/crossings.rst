@@ -36,10 +36,12 @@ below, with the new commit.
 Results
 -------
 
-Every figure below comes from one ``make crossings`` run on commit b282f7c,
+Every figure below comes from one ``make crossings`` run on commit f3524c1,
 on the schematic (transistor netlists with junction areas and estimated
 wire loads, no layout). Each crossing is the nominal part; no mismatch
-samples were run. The dac and nol blocks are being redesigned, so the
+samples were run. The dac_nol and output tables come from the same run
+and are unchanged from the run on commit b282f7c, since those blocks did
+not change. The dac and nol blocks are being redesigned, so the
 dac_nol table will be rerun on their new netlists.
 
 The budgets are those of the architecture. Those of the trim DAC and the
@@ -50,12 +52,12 @@ Supply budgets hold at tt and are given for scale.
 ======================================  =============  =============  =============  =============  =============
 rx_d2c figure                           budget         ss_low_cold    ff_low_hot     ss_bcs         ff_wcs
 ======================================  =============  =============  =============  =============  =============
-isolated high and low width error (ps)  at most 8      6.5 / 6.8      7.6 / 7.5      3.9 / 3.9      5.7 / 5.5
-delay, rising / falling (ps)            printed        86.0 / 92.8    90.3 / 82.7    86.5 / 82.6    86.7 / 81.1
-receiver tail source (V)                at least 0.15  0.170          0.325          0.204          0.296
-d high / low (V)                        rails          1.063 / 0.015  1.019 / 0.034  1.141 / 0.034  1.166 / 0.018
-valid after bias (ns)                   at most 20     3.93           3.92           4.75           3.92
-rx and d2c supply (mW)                  5 at tt        3.14           3.69           4.13           4.23
+isolated high and low width error (ps)  at most 8      0.7 / 0.7      5.7 / 6.3      7.8 / 7.5      4.5 / 6.0
+delay, rising / falling (ps)            printed        97.4 / 97.8    93.4 / 99.6    95.0 / 87.4    90.9 / 96.5
+receiver tail source (V)                at least 0.15  0.169          0.323          0.203          0.294
+d high / low (V)                        rails          1.071 / 0.006  1.048 / 0.024  1.155 / 0.020  1.191 / 0.009
+valid after bias (ns)                   at most 20     3.93           3.93           4.76           3.93
+rx and d2c supply (mW)                  5 at tt        3.04           3.39           3.95           3.92
 ======================================  =============  =============  =============  =============  =============
 
 ==============================================  ==========  ===========  ===========  ===========  ===========
@@ -100,12 +102,17 @@ Code 8 lies within the +-4 ps untrimmed offset of the typical part at both
 and 20.9 ps at ff_wcs), and code 0 reaches at least 3.4 ps of overlap.
 
 **rx and d2c: met at the crossings, with two remarks.** The isolated widths
-stay within 8 ps in every nominal crossing, 7.6 ps at ff_low_hot being the
-closest. Over the mismatch samples of the sign-off corners the same budget
-is still missed (up to 15.6 ps at ff), as the design failure notes describe
-under Receiver, and the crossings ran no samples. The high level of d lies 61 mV under the
-supply at ff_low_hot, where the diode floor currents leave a standing
-current in the pull-down.
+stay within 8 ps in every nominal crossing, but ss_bcs comes within 0.2 ps
+of the budget (7.8 ps, the isolated high pulse short). The sign-off
+corners never pair slow devices with bcs passives, and the cause of this
+error has not been traced yet. The high level of d lies 45 mV under the
+supply at ss_bcs and 32 mV at ff_low_hot, against 21 to 26 mV at the
+sign-off corners. We expect the bcs load resistors, which give the receiver
+less swing and leave more of the d2c pair's current in the off diode, but
+no run has separated that. Over the mismatch samples of the sign-off corners
+the isolated widths stay within 8 ps except one sample at ss (8.6 ps), as
+the design failure notes describe under Receiver, and the crossings ran no
+samples.
 
 **Output stage: met.** Gate edges, on-resistance and switched capacitance
 are within their budgets at every crossing.

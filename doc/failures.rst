@@ -128,6 +128,90 @@ Width distortion of isolated pulses in d2c, 8 ps budget
    a pull-down path that does not stack a PMOS and an NMOS Vgs, together
    with longer mirror channels, at a delay no longer than today's.
 
+Copy mirror in triode at ss_cold
+   Cause: operating points with d held at mid-supply and the pair fully
+   steered show the copy mirror's drain-source voltage at 0.25 V against a
+   saturation voltage of 0.30 V at ss_cold (0.39 against 0.36 V at tt, 0.52
+   against 0.34 V at ff). The 8 um sink diode runs at about 125 uA/um and
+   sits at 0.8 V or more, and the PMOS diodes drop 0.84 V at tt. Edge
+   times of each node at the isolated high pulse showed where the corners
+   part: from ``up`` to the rise of d took 48 ps at ss_cold and 50 ps at ff,
+   while the falling path through ``down``, ``sink`` and d took 71 ps at
+   ss_cold against 53 ps at ff.
+
+   Fix: the copy mirror alone at 0.18 um and 22 um, with its diode left at
+   0.13 um. Its gain at mid-supply now spans 0.61 to 0.68 over the corners
+   (0.54 to 0.72 before), and the isolated widths at the four corners lie
+   within 2.1 ps. A sweep of the copy length with its width set for the same
+   centre gave these isolated high errors at ss_cold and ff (rx_d2c bench):
+
+   ================== =================== ======================== ==============
+   copy               ss_cold, ff (ps)    spread, ss_cold - ff     delay at tt
+   ================== =================== ======================== ==============
+   0.13 um, 16 um     +7.2, -8.6          15.8                     82 to 86 ps
+   0.16 um, 20 um     +0.2, -4.7          4.9                      85 to 89 ps
+   0.18 um, 22 um     -2.3, -3.4          1.1                      88 to 90 ps
+   0.20 um, 24 um     -4.7, -3.2          -1.5                     90 to 92 ps
+   0.26 um, 32 um     -15.8, -8.9         -6.9                     94 to 102 ps
+   ================== =================== ======================== ==============
+
+d high level 46 mV under the supply
+   Cause: with d high the off diode carried 103 uA at tt, of which only
+   29 uA was the floor current; the other 74 uA was pair current that the
+   receiver's 0.36 V differential swing did not steer off. The sink copies
+   it at about 3.7 times (its drain at 1.16 V against 0.53 V for the sink
+   diode), and the pull-up in triode dropped 40 mV carrying it.
+   Fix: the floor current halved to about 30 uA (1.5 um) and the receiver
+   loads raised from 500 to 550 ohm (l = 3.95 um), which leaves d 23 mV
+   under the supply at tt and 21 to 26 mV at the other corners. Loads of
+   600 ohm gave 4 mV but 109 to 114 ps of delay at ss.
+
+   Attempts that were not kept, each on the nominal corners:
+
+   ====================================== =========================================
+   change                                 result
+   ====================================== =========================================
+   sink diode 16 um and sink 36 um        spread 18.8 ps, rising delay up by 11 to
+                                          13 ps
+   sink diode and sink at 0.26 um         spread 18.5 ps, delay 113 ps at tt
+   copy mirror and its diode both at      spread 8.9 ps, delay 103 to 106 ps at tt
+   0.26 um
+   no floor current / 6 um floor devices  spread 15.1 / 16.3 ps with the 0.13 um
+                                          copy
+   pair at 40 um                          spread 16.5 ps
+   NMOS from ``ibn`` drawing 20 to 80 uA  d within 5 mV of the supply at 3 um, but
+   out of the sink diode (1 to 4 um)      the falling delay grew by 10 to 14 ps
+                                          and the isolated low pulse at ss_cold
+                                          lost 32 ps; at 1.5 um d was still 21 mV
+                                          under
+   sink diode 12 um, sink 27 um (with the nominal corners within 4.3 ps, worst of
+   0.18 um copy)                          8 samples at tt 8.3 ps, delay up by 6 ps
+   diodes and pull-up at 0.15 um, 23 and  spread 9.4 ps, worst of 8 samples at tt
+   32 um (with the 0.18 um copy)          10.7 ps
+   ====================================== =========================================
+
+   Results on the kept design (rx_d2c bench, errors against 277.78 ps):
+
+   ======== =========================== ================== ============== ===============
+   corner   high, low error (ps)        rise, fall (ps)    d high, low    8 samples,
+                                                           (V)            worst error
+   ======== =========================== ================== ============== ===============
+   tt       0.1, 0.6                    92.2, 92.6         1.177, 0.014   6.6 ps
+   ss       1.0, 0.5                    106.7, 106.8       1.054, 0.013   8.6 ps
+   ss_cold  0.3, 2.1                    99.7, 101.3        1.073, 0.004   6.6 ps
+   ff       0.9, 0.4                    87.6, 87.1         1.299, 0.014   7.6 ps
+   ======== =========================== ================== ============== ===============
+
+   The corners are met. Mismatch is still about 3.3 ps sigma on each
+   isolated width, so one sample of eight at ss misses the 8 ps by 0.6 ps.
+   Neither larger sink devices nor longer diodes cut it without costing
+   delay. Delays rose by 4 to 12 ps (the longer copy 4 to 6 ps, the smaller
+   floor 1 to 2 ps, the receiver loads 1 to 4 ps), and the longest, at ss,
+   went from 96.8 to 106.8 ps. The supply fell to 3.93 mW at tt and the
+   receiver tail stays at 0.168 V at ss_cold. The crossing runs (see
+   Crossing runs, Results) give 7.8 ps at ss_bcs, with d 45 mV under the
+   supply there, and the cause has not been traced.
+
 Output stage (drvp, drvn, core)
 -------------------------------
 
