@@ -386,6 +386,83 @@ Trim search stopping in overlap
    so the trimmed code lies 0.1 to 3.9 points below the sweep's best. Both
    rows stay open.
 
+Mismatch parting the two SW edges
+   Cause: measured before any resizing. We ran the dac_nol deck by hand at
+   tt over the same 8 seeds, each time with mismatch left on in one group
+   of devices only (the others given mm_ok=0), and took the spread of the
+   non-overlap at code 8 at the bench's reader outputs. The sigma of each
+   edge and of their difference in one sample was:
+
+   ===================================  ===============  =================
+   group (first-cut nol and dac)        rise / fall, ps  rise - fall, ps
+   ===================================  ===============  =================
+   all                                  5.2 / 7.7        7.5
+   nol bias diodes                      3.8 / 3.6        0.2
+   starving devices                     2.3 / 2.9        2.5
+   readers and their 8u/16u stages      2.3 / 2.6        3.9
+   starved-stage switches, pull-ups     1.4 / 1.9        2.0
+   dac mirrors                          0.9 / 0.8        0.1
+   ===================================  ===============  =================
+
+   The driver chains and core add about 2.7 ps on each edge (output bench,
+   8 samples, see the output stage notes for their groups). The kit's model
+   draws a 2 nm length error for every device instance whatever its width,
+   which is 1.5% of current at 0.13 um, and the first-cut starving stage of
+   about 64 ps (the fitted coefficient of 1/I) turned every percent of
+   current error into 0.6 ps.
+   Fix: see the next entry.
+
+Attempt 1 at the nonoverlap and trim_efficiency rows
+   Changed: every starved stage now steers its current. A 60u/0.26u
+   starving device mirrors 12 times a 5u/0.26u diode (768 uA at iref), and
+   while the stage input is low an NMOS of the switch's size carries that
+   current from vdd, so the tail node sits where the switch will hold it
+   and the large device dumps no charge into the starved node. The trim
+   branch became a base of 18 units with binary steps of 15 (idac from 0.56
+   to 7.6 times iref), and the series switch limits the current at high
+   codes, so the curve is steep through the overlap and flat on top. In a
+   nol-only deck with ideal bias currents the group sigmas at idac = 1.5
+   iref became 1.8 / 1.4 ps for the diodes, 0.6 / 0.6 for the starving
+   devices, 1.7 / 1.1 for the readers (2.5 on the difference) and at most
+   0.5 for every other group.
+   Result: the cw bench at tt over 8 samples, with the extracted core, gave
+   trimmed non-overlap 1.4 to 15.5 ps (first cut: -0.1 to 16 ps) and a
+   trim gap of 0.20 to 0.75 points (first cut: 1.6 to 3.0). Every sample
+   stopped at code 2 or 3, one edge of one sample (sample 3) at 1.4 ps.
+
+Attempt 2 at the nonoverlap row: later turn-on edges
+   Changed: the plain pull-ups that turn a switch on (P stage 4, N stage 1)
+   went from 2u to 1.7u. The search stops one code after the first code out
+   of deep overlap, which the turn-on delay does not move, so the added
+   delay lifts every trimmed value alike. 1u pull-ups added 45 ps, far too
+   much, 1.7u adds about 8 ps (dac_nol at tt: code 8 went from 11.1 / 10.0
+   to 19.3 / 19.1 ps).
+   Result: the cw bench at tt over 8 samples gave 6.9 to 25.3 ps, one edge
+   of one sample (sample 7) 0.3 ps over the limit, with code 2 in every
+   sample and a trim gap of 0.60 to 0.99 points. That run still had the
+   first-cut drvn, whose balance against the extracted core put the two
+   edges of the nominal part at 14.6 and 20.1 ps.
+
+Bias lines rippling under the steered stages
+   Cause: every starved edge ends with its tail node falling to ground, and
+   the 60u starving device couples that into its bias line. With 150 fF of
+   decoupling the iref line rippled by 47 mV over a 1100 period, so the
+   rising and falling SW edges saw different currents and their slopes
+   against the code differed by half (46 against 30 ps in a nol-only deck).
+   Fix: 0.6 pF on each line, 23 mV of ripple. 1.4 pF (12 mV) took over
+   8 ns to settle after EN rose, because 64 uA slews the line and the
+   starving gates.
+
+dac_nol bench reading code 0 before the bias had settled
+   Cause: with the larger bias lines the code-0 word, 4.7 ns after EN rose,
+   saw idac still slewing at 36 uA and printed -146 ps.
+   Fix: EN rises at 0.5 ns and the first measured word starts at 10.25 ns.
+   The bias-good delay that releases the forcing grew from about 2 to about
+   4 ns (24 kohm rppd). At codes 0 and 1 idac carries less than iref and
+   settles last, about 9 ns after EN, so those codes overlap more than
+   their final value until then. From code 2 up idac settles first and the
+   start-up only adds non-overlap.
+
 Benches
 -------
 
