@@ -39,7 +39,7 @@ core-png: core-gds
 # Block benches at the crossings of the specification's ranges, outside CI.
 # The tables for doc/crossings.rst are written to build/crossings/tables.rst.
 CROSSINGS := ss_low_cold,ff_low_hot,ss_bcs,ff_wcs
-crossings:
+crossings: core
 	signoff sim crossings/crossings.toml rx_d2c dac_nol output \
 		--corner $(CROSSINGS) -j 3 --out build/crossings
 	tclsh scripts/crossings.tcl build/crossings > build/crossings/tables.rst

@@ -4,7 +4,7 @@
 * bias diodes
 * Long fingers for matching, the 2 nm length error being 0.8% at 0.26 um. Each
 * diode drives two starving devices, one in each path.
-xdref iref iref vss vss sg13_lv_nmos w=5u l=0.26u ng=5 $ 1:12 to the starving devices, 64 uA in
+xdref iref iref vss vss sg13_lv_nmos w=5u l=0.26u ng=5 $ 64 uA in
 xddac idac idac vss vss sg13_lv_nmos w=5u l=0.26u ng=5 $ 36 to 486 uA in
 * Every starved edge kicks its bias line through the starving device as the
 * tail node falls at the end of the ramp. With 150 fF the lines rippled by
@@ -20,10 +20,13 @@ xcdac idac vss cap_cmim w=20u l=20u $ same as iref, so both settle alike
 * large starving device dumps no tail charge into the starved node. The
 * steering gate is the stage input through a local inverter of one size.
 *
-* The plain pull-ups that turn a switch on (P stage 4, N stage 1) are 1.7u
-* against 2u on the turn-off side. That delays both turn-on edges by about
-* 8 ps at every code, which lifts the trim curve so that the supply-current
-* search stops near 14 ps rather than 6 ps (cw sweep at tt).
+* Both turn-on edges are made later than the turn-off edges at every code,
+* which lifts the trim curve so that the supply-current search stops near
+* 14 ps rather than 6 ps. Half of it comes from the plain pull-ups that turn
+* a switch on (P stage 4, N stage 1, 1.8u against 2u) and half from the
+* starving devices on iref (54u against 60u on idac). A gate delay grows at
+* low supply while a starved delay shrinks with it, so the two halves drift
+* apart over supply and temperature rather than together.
 
 * P path, stage 1 starved from iref
 xp0n dp d vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ steering inverter
@@ -31,7 +34,7 @@ xp0p dp d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xp1p ap d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ small, the starved node carries little else
 xp1n ap d tp1 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ limits the current at high codes, which flattens the top of the trim curve
 xp1x vdd dp tp1 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ same as the switch, so the tail stays put
-xp1s tp1 iref vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ 768 uA at iref, a starved ramp of about 28 ps
+xp1s tp1 iref vss vss sg13_lv_nmos w=54u l=0.26u ng=54 $ 691 uA at iref, a starved ramp of about 30 ps
 cwp ap vss 2f $ wire estimate, as on sp and sn at the top level
 
 * P path, reader and plain stage
@@ -43,18 +46,18 @@ xp3p cp bp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ reader load stage
 * P path, stage 4 starved from idac
 xp5n cpb cp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ steering inverter
 xp5p cpb cp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xp4p sp cp vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=2 $ turn-on pull-up
+xp4p sp cp vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=2 $ turn-on pull-up
 xp4n sp cp tp4 vss sg13_lv_nmos w=3u l=0.13u ng=3
 xp4x vdd cpb tp4 vss sg13_lv_nmos w=3u l=0.13u ng=3
-xp4s tp4 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ same as P stage 1
+xp4s tp4 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ 12 times the diode
 
 * N path, stage 1 starved from idac
 xn0n dn d vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ same cell as P stage 1
 xn0p dn d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xn1p an d vdd vdd sg13_lv_pmos w=1.7u l=0.13u ng=2 $ turn-on pull-up
+xn1p an d vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=2 $ turn-on pull-up
 xn1n an d tn1 vss sg13_lv_nmos w=3u l=0.13u ng=3
 xn1x vdd dn tn1 vss sg13_lv_nmos w=3u l=0.13u ng=3
-xn1s tn1 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ same as P stage 1
+xn1s tn1 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ 12 times the diode
 cwn an vss 2f $ wire estimate, as on sp and sn at the top level
 
 * N path, reader and plain stage
@@ -69,7 +72,7 @@ xn5p cnb cn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xn4p sn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xn4n sn cn tn4 vss sg13_lv_nmos w=3u l=0.13u ng=3
 xn4x vdd cnb tn4 vss sg13_lv_nmos w=3u l=0.13u ng=3
-xn4s tn4 iref vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ same as P stage 1
+xn4s tn4 iref vss vss sg13_lv_nmos w=54u l=0.26u ng=54 $ same as P stage 1
 
 * forcing
 * Stage 1 nodes are pulled high and sp, sn low, which is the d = 0 state of both

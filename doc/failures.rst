@@ -443,6 +443,34 @@ Attempt 2 at the nonoverlap row: later turn-on edges
    first-cut drvn, whose balance against the extracted core put the two
    edges of the nominal part at 14.6 and 20.1 ps.
 
+Attempt 2, over every corner
+   The same netlist (with the retapered drvn) at all four corners over 8
+   samples gave 9.4 to 31.3 ps, 16 of 64 values over 25 ps, all at ss and
+   ss_cold. The trim at 27 C picked code 2 or 3 in the ss process, because
+   there the step from code 1 to code 2 lowers the VDDPA current by almost
+   exactly 1% (0.98 to 1.19%), and from 27 C and 1.2 V to ss and ss_cold the
+   nominal part drifted up by 2.9 to 4.6 ps against a 2 ps budget. The
+   trim gap was 0.08 to 1.11 points, over 1 in the four ss samples that
+   stopped at code 2.
+
+Attempt 3 at the nonoverlap row: turn-on delay split for drift
+   Changed: a gate delay grows at low supply while a starved delay
+   (C V / I from the fixed IBIAS current) shrinks with the supply, so half
+   of the turn-on delay now comes from the pull-ups (1.8u against 2u) and
+   half from weaker starving devices on iref (54u against 60u on idac). In
+   dac_nol at code 8, nominal, the drift from 27 C and 1.2 V to ss,
+   ss_cold and ff went from -0.8 / 2.6, 2.0 / 4.4 and 1.8 / 0.3 ps to
+   -2.1 / 1.0, 0.7 / 2.9 and 2.4 / 0.9 ps (rise / fall). A version with
+   all of it from the starving devices drifted -4.0 / -1.6 ps at ss.
+   Result: the cw bench at all four corners over 8 samples gave 7.5 to
+   27.8 ps, 5 of 64 values over 25 ps (ss and ss_cold), and a trim gap of
+   0.03 to 1.12 points, over 1 in the four ss-process samples that stop at
+   code 2 (at ss and at ss_cold alike, since both share the trim at 27 C).
+   This is the best of the three and stays in the design. Both rows stay
+   open with these figures. What is left is the sample spread at the ss
+   process (sigma 5.3 ps against 3.7 at tt) and the code-2-or-3 choice
+   there, which alone moves a sample by about 3 ps.
+
 Bias lines rippling under the steered stages
    Cause: every starved edge ends with its tail node falling to ground, and
    the 60u starving device couples that into its bias line. With 150 fF of
@@ -471,6 +499,22 @@ Enable bench stalling at ss
    edge, with "timestep too small" on the VSSPA source branch. Looser
    tolerances, gmin and a lower integration order did not help.
    Fix: a 0.5 ps step limit in the enable bench.
+
+Switch-node capacitance counted as shoot-through at ff
+   Cause: with the extracted core the enable bench printed shoot_ma of
+   37.7 mA at ff (17.2 mA on the schematic core), above the project's
+   30 mA row. We saved SW and the driver outputs at ff: the peak comes in
+   steady switching at 18.395 ns, while SW falls from 1.69 V (the coil
+   lifts it above VDDPA in the dead time) to 0.03 V in about 15 ps and the
+   N switch carries 74 mA. The P switch's input (pdrive) sits at 0 V then,
+   so the P switch is off, and the 37.8 mA drawn from VDDPA is the charge
+   of the SW-to-VDDPA capacitance (the P drain junction plus about 176 fF
+   of extracted wiring between the SW and VDDPA strips), about 0.34 pF at
+   110 V/ns. The figure, the smaller of the VDDPA and VSSPA currents,
+   cannot tell that from current through both channels.
+   Fix: none yet. The row is listed in signoff/pending. A figure that
+   only counts the current while both switch gates are past threshold
+   would separate the two.
 
 Enable peak current set by normal switching
    Cause: charging the 0.58 pF switch node through the PMOS switch draws 44
