@@ -36,13 +36,11 @@ below, with the new commit.
 Results
 -------
 
-Every figure below comes from one ``make crossings`` run on commit f3524c1,
-on the schematic (transistor netlists with junction areas and estimated
-wire loads, no layout). Each crossing is the nominal part; no mismatch
-samples were run. The dac_nol and output tables come from the same run
-and are unchanged from the run on commit b282f7c, since those blocks did
-not change. The dac and nol blocks are being redesigned, so the
-dac_nol table will be rerun on their new netlists.
+Every figure below comes from one ``make crossings`` run of the design on
+commit 9241fd8, with the core drawn and extracted (its fingers merged) and
+every other block on the schematic (transistor netlists with junction areas
+and estimated wire loads). Each crossing is the nominal part; no mismatch
+samples were run.
 
 The budgets are those of the architecture. Those of the trim DAC and the
 non-overlap (code 0 at least 3 ps into overlap, code 15 at most 25 ps) hold
@@ -60,59 +58,52 @@ valid after bias (ns)                   at most 20     3.93           3.93      
 rx and d2c supply (mW)                  5 at tt        3.04           3.39           3.95           3.92
 ======================================  =============  =============  =============  =============  =============
 
-==============================================  ==========  ===========  ===========  ===========  ===========
-dac_nol figure                                  budget      ss_low_cold  ff_low_hot   ss_bcs       ff_wcs
-==============================================  ==========  ===========  ===========  ===========  ===========
-non-overlap, code 0, rise / fall (ps)           -3 or less  -4.6 / -5.1  -3.4 / -3.2  -4.8 / -4.6  -3.8 / -3.4
-non-overlap, code 8, rise / fall (ps)           printed     26.2 / 27.9  19.4 / 18.9  26.2 / 26.1  21.8 / 20.9
-non-overlap, code 15, rise / fall (ps)          at most 25  36.6 / 38.1  27.8 / 26.6  37.2 / 36.6  31.9 / 30.1
-largest pulse width error, codes 0, 8, 15 (ps)  at most 8   4.8          2.3          2.8          2.6
-starved stage delay (ps)                        printed     63.7         45.5         54.1         43.9
-dac and nol supply (mW)                         3 at tt     0.51         0.56         0.61         0.66
-==============================================  ==========  ===========  ===========  ===========  ===========
+==============================================  ==========  =============  ============  =============  =============
+dac_nol figure                                  budget      ss_low_cold    ff_low_hot    ss_bcs         ff_wcs
+==============================================  ==========  =============  ============  =============  =============
+non-overlap, code 0, rise / fall (ps)           -3 or less  -32.7 / -20.5  -11.8 / -7.3  -27.9 / -16.9  -19.3 / -12.3
+non-overlap, code 8, rise / fall (ps)           printed     20.1 / 22.0    15.0 / 15.0   19.5 / 19.1    17.4 / 16.2
+non-overlap, code 15, rise / fall (ps)          at most 25  23.8 / 24.3    18.0 / 16.9   22.3 / 20.9    19.7 / 17.7
+largest pulse width error, codes 0, 8, 15 (ps)  at most 8   5.6            2.8           3.9            3.8
+starved stage delay (ps)                        printed     55.0           38.4          45.5           35.2
+dac and nol supply (mW)                         3 at tt     1.87           2.34          2.48           3.09
+==============================================  ==========  =============  ============  =============  =============
 
 ==================================  ===========  ===========  ===========  ===========  ===========
 output figure                       budget       ss_low_cold  ff_low_hot   ss_bcs       ff_wcs
 ==================================  ===========  ===========  ===========  ===========  ===========
-P gate rise / fall, 10 to 90% (ps)  at most 45   33.0 / 39.4  30.7 / 33.9  28.9 / 33.9  22.9 / 26.7
-N gate rise / fall, 10 to 90% (ps)  at most 45   39.9 / 34.2  32.9 / 31.6  36.4 / 28.7  26.7 / 23.1
+P gate rise / fall, 10 to 90% (ps)  at most 45   32.2 / 31.7  26.1 / 29.5  27.9 / 27.5  21.0 / 22.9
+N gate rise / fall, 10 to 90% (ps)  at most 45   30.9 / 36.9  27.5 / 31.7  28.0 / 31.2  22.6 / 24.2
 on-resistance, P / N (ohm)          at most 8    5.09 / 4.64  3.82 / 5.15  4.66 / 4.07  3.16 / 3.86
-switched capacitance (pF)           at most 0.7  0.589        0.595        0.581        0.588
-output power (dBm)                  printed      5.22         5.32         6.11         6.30
-drain efficiency (%)                printed      77.2         77.0         75.2         79.2
+switched capacitance (pF)           at most 0.7  0.755        0.755        0.750        0.748
+output power (dBm)                  printed      5.20         5.31         6.10         6.29
+drain efficiency (%)                printed      73.9         73.9         71.8         76.0
 ==================================  ===========  ===========  ===========  ===========  ===========
 
 Budgets missed
 --------------
 
-**dac and nol, trim range: missed.** Code 15 gives 37.2 and 36.6 ps of
-non-overlap at ss_bcs and 31.9 and 30.1 ps at ff_wcs, against at most 25 ps
-at 27 C and 1.2 V. The same bench gives 34.8 and 33.5 ps at tt in the
-sign-off configuration, so the miss does not come from the crossings.
+**dac and nol, non-overlap drift: missed by up to 1.4 ps.** Taken against
+the nearest run at 27 C and 1.2 V of the same process, the non-overlap at
+code 8 moves by +0.6 and +2.9 ps from ss_bcs to ss_low_cold and by -2.4 and
+-1.2 ps from ff_wcs to ff_low_hot, and at code 15 by +1.5 and +3.4 ps and
+by -1.7 and -0.8 ps, against at most 2 ps. The references carry bcs or wcs
+passives where the low-supply crossings have typical ones, so these drifts
+are approximate. The sign-off corners show the same trend, which is one of
+the causes listed for the open nonoverlap row.
 
-**dac and nol, non-overlap drift: missed at ff_low_hot.** Taken against
-ff_wcs, the nearest run at 27 C and 1.2 V, the non-overlap moves by -2.4
-and -1.9 ps at code 8 and by -4.0 and -3.5 ps at code 15, against at most
-2 ps. The reference carries wcs passives where ff_low_hot has typical ones,
-so these drifts are approximate. Against ss_bcs, ss_low_cold stays within
-1.8 ps at every code.
+**Output stage, switched capacitance: missed.** The extracted core puts
+0.75 pF on SW against the 0.7 pF budget, mostly the wiring between the SW
+and VDDPA strips inside the switch fingers. Drain efficiency at the sign-off
+corners stays between 74.0 and 76.4%, so no row is affected.
 
-Code 8 lies within the +-4 ps untrimmed offset of the typical part at both
-27 C crossings (24.2 and 23.5 ps at tt, 26.2 and 26.1 ps at ss_bcs, 21.8
-and 20.9 ps at ff_wcs), and code 0 reaches at least 3.4 ps of overlap.
-
-**rx and d2c: met at the crossings, with two remarks.** The isolated widths
-stay within 8 ps in every nominal crossing, but ss_bcs comes within 0.2 ps
-of the budget (7.8 ps, the isolated high pulse short). The sign-off
-corners never pair slow devices with bcs passives, and the cause of this
-error has not been traced yet. The high level of d lies 45 mV under the
-supply at ss_bcs and 32 mV at ff_low_hot, against 21 to 26 mV at the
-sign-off corners. We expect the bcs load resistors, which give the receiver
-less swing and leave more of the d2c pair's current in the off diode, but
-no run has separated that. Over the mismatch samples of the sign-off corners
-the isolated widths stay within 8 ps except one sample at ss (8.6 ps), as
-the design failure notes describe under Receiver, and the crossings ran no
-samples.
-
-**Output stage: met.** Gate edges, on-resistance and switched capacitance
-are within their budgets at every crossing.
+**Met.** The trim range holds at both 27 C crossings: code 0 lies 12.3 ps
+or more into overlap and code 15 reaches at most 22.3 ps. The isolated
+widths through dac and nol stay within 5.6 ps, gate edges within 36.9 ps
+and on-resistance within 5.15 ohm. The rx and d2c rows are unchanged from
+the run before the nol redesign: the isolated widths stay within 8 ps, but
+ss_bcs comes within 0.2 ps of the budget (7.8 ps, the isolated high pulse
+short), and the high level of d lies 45 mV under the supply at ss_bcs and
+32 mV at ff_low_hot, against 21 to 26 mV at the sign-off corners. We expect
+the bcs load resistors, which give the receiver less swing, but no run has
+separated that, and the crossings ran no samples.

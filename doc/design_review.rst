@@ -1,12 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and again later by a
-second reading of the plan and the specification. Nothing was simulated in
-either review. The first review gave R1 to R9 and the second gave S1. Each
-finding below names the run or test that now covers it and what that run
-shows today, from the sign-off run of commit ef5ab8a on the schematic (the
-transistor netlist with estimated wire loads, since no layout exists yet).
+The plan was reviewed before any circuit was drawn, and again after the
+first cut by a reading of its netlists, waveforms and sign-off run. Nothing
+was simulated in the reviews themselves. The first review gave R1 to R9, a
+second reading of the plan gave S1, the review of the first cut gave L1 to
+L4, and a reading of the revised plan gave V1 to V5. Each finding below
+names the run or test that now covers it and what that run shows. Unless a
+row says otherwise, the figures come from the runs named in the README's
+results table, on commit 9241fd8, with the core drawn and extracted and every
+other block on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -26,61 +29,56 @@ transistor netlist with estimated wire loads, since no layout exists yet).
        starved by the reference branch and the turn-off edge by the DAC,
        from one mirror. Driver chains have equal stage counts.
      - Row nonoverlap (cw bench, trim at 27 C and 1.2 V, held to the
-       corner), every corner and 8 samples. The nominal part stays between
-       5.2 and 10.2 ps at every corner; mismatch samples reach -4.3 to
-       19 ps, open. Crossing runs: not run yet.
+       corner), every corner and 8 samples: 7.5 to 27.8 ps over all corners and samples, 5 of 64 edges over 25 ps at ss and ss_cold, open after three recorded attempts; the nominal part lies at 14.4 to 19.4 ps. Crossing runs in
+       doc/crossings.rst.
    * - R2
      - A DAC of 8 + code units steps 4.3 ps at low codes and 0.6 ps at high
        codes, so the trimmed code can miss the best efficiency by more than a
        point.
      - serious
-     - Reference of 32 units, trim branch of 30 base units plus binary 1, 2,
-       4, 8. The search takes the first code whose VDDPA current falls by
-       less than 1%, else 15.
+     - Superseded by L3 and V3: the trim branch is a base of 18 units with
+       binary steps of 15 against a reference of 32. The search takes the
+       first code whose VDDPA current falls by less than 1%, else 15.
      - Row trim_efficiency (cw.trim_gap_pts) and the printed code, every
-       corner and 8 samples. 0.1 to 3.9 points, open (see S1).
+       corner and 8 samples: 0.03 to 1.12 points, met at tt and ff, over 1 point in four ss-process samples, open after three recorded attempts.
    * - R3
      - At EN rise and fall the starving bias is missing while the unstarved
        edge still acts, so both switches conduct (90 to 200 mA).
      - blocker
      - EN forces the nol outputs with unstarved devices (P off before N on,
-       released in the other order), releases only after the bias is good,
-       and gates the mirror outputs, never the IBIAS diode.
+       released in the other order), releases about 4 ns after EN rises, and
+       gates the mirror outputs, never the IBIAS diode.
      - enable bench, every corner: enable_time met (2.2 to 3.3 ns);
-       enable_shoot_through, the current through both switches at once, met
-       (7.5 to 17.2 mA); enable_peak_current, the VDDPA peak, open (47 mA
-       at tt and 78 mA at ff, from normal switching of SW).
+       enable_shoot_through 14.1 to 24.0 mA at tt, ss and ss_cold and 37.7 mA at ff, open: at ff the figure counts the charging of the SW-to-VDDPA capacitance while the P switch is off (doc/failures.rst). The VDDPA peak is printed (23.1 to 71.2 mA).
    * - R4
      - A fresh settle for each of 16 codes makes the cw bench overrun CI
        several times.
      - serious
      - One ngspice session a run, the code sweep in one transient with the
        resonator state carried, then the corner in one more transient.
-     - One cw run at tt takes 142 CPU-seconds and the whole sign-off run
-       105 CPU-minutes (README).
+     - CPU time of one cw run and of the whole sign-off run, in the
+       README.
    * - R5
      - A repeating 1100 shifted by two bits equals its inverse, so an
        inverted switch node scores no bit errors.
      - serious
      - The typ stimulus starts with 24 zeros, an isolated 1 and 24 zeros.
        The latency comes from the first SW edge after the preamble.
-     - Rows function_typ (met) and function (open at ss and ss_cold, where
-       the latency of 709 ps exceeds the 600 ps window); tcltest cases
-       stream-inverted, stream-too-late, stream-no-edge and
-       stream-lost-pulse.
+     - Rows function_typ and function, met at every corner (latency 370 to 713 ps);
+       tcltest cases stream-inverted, stream-inverted-late, stream-too-late,
+       stream-no-edge and stream-lost-pulse.
    * - R6
      - The load current slews SW during the dead time, so an isolated pulse
        narrows as the non-overlap grows and code 8 alone bounds nothing.
      - serious
      - The pulse bench runs high and low isolated bits at codes 0 and 15.
-     - Row pulse_width, four widths at every corner. 193 ps at ss_cold for
-       the low pulse at code 15, open; 222 to 296 ps elsewhere.
+     - Row pulse_width, four widths at every corner: 255 to 282 ps at every corner, met.
    * - R7
      - A 22 nH coil and 0.8 pF at SW leave drain efficiency near 68% at tt.
      - serious
      - 15 nH with 4.24 ohm and 2.08 pF, at most 0.7 pF at SW.
-     - Rows drain_efficiency (76.9 to 78.5%) and drain_efficiency_typ
-       (77.6% at tt), both met; cw.h3_dbc prints -21.4 to -21.6 dBc.
+     - Rows drain_efficiency (74.0 to 76.4%) and drain_efficiency_typ (74.8% at tt), met
+       with the extracted core; cw.h3_dbc prints -21.4 to -21.5 dBc.
    * - R8
      - Two starved inverters back to back are read at different thresholds,
        so the two SW edges part by about 28 ps at ss_cold.
@@ -100,14 +98,78 @@ transistor netlist with estimated wire loads, since no layout exists yet).
    * - S1
      - With steps of 2 to 4 ps the 1% trim rule stops before the non-overlap
        reaches 5 ps, because one step removes too little shoot-through charge
-       to lower the VDDPA current by 1%. Held: with the first-cut dac and nol
-       (binary units equal to the base unit) the cw bench at tt stopped at
-       code 3, 0.8 to 1.5 ps of non-overlap.
+       to lower the VDDPA current by 1%. Held on the first cut: the cw bench
+       at tt stopped at code 3, 0.8 to 1.5 ps.
      - serious
-     - Binary trim units three times the base unit, with the starved stage
-       shortened so that code 15 stays near 30 ps.
-     - Rows nonoverlap and trim_efficiency (cw bench). The nominal part now
-       stops at code 2 at every corner, 7.3 and 7.6 ps at tt. The trimmed
-       code's efficiency still lies 2.6 points below the sweep's best at tt,
-       because efficiency keeps rising with non-overlap up to code 15; open,
-       listed in signoff/pending.
+     - Superseded by L3, V2 and V3: a DAC curve that is steep through the
+       overlap and flat on top, and later turn-on edges at every code.
+     - Rows nonoverlap and trim_efficiency (see R1 and R2). Every sample
+       now stops at code 2 or 3.
+   * - L1
+     - At ss and ss_cold the latency from input to SW is 709 and 710 ps, so
+       the 600 ps sampling window counted every bit as an error.
+     - serious
+     - Latency from the isolated preamble bit, accepted from 0 to 1.5 ns,
+       and printed.
+     - Row function, met at every corner (latency 370 to 713 ps); tcltest cases
+       stream-slow-corner (710 ps, no errors) and stream-inverted-late
+       (900 ps, inverted, errors).
+   * - L2
+     - The VDDPA peak over the EN edges is 47 mA at tt and 78 mA at ff with
+       perfect forcing, because charging SW draws that on every edge.
+     - serious
+     - The project row bounds the current through both switches at once
+       (enable.shoot_ma); the VDDPA peak is printed only.
+     - enable bench: 14.1 to 24.0 mA at tt, ss and ss_cold and 37.7 mA at ff, open: at ff the figure counts the charging of the SW-to-VDDPA capacitance while the P switch is off (doc/failures.rst).
+   * - L3
+     - Efficiency rises about 0.1 point per ps of dead time, so the best
+       code of a sweep is code 15 and the trimmed code lay 0.1 to 3.9
+       points below it.
+     - blocker
+     - A trim curve steep through the overlap and flat on top (steered
+       starving stages whose series switch limits the current at high
+       codes), with the search stopping near 14 ps.
+     - Row trim_efficiency: 0.03 to 1.12 points, met at tt and ff, over 1 point in four ss-process samples, open after three recorded attempts. The sweep files of the cw bench
+       (sweep.csv in each run folder) show the curve.
+   * - L4
+     - Within one sample the two SW edges part by up to 21 ps, and code 8
+       spans 11 to 35 ps at tt.
+     - blocker
+     - Measure the contributors first (doc/failures.rst, Mismatch parting
+       the two SW edges), then long-channel steered starving devices and
+       mirrors, and driver chains retapered.
+     - Row nonoverlap: 7.5 to 27.8 ps over all corners and samples, 5 of 64 edges over 25 ps at ss and ss_cold, open after three recorded attempts; the nominal part lies at 14.4 to 19.4 ps. Contributor tables in doc/failures.rst for
+       nol and for the driver chains.
+   * - V1
+     - With 5 ps of skew and 4 ps of drift, a sample trimmed to 7 ps sits
+       at 0.5 ps on its low edge at the corner.
+     - blocker
+     - Skew at most 4 ps, drift at most 2 ps, trimmed mean 10 to 20 ps.
+     - Row nonoverlap: 7.5 to 27.8 ps over all corners and samples, 5 of 64 edges over 25 ps at ss and ss_cold, open after three recorded attempts; the nominal part lies at 14.4 to 19.4 ps. Drift of the nominal part from 27 C and
+       1.2 V to the corner: +0.6 to +0.7 ps at tt (the sweep's own measurement against the corner run), +1.7 to +1.9 ps at ss, +2.9 to +3.1 ps at ss_cold and +0.9 to +1.5 ps at ff, so the 2 ps budget is missed at ss_cold.
+   * - V2
+     - The whole shoot-through at code 0 is only about 1% of the VDDPA
+       current, so the search stops one code after the first code out of
+       deep overlap.
+     - blocker
+     - Code 0 deep in overlap on both edges in every sample, and large
+       steps around the crossing.
+     - cw sweep files: code 0 lies at least 7.7 ps into overlap on both edges at 27 C and 1.2 V in every
+       sample and the search stops at code 2 or 3.
+   * - V3
+     - The block table and the trim section described different DACs.
+     - serious
+     - One definition, in circuits/dac.spice and the README.
+     - Row nonoverlap (see V1).
+   * - V4
+     - Dead time costs pulse width below 25 ps too, about 1.1 ps per ps at
+       ss_cold.
+     - serious
+     - Code 15 kept near 20 ps by the flat top of the trim curve, and the
+       d2c, P and N path and history terms each within 8 ps.
+     - Row pulse_width: 255 to 282 ps at every corner, met.
+   * - V5
+     - The review record did not match the revised plan.
+     - serious
+     - This table covers every finding of both reviews.
+     - This document.

@@ -26,7 +26,7 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 
 ## Results
 
-The figures below come from `signoff sim` runs of commit @@COMMIT@@ (the benches cw, pulse, typ and enable at all four corners, cw over the 8 fixed-seed mismatch samples as well). The core (final drivers and switches) is drawn and extracted, and the whole-macro benches simulate its extraction with each device's fingers merged back into one instance. Every other block is on the schematic (transistor netlists with junction areas and estimated wire loads). Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
+The figures below come from `signoff sim` runs of commit 9241fd8 (the benches cw, pulse, typ and enable at all four corners, cw over the 8 fixed-seed mismatch samples as well). The core (final drivers and switches) is drawn and extracted, and the whole-macro benches simulate its extraction with each device's fingers merged back into one instance. Every other block is on the schematic (transistor netlists with junction areas and estimated wire loads). Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
@@ -41,10 +41,10 @@ The figures below come from `signoff sim` runs of commit @@COMMIT@@ (the benches
 | trimmed code, 8 samples (cw) | | 2 | 2 or 3 | 2 or 3 | 2 | |
 | pulse_width, high and low, codes 0 and 15 (pulse), extracted | 222 to 334 ps | 268 to 282 | 255 to 272 | 259 to 273 | 272 to 281 | met |
 | supply_power (cw) | at most 22 mW at tt | 17.7 | | | | met |
-| enable_time (enable) | at most 20 ns | @@ENT@@ | met |
+| enable_time (enable) | at most 20 ns | 3.30 | 3.30 | 3.30 | 2.18 | met |
 | model_agreement, model_gain_change | 0.5 dB, 1 dB | | | | | not built |
-| enable_shoot_through, project row (enable) | at most 30 mA | @@SHOOT@@ | open at ff |
-| enable peak VDDPA current (enable, printed) | | @@PEAK@@ | |
+| enable_shoot_through, project row (enable) | at most 30 mA | 24.0 | 14.1 | 15.4 | 37.7 | open at ff |
+| enable peak VDDPA current (enable, printed) | | 42.0 | 23.1 | 24.6 | 71.2 | |
 | nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 13.8 to 26.7 | 12.7 to 30.2 | 13.9 to 32.1 | 15.0 to 26.4 | stretch, reported |
 | drain_efficiency_typ | at least 70% | 74.8 | | | | met (stretch) |
 | h3_dbc, third harmonic (cw, printed) | | -21.5 dBc | -21.4 | -21.5 | -21.5 | |
@@ -60,7 +60,7 @@ make typ     # whole macro on transistors at tt, code 8, preamble then 1100
 make test    # Tcl tests, then signoff run on every configuration in signoff/
 ```
 
-`make cw`, `make pulse` and `make enable` run one whole-macro bench at one corner (`CORNER=ss`, for example), and `make stimulus` rewrites the generated input files under benches/stimulus.
+`make cw`, `make pulse` and `make enable` run one whole-macro bench at one corner (`CORNER=ss`, for example), over the 8 mismatch samples too where a row asks for them, and `make stimulus` rewrites the generated input files under benches/stimulus. `make core` draws and extracts the core under build/ (the whole-macro benches need it, and `make test` runs it first), and `make crossings` runs the block benches at the crossings of doc/crossings.rst, outside CI.
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, Tcl 8.6 and the IHP SG13G2 PDK under `PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. `make test` stops on SIGNOFF FAIL or SIGNOFF ERROR.
 
@@ -101,4 +101,4 @@ The core (final drivers and switches) is drawn by layout/core.tcl with the kit's
 | P switch on-resistance, at most 8 ohm | 3.97 | 5.86 | 5.09 | 2.62 |
 | N switch on-resistance, at most 8 ohm | 3.89 | 5.80 | 4.64 | 3.09 |
 
-The core takes 3672 um2 and its wiring adds 753 fF, mostly between the source and drain strips of the switches and drivers. The whole-macro benches simulate the extracted core with the fingers of each device merged (scripts/merge_fingers.tcl), since Magic's one device a finger made the cw bench run past its time limit. At tt the cw bench gives 6.33 dBm and 74.2% drain efficiency on the extracted core, against 6.34 dBm and 77.6% on the schematic.
+The core takes 3672 um2 and its wiring adds 753 fF, mostly between the source and drain strips of the switches and drivers. The whole-macro benches simulate the extracted core with the fingers of each device merged (scripts/merge_fingers.tcl), since Magic's one device a finger made the cw bench run past its time limit. The merge is not neutral: the kit's model gives 104 one-finger devices about 26% more off-state drain and gate charge than one 104-finger device of the same areas, and the output bench gave 74.5% drain efficiency on the merged netlist against 72.9% on the per-finger one. At tt the cw bench gives 6.33 dBm and 74.2% drain efficiency on the extracted core, against 6.34 dBm and 77.6% on the schematic.
