@@ -481,6 +481,15 @@ Bias lines rippling under the steered stages
    8 ns to settle after EN rose, because 64 uA slews the line and the
    starving gates.
 
+nol supply above its 2 mW budget
+   Cause: a steered stage draws its starving current from vdd for as long
+   as its input is low, not only during its edge. The dac_nol bench at tt
+   printed 2.29 mW for nol and 0.54 mW for dac on the netlist of attempt 2
+   (0.34 and 0.29 mW on the first cut).
+   Fix: none needed for the specification, since total supply power at tt
+   stays at 17.7 mW against 22 mW (cw bench). The budget line is left as
+   missed.
+
 dac_nol bench reading code 0 before the bias had settled
    Cause: with the larger bias lines the code-0 word, 4.7 ns after EN rose,
    saw idac still slewing at 36 uA and printed -146 ps.

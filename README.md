@@ -51,13 +51,13 @@ The figures below come from `signoff sim` runs of commit 9241fd8 (the benches cw
 
 The whole macro works at every corner: the typ bench counts no bit errors, the isolated one-bit pulses at SW stay between 222 and 334 ps at codes 0 and 15, and output power and drain efficiency hold with the drawn core. The non-overlap and trim rows are still open. Trimming puts the nominal part at 14 to 19 ps at every corner, but over the mismatch samples 5 of the 64 trimmed edges at ss and ss_cold lie above 25 ps (27.8 ps at most), and 4 samples of the ss process stop at code 2 with 1.0 to 1.1 points less efficiency than code 15. Three recorded attempts at each are in doc/failures.rst, with the measured contributors, and doc/design_review.rst maps each review finding to its run. The enable figure at ff counts the charging of the switch node's capacitance to VDDPA as current through both switches, which doc/failures.rst shows from the waveforms.
 
-CPU time, measured on this machine with one ngspice thread a run: one cw run at tt took 392 s of wall time while ten runs shared 8 cores, and @@CPU@@.
+CPU time, measured on this machine with one ngspice thread a run: one cw run at tt took 392 s of wall time while ten runs shared 8 cores, and the whole of `.ci/run` on a clean clone of commit d7ca5ac (tcltest, `make core`, then `signoff run` on signoff/core.toml and signoff/wavbolt.toml) took 240 CPU-minutes, 35 minutes on 8 cores, a little over the 30 minutes that CI aims at. The cw bench at four corners over 8 samples is most of it. That run printed the same figures as the table above. Its last lines were SIGNOFF PASS for the core and SIGNOFF OPEN for wavbolt: every failed item of wavbolt is on the open list, signoff/pending, so nothing is signed off yet.
 
 ## Use
 
 ```
 make typ     # whole macro on transistors at tt, code 8, preamble then 1100
-make test    # Tcl tests, then signoff run on every configuration in signoff/
+make test    # Tcl tests, make core, then signoff run on every configuration in signoff/
 ```
 
 `make cw`, `make pulse` and `make enable` run one whole-macro bench at one corner (`CORNER=ss`, for example), over the 8 mismatch samples too where a row asks for them, and `make stimulus` rewrites the generated input files under benches/stimulus. `make core` draws and extracts the core under build/ (the whole-macro benches need it, and `make test` runs it first), and `make crossings` runs the block benches at the crossings of doc/crossings.rst, outside CI.
