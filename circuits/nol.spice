@@ -26,7 +26,7 @@ xcdac idac vss cap_cmim w=20u l=20u $ same as iref, so both settle alike
 * a switch on (P stage 4, N stage 1, 1.8u against 2u) and half from the
 * starving devices on iref (54u against 60u on idac). A gate delay grows at
 * low supply while a starved delay shrinks with it, so the two halves drift
-* apart over supply and temperature rather than together.
+* in opposite directions and partly cancel.
 
 * P path, stage 1 starved from iref
 xp0n dp d vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ steering inverter
@@ -94,7 +94,9 @@ xe2n ena enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the P force gate di
 xe2p ena enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * bias-good delay
-* About 4 ns after EN rises, once iref and idac have settled into their caps
+* About 4 ns after EN rises. iref is within 1% only at about 6 ns (dac_nol at
+* tt), but from code 2 up idac settles first, so the early edges only gain
+* non-overlap.
 xr1 ena rc1 vss rppd w=0.5u l=48u $ about 24 kohm
 xc1 rc1 vss cap_cmim w=10u l=10u $ about 150 fF
 xd1n rc1b rc1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, the slow input costs little crowbar
