@@ -6,12 +6,12 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
 source [file join $root scripts stimulus.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        puts stderr "cw: $name is not set; run this bench through signoff"
-        exit 2
-    }
-}
+source [file join $root scripts bench.tcl]
+
+# With the argument trim, the bench stops after the trim search (make trim)
+set trim_only [expr {[lindex $argv 0] eq "trim"}]
+
+bench::require_env cw {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP}
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
@@ -64,21 +64,11 @@ proc trim_source {bit} {
 
 # Deck
 
-set top {}
-set channel [open [file join $root circuits wavbolt.spice] r]
-foreach line [split [read $channel] \n] {
-    # The blocks come from the sign-off netlist, not from their own files
-    if {![regexp -nocase {^\s*\.include} $line]} {
-        lappend top $line
-    }
-}
-close $channel
-
 set bits [stimulus::repeat {1 1 0 0} [expr {16 * $sweep_periods + 1}]]
 set deck "* wavbolt cw bench
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
-[join $top \n]
+[bench::macro_top $root]
 .include [file join $root circuits resonator.spice]
 .param sweep=1 chosen0=0 chosen1=0 chosen2=0 chosen3=0
 
@@ -102,35 +92,7 @@ close $channel
 
 # ngspice session
 
-set log [open [file join $folder ngspice.log] w]
-set session [open "|ngspice -p [list $path] 2>@1" r+]
-fconfigure $session -buffering line
-
-proc send {commands marker} {
-    global session log
-    foreach command $commands {
-        puts $session $command
-    }
-    puts $session "echo $marker"
-    set failures {}
-    while {[gets $session line] >= 0} {
-        puts $log $line
-        if {$line eq $marker} {
-            break
-        }
-        if {[regexp -nocase {^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|can't find|unable to} $line]} {
-            lappend failures $line
-        }
-    }
-    if {[eof $session]} {
-        lappend failures "ngspice ended before $marker"
-    }
-    flush $log
-    if {[llength $failures]} {
-        puts stderr "cw: ngspice failed: [lindex $failures 0] (see [file join $folder ngspice.log])"
-        exit 1
-    }
-}
+bench::open_session $path [file join $folder ngspice.log]
 
 set vectors {
     "let vout = v(out)"
@@ -143,7 +105,7 @@ set vectors {
 }
 
 set saves "save v(out) i(vvdd) i(vvddpa) v(xdut.xcore.pgate) v(xdut.xcore.ngate)"
-send [list "alterparam vdd=$trim_vdd" reset "option temp=$trim_temp" $saves \
+bench::send [list "alterparam vdd=$trim_vdd" reset "option temp=$trim_temp" $saves \
     "tran 1p [format %.6e [expr {$sweep_stop + 20e-12}]]" {*}$vectors \
     "wrdata [file join $folder sweep.dat] vout ivdd ivddpa gate_p gate_n"] "@@sweep-done"
 
@@ -185,6 +147,18 @@ foreach row $sweep_rows {
 }
 close $channel
 
+# Trim search alone: the figures at the chosen code, at 27 C and 1.2 V
+if {$trim_only} {
+    bench::close_session
+    lassign [lindex $sweep_rows $chosen] code milliamps percent rise fall
+    puts "code = $chosen"
+    puts "nol_ps = [format %.2f $rise]"
+    puts "nol_ps = [format %.2f $fall]"
+    puts "drain_eff_pct = [format %.2f $percent]"
+    puts "trim_gap_pts = [format %.3f $gap]"
+    exit 0
+}
+
 # Corner run
 
 set commands [list "alterparam sweep=0"]
@@ -194,10 +168,8 @@ for {set bit 0} {$bit < 4} {incr bit} {
 lappend commands "alterparam vdd=$vdd" reset "option temp=$env(SIGNOFF_TEMP)" $saves \
     "tran 1p [format %.6e [expr {$corner_stop + 20e-12}]]" {*}$vectors \
     "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n"
-send $commands "@@corner-done"
-puts $session quit
-catch {close $session}
-close $log
+bench::send $commands "@@corner-done"
+bench::close_session
 
 load_vectors [file join $folder corner.dat]
 set half [expr {$vdd / 2.0}]

@@ -28,5 +28,10 @@ foreach code 0 15
   echo "width_high_ps = $&high_ps"
   echo "width_low_ps = $&low_ps"
 end
+
+* SW at code 15, for the datasheet
+set wr_vecnames
+set wr_singlescale
+wrdata pulse_sw.dat v(sw)
 .endc
 .end

@@ -396,6 +396,33 @@ proc measure::nonoverlap {times gate_p gate_n level start stop} {
     return [list [average $rise] [average $fall]]
 }
 
+# Mean transition time between two levels (10 and 90% of the swing, say)
+# of the edges of one direction, 1 rising and -1 falling, that start in the
+# window
+proc measure::transition_time {times values low high direction start stop} {
+    if {$direction > 0} {
+        set begin [edges [crossings $times $values $low] 1]
+        set end [edges [crossings $times $values $high] 1]
+    } else {
+        set begin [edges [crossings $times $values $high] -1]
+        set end [edges [crossings $times $values $low] -1]
+    }
+    set found {}
+    foreach at $begin {
+        if {$at < $start || $at > $stop} {
+            continue
+        }
+        set next [first_in $end $at]
+        if {$next ne ""} {
+            lappend found [expr {$next - $at}]
+        }
+    }
+    if {![llength $found]} {
+        error "measure: no [expr {$direction > 0 ? "rising" : "falling"}] edges between $start and $stop"
+    }
+    return [average $found]
+}
+
 proc measure::first_in {times after} {
     foreach time $times {
         if {$time >= $after} {

@@ -353,6 +353,19 @@ test nonoverlap-swapped {the gaps swapped give the figures swapped} -body {
     list [format %.1f [expr {$rise * 1e12}]] [format %.1f [expr {$fall * 1e12}]]
 } -result {-5.0 12.0}
 
+# Transition time
+
+test transition-rise-fall {a 20 ps full-swing ramp reads 16 ps from 10 to 90%} -body {
+    lassign [gate_pair 12e-12 -5e-12] t gp gn
+    list [format %.1f [expr {1e12 * [measure::transition_time $t $gn 0.12 1.08 -1 0 3e-9]}]] \
+        [format %.1f [expr {1e12 * [measure::transition_time $t $gn 0.12 1.08 1 0 3e-9]}]]
+} -result {16.0 16.0}
+
+test transition-none {a window with no edge of that direction fails} -body {
+    lassign [gate_pair 12e-12 -5e-12] t gp gn
+    measure::transition_time $t $gn 0.12 1.08 1 0 1.5e-9
+} -returnCodes error -match glob -result {*no rising edges*}
+
 # Table input
 
 test table-good {a table is read by column} -body {

@@ -1,0 +1,94 @@
+# Shared parts of the Tcl command benches
+
+namespace eval bench {
+    variable session ""
+    variable log ""
+    variable name bench
+}
+
+proc bench::require_env {bench_name names} {
+    global env
+    variable name
+    set name $bench_name
+    foreach variable_name $names {
+        if {![info exists env($variable_name)]} {
+            puts stderr "$name: $variable_name is not set; run this bench through signoff"
+            exit 2
+        }
+    }
+}
+
+# The wavbolt top level without its includes, since the blocks come from
+# the sign-off netlist
+proc bench::macro_top {root} {
+    set top {}
+    set channel [open [file join $root circuits wavbolt.spice] r]
+    foreach line [split [read $channel] \n] {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            lappend top $line
+        }
+    }
+    close $channel
+    return [join $top \n]
+}
+
+proc bench::write_file {path text} {
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+}
+
+# ngspice session
+
+proc bench::open_session {deck log_path} {
+    variable session
+    variable log
+    set log [open $log_path w]
+    set session [open "|ngspice -p [list $deck] 2>@1" r+]
+    fconfigure $session -buffering line
+}
+
+# Sends commands, then reads the session's output up to the echoed marker.
+# Any error line stops the bench with exit status 1.
+proc bench::send {commands marker} {
+    variable session
+    variable log
+    variable name
+    foreach command $commands {
+        puts $session $command
+    }
+    puts $session "echo $marker"
+    set failures {}
+    while {[gets $session line] >= 0} {
+        puts $log $line
+        if {$line eq $marker} {
+            break
+        }
+        if {[regexp -nocase {^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|no such vector|can't find|unable to} $line]} {
+            lappend failures $line
+        }
+    }
+    if {[eof $session]} {
+        lappend failures "ngspice ended before $marker"
+    }
+    flush $log
+    if {[llength $failures]} {
+        puts stderr "$name: ngspice failed: [lindex $failures 0]"
+        exit 1
+    }
+}
+
+proc bench::close_session {} {
+    variable session
+    variable log
+    puts $session quit
+    catch {close $session}
+    close $log
+    set session ""
+}
+
+# Figures
+
+proc bench::figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}
