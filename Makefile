@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable core core-gds core-png crossings
+.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm core core-gds core-png crossings
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,8 +13,20 @@ typ:
 
 # Other whole-macro benches at one corner (CORNER=tt by default)
 CORNER ?= tt
-cw pulse enable:
+cw pulse enable model:
 	signoff sim signoff/wavbolt.toml $@ --corner $(CORNER)
+
+# Trim search alone over the 8 fixed-seed mismatch samples of one process
+# corner, at 27 C and 1.2 V (CORNER=ss, say)
+trim:
+	signoff sim signoff/wavbolt.toml trim --corner $(CORNER) --samples 8 -j 8 --out build/trim
+	tclsh scripts/trim_table.tcl build/trim $(CORNER)
+
+# A bitstream at BACKOFF (0, 6 or 12 dB) through the model at one corner
+BACKOFF ?= 6
+dsm:
+	BACKOFF=$(BACKOFF) signoff sim signoff/wavbolt.toml dsm --corner $(CORNER) --out build/dsm
+	@cat build/dsm/spec/dsm/$(CORNER)/command.log
 
 stimulus:
 	tclsh scripts/stimulus.tcl
