@@ -54,6 +54,8 @@ signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
+		echo "$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo -dirty)" \
+			> build/signoff-$$(basename $$config .toml).commit; \
 		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; status=$$?; \
 		cat build/signoff-$$(basename $$config .toml).log; \
 		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
