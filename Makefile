@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable core core-gds core-png crossings
+.PHONY: typ test unit signoff stimulus cw pulse enable core core-gds core-png crossings datasheet
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -64,6 +64,11 @@ signoff:
 			*) echo "make: $$config ended with '$$verdict' (exit $$status)"; exit 1 ;; \
 		esac; \
 	done
+
+# doc/datasheet.md and doc/plots from the last signoff runs, named by the
+# commit that make signoff stamped
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 test: unit core
 	@echo "== open items (signoff/pending)"
