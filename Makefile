@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm core core-gds core-png crossings
+.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet core core-gds core-png crossings
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -66,6 +66,8 @@ signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
+		echo "$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo -dirty)" \
+			> build/signoff-$$(basename $$config .toml).commit; \
 		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; status=$$?; \
 		cat build/signoff-$$(basename $$config .toml).log; \
 		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
@@ -74,6 +76,11 @@ signoff:
 			*) echo "make: $$config ended with '$$verdict' (exit $$status)"; exit 1 ;; \
 		esac; \
 	done
+
+# doc/datasheet.md and doc/plots from the last signoff runs, named by the
+# commit that make signoff stamped
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 test: unit core
 	@echo "== open items (signoff/pending)"
