@@ -86,3 +86,4 @@ test: unit core
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory datasheet
