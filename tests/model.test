@@ -103,6 +103,21 @@ test model-runner-ideal {model::ideal zeroes exactly the switch parameters} -bod
     list [lsort $changed] [lsort -unique [lmap name $changed {dict get $ideal $name}]]
 } -result {{c_sw dead_fall dead_rise edge_n_off edge_n_on edge_p_off edge_p_on ron_n ron_p} 0}
 
+# A fall with its 50% point at 100 ps, 1.08 V and 0.12 V 10 ps either side,
+# then a rise cut short by a fall that starts from 0.54 V
+test model-gate-ramps {a gate ramp is centred on its event and a new event starts where the gate is} -body {
+    set root [file dirname [file dirname [file normalize $model_test::cases]]]
+    set bench [file join $model_test::work gate_bench.vvp]
+    exec iverilog -g2012 -s gate_bench -o $bench \
+        [file join $model_test::cases model_gate_bench.sv] [file join $root model gate.sv] 2>@1
+    exec vvp -n $bench
+} -result {1.0800
+0.6000
+0.1200
+0.3600
+0.4200
+0.0000}
+
 # Known answers
 
 test model-ideal-carrier {ideal switches give the square-wave fundamental through the resonator, within 0.02 dB} -body {
