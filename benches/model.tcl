@@ -6,7 +6,7 @@
 # the bitstream at the back-off in $BACKOFF alone (make dsm).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach script {measure stimulus bench model dsm spectrum} {
+foreach script {measure stimulus bench model dsm} {
     source [file join $root scripts $script.tcl]
 }
 
@@ -220,12 +220,16 @@ set parameters [dict merge [model::resonator] [dict create \
     vdd $vdd ron_p $ron_p ron_n $ron_n vth_p $vth_p vth_n $vth_n c_sw $c_sw \
     edge_p_on $edge_p_on edge_p_off $edge_p_off edge_n_on $edge_n_on edge_n_off $edge_n_off \
     dead_rise $dead_rise dead_fall $dead_fall delay 100e-12 bit_time $bit_time \
-    step 0.25e-12 sample [expr {$bit_time / 8.0}]]]
+    step 0.5e-12 sample [expr {$bit_time / 8.0}]]]
 dict set parameters c_res $c_res
 set parameter_file [file join $folder parameters.txt]
 model::write_params $parameter_file $parameters
 set ideal_file [file join $folder parameters_ideal.txt]
 model::write_params $ideal_file [model::ideal $parameters]
+# The CW run is short, so it is sampled finely: averaging over T/8 and
+# interpolating between samples would cost its carrier 0.04 dB
+set cw_file [file join $folder parameters_cw.txt]
+model::write_params $cw_file [dict replace $parameters sample [expr {$bit_time / 32.0}]]
 set vvp [model::build $folder]
 
 proc run_model {name parameter_file bits} {
@@ -250,13 +254,14 @@ proc carrier_term {result} {
 # Model on the CW pattern
 
 if {!$dsm_only} {
-    set cw [run_model cw $parameter_file [stimulus::repeat {1 1 0 0} 64]]
-    set cw_time [dict get $cw time]
-    set cw_from [expr {32 * $period}]
-    set cw_to [expr {64 * $period}]
-    set cw_amplitude [lindex [measure::dft $cw_time [dict get $cw v_load] $carrier $cw_from $cw_to] 0]
+    set cw [run_model cw $cw_file [stimulus::repeat {1 1 0 0} 64]]
+    # The last 32 periods, 4096 samples at T/32
+    set cw_samples 4096
+    set cw_load [lrange [dict get $cw v_load] end-[expr {$cw_samples - 1}] end]
+    set cw_supply [lrange [dict get $cw i_vddpa] end-[expr {$cw_samples - 1}] end]
+    set cw_amplitude [lindex [spectrum::tone $cw_load 32] 0]
     set pout_model [measure::dbm $cw_amplitude 50]
-    set eff_model [expr {100.0 * $cw_amplitude * $cw_amplitude / 100.0 / ($vdd * [measure::mean $cw_time [dict get $cw i_vddpa] $cw_from $cw_to])}]
+    set eff_model [expr {100.0 * $cw_amplitude * $cw_amplitude / 100.0 / ($vdd * [measure::average $cw_supply])}]
 }
 
 # Model and ideal switches on the bitstreams
