@@ -7,24 +7,29 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# The whole-macro benches simulate the extracted core, which make core writes
+EXTRACTED := build/extracted/core.merged.spice
+$(EXTRACTED):
+	$(MAKE) --no-print-directory core
+
 # Whole macro at typical, code 8, preamble then 1100
-typ:
+typ: $(EXTRACTED)
 	signoff sim signoff/wavbolt.toml typ --corner tt
 
 # Other whole-macro benches at one corner (CORNER=tt by default)
 CORNER ?= tt
-cw pulse enable model:
+cw pulse enable model: $(EXTRACTED)
 	signoff sim signoff/wavbolt.toml $@ --corner $(CORNER)
 
 # Trim search alone over the 8 fixed-seed mismatch samples of one process
 # corner, at 27 C and 1.2 V (CORNER=ss, say)
-trim:
+trim: $(EXTRACTED)
 	signoff sim signoff/wavbolt.toml trim --corner $(CORNER) --samples 8 -j 8 --out build/trim
 	tclsh scripts/trim_table.tcl build/trim $(CORNER)
 
 # A bitstream at BACKOFF (0, 6 or 12 dB) through the model at one corner
 BACKOFF ?= 6
-dsm:
+dsm: $(EXTRACTED)
 	BACKOFF=$(BACKOFF) signoff sim signoff/wavbolt.toml dsm --corner $(CORNER) --out build/dsm
 	@cat build/dsm/spec/dsm/$(CORNER)/command.log
 

@@ -16,7 +16,7 @@ set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 if {$dsm_only} {
     if {![info exists env(BACKOFF)] || $env(BACKOFF) ni {0 6 12}} {
-        puts stderr "model: BACKOFF must be 0, 6 or 12 dB"
+        puts stderr "model: BACKOFF must be 0, 6 or 12 dB, not [expr {[info exists env(BACKOFF)] ? "\"$env(BACKOFF)\"" : "unset"}]"
         exit 2
     }
     set backoffs [lsort -unique [list 0 $env(BACKOFF)]]

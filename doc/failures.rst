@@ -548,6 +548,26 @@ typ bench sampling past the end of the run
    which lay after the 30.3 ns stop.
    Fix: the run stops at 31 ns, leaving room for a 600 ps latency.
 
+Model bench reading a drain efficiency of 12%
+   Cause: the core instances that measure on-resistance draw 10 mA each
+   from SW, and they shared the VDDPA source with the whole macro, so the
+   macro's efficiency was divided by the loads' current too.
+   Fix: the block instances get their own VDDPA source.
+
+Model CW window past the last model sample
+   Cause: the model writes each interval's average at the middle of the
+   interval, so a DFT window that ends with the stream ends half an
+   interval after the last sample, and the measurement stopped the bench.
+   Fix: the CW run is read by its coherent bin over the last 32 periods.
+
+Model carrier 0.04 dB low at eight samples a bit
+   Cause: averaging over each interval and interpolating linearly between
+   the averages filters the 900 MHz term (the runner's tests show 0.042 dB
+   at T/8).
+   Fix: the CW run, which is short, is sampled at T/32 and read by its
+   bin, where the averaging costs 0.001 dB. The bitstream runs stay at T/8,
+   since their figures compare model runs sampled alike.
+
 Layout (core)
 -------------
 

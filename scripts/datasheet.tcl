@@ -751,8 +751,7 @@ set rows [numeric_table $spectrum_path freq_hz,dbm , 2 "the model bench writes i
 write_data $work/spectrum.dat [lmap row $rows {list [expr {[lindex $row 0] / 1e6}] [lindex $row 1]}]
 
 set pulse_path build/signoff/wavbolt/spec/pulse/tt/pulse_sw.dat
-set rows [numeric_table $pulse_path "" space 2 "the pulse bench writes it"]
-write_data $work/pulse.dat [lmap row $rows {list [expr {[lindex $row 0] * 1e9}] [lindex $row 1]}]
+set pulse_rows [numeric_table $pulse_path "" space 2 "the pulse bench writes it"]
 
 set tt_vdd ""
 foreach entry $corner_entries {
@@ -762,6 +761,46 @@ foreach entry $corner_entries {
 }
 if {$tt_vdd eq ""} {
     fail "signoff/wavbolt.limits.toml has no corner tt"
+}
+
+# The isolated 1 starts at the first rising half-supply crossing and the
+# isolated 0 at the second falling one; each is drawn from its own start
+set half [expr {$tt_vdd / 2.0}]
+set crossings {}
+set previous ""
+foreach row $pulse_rows {
+    lassign $row time level
+    if {$previous ne ""} {
+        lassign $previous time0 level0
+        if {($level0 < $half) != ($level < $half)} {
+            set at [expr {$time0 + ($time - $time0) * ($half - $level0) / ($level - $level0)}]
+            lappend crossings [list $at [expr {$level >= $half ? 1 : -1}]]
+        }
+    }
+    set previous $row
+}
+set rising {}
+set falling {}
+foreach crossing $crossings {
+    lassign $crossing at direction
+    if {$direction > 0} {
+        lappend rising $at
+    } else {
+        lappend falling $at
+    }
+}
+if {[llength $rising] < 1 || [llength $falling] < 2} {
+    fail "$pulse_path: SW does not cross half supply as an isolated 1 and an isolated 0 would"
+}
+foreach {name start} [list high [lindex $rising 0] low [lindex $falling 1]] {
+    set points {}
+    foreach row $pulse_rows {
+        set offset [expr {([lindex $row 0] - $start) * 1e12}]
+        if {$offset >= -150 && $offset <= 450} {
+            lappend points [list $offset [lindex $row 1]]
+        }
+    }
+    write_data $work/pulse_$name.dat $points
 }
 
 # Plots
@@ -823,12 +862,14 @@ plot '$work/spectrum.dat' using 1:2 with lines lw 1 lc rgb '[colour tt]' notitle
 unset arrow 1
 
 set output '$work/pulse.png'
-set title 'Isolated pulse at SW, pulse bench at tt, $macro_netlist core'
-set xlabel 'time (ns)'
+set title 'Isolated pulses at SW, code 15, pulse bench at tt, $macro_netlist core'
+set xlabel 'time from the leading edge (ps)'
 set ylabel 'SW (V)'
 set offsets graph 0, graph 0, graph 0.05, graph 0.05
-set arrow 2 from graph 0, first [expr {$tt_vdd / 2.0}] to graph 1, first [expr {$tt_vdd / 2.0}] nohead dt 3 lc rgb '#808080'
-plot '$work/pulse.dat' using 1:2 with lines lw 1.5 lc rgb '[colour tt]' notitle
+set arrow 2 from graph 0, first $half to graph 1, first $half nohead dt 3 lc rgb '#808080'
+set key right center
+plot '$work/pulse_high.dat' using 1:2 with lines lw 1.5 lc rgb '[colour tt]' title 'isolated 1', \\
+    '$work/pulse_low.dat' using 1:2 with lines lw 1.5 lc rgb '[colour ss]' title 'isolated 0'
 "
 set channel [open $work/plots.gp w]
 puts $channel $script
@@ -934,7 +975,7 @@ Output spectrum of the 12 dB back-off stream from the model at tt (model). The d
 
 !\[isolated pulse at SW\](plots/pulse.png)
 
-Isolated pulse at SW from the pulse bench at tt ($macro_netlist). The pulse width is measured at half supply, the dotted line.
+Isolated high and low pulses at SW from the pulse bench at tt and code 15 ($macro_netlist), each drawn from its leading half-supply crossing. The pulse width is measured at half supply, the dotted line.
 
 ## Core layout
 
