@@ -42,144 +42,16 @@ proc is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
-# JSON reader
+# JSON reader, from tcllib
 
-namespace eval json {
-    variable text
-    variable at
-    variable path
-
-    proc parse {source name} {
-        variable text $source
-        variable at 0
-        variable path $name
-        set value [value]
-        blank
-        if {$at < [string length $text]} {
-            problem "text after the end"
-        }
-        return $value
-    }
-
-    proc problem {message} {
-        variable text
-        variable at
-        variable path
-        set line [expr {[regexp -all \n [string range $text 0 $at-1]] + 1}]
-        ::fail "$path, line $line: $message"
-    }
-
-    proc blank {} {
-        variable text
-        variable at
-        while {[string is space -strict [string index $text $at]]} {
-            incr at
-        }
-    }
-
-    proc value {} {
-        variable text
-        variable at
-        blank
-        set head [string index $text $at]
-        switch -- $head {
-            "\{" {
-                incr at
-                set object [dict create]
-                blank
-                if {[string index $text $at] eq "\}"} {
-                    incr at
-                    return $object
-                }
-                while 1 {
-                    blank
-                    if {[string index $text $at] ne "\""} {
-                        problem "a key was expected"
-                    }
-                    set key [string_value]
-                    blank
-                    if {[string index $text $at] ne ":"} {
-                        problem "':' was expected after \"$key\""
-                    }
-                    incr at
-                    dict set object $key [value]
-                    blank
-                    set next [string index $text $at]
-                    incr at
-                    if {$next eq "\}"} {
-                        return $object
-                    }
-                    if {$next ne ","} {
-                        problem "',' or '\}' was expected"
-                    }
-                }
-            }
-            "\[" {
-                incr at
-                set items {}
-                blank
-                if {[string index $text $at] eq "\]"} {
-                    incr at
-                    return $items
-                }
-                while 1 {
-                    lappend items [value]
-                    blank
-                    set next [string index $text $at]
-                    incr at
-                    if {$next eq "\]"} {
-                        return $items
-                    }
-                    if {$next ne ","} {
-                        problem "',' or '\]' was expected"
-                    }
-                }
-            }
-            "\"" {
-                return [string_value]
-            }
-            default {
-                set rest [string range $text $at [expr {$at + 40}]]
-                if {[regexp {^(true|false|null)} $rest -> word]} {
-                    incr at [string length $word]
-                    return [expr {$word eq "null" ? "" : $word}]
-                }
-                if {[regexp {^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?} $rest number]} {
-                    incr at [string length $number]
-                    return $number
-                }
-                problem "a value was expected"
-            }
-        }
-    }
-
-    proc string_value {} {
-        variable text
-        variable at
-        set start [incr at]
-        while 1 {
-            set char [string index $text $at]
-            if {$char eq ""} {
-                problem "a string does not end"
-            }
-            if {$char eq "\\"} {
-                incr at 2
-                continue
-            }
-            if {$char eq "\""} {
-                break
-            }
-            incr at
-        }
-        set body [string range $text $start $at-1]
-        incr at
-        # JSON's escapes are Tcl's, apart from \/ which Tcl passes through
-        return [subst -nocommands -novariables [string map {\\/ /} $body]]
-    }
-}
+package require json
 
 proc read_json {path {what ""}} {
-    json::parse [read_text $path $what] $path
+    set text [read_text $path $what]
+    if {[catch {json::json2dict $text} value]} {
+        fail "$path is not JSON: $value"
+    }
+    return $value
 }
 
 # TOML reader, for the subset that the configurations use
