@@ -236,6 +236,10 @@ proc number {value} {
     if {abs($value) >= 100} {
         return [format %.0f $value]
     }
+    # Below 1 the benches print three decimals, so 0.007 is not 0.00700
+    if {abs($value) < 1} {
+        return [format %.3g $value]
+    }
     return [format %#.3g $value]
 }
 
@@ -266,9 +270,12 @@ proc table {header rows} {
 
 proc limit_text {spec} {
     set unit [field $spec unit]
-    set suffix [expr {$unit eq "" ? "" : $unit eq "%" ? "%" : " $unit"}]
     set low [field $spec min]
     set high [field $spec max]
+    if {$unit eq "points" && $low eq "" && $high == 1} {
+        set unit point
+    }
+    set suffix [expr {$unit eq "" ? "" : $unit eq "%" ? "%" : " $unit"}]
     if {$low ne "" && $high ne ""} {
         return "$low to $high$suffix"
     }

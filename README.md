@@ -26,7 +26,7 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 
 ## Results
 
-The figures below come from `signoff sim` runs of commit 9241fd8 (the benches cw, pulse, typ and enable at all four corners, cw over the 8 fixed-seed mismatch samples as well). The core (final drivers and switches) is drawn and extracted, and the whole-macro benches simulate its extraction with each device's fingers merged back into one instance. Every other block is on the schematic (transistor netlists with junction areas and estimated wire loads). Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
+The figures below come from the `signoff run` of commit 73235f8 that `.ci/run` made on a clean clone (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well); doc/datasheet.md is generated from that run. The core (final drivers and switches) is drawn and extracted, and the whole-macro benches simulate its extraction with each device's fingers merged back into one instance. Every other block is on the schematic (transistor netlists with junction areas and estimated wire loads). Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
@@ -42,27 +42,48 @@ The figures below come from `signoff sim` runs of commit 9241fd8 (the benches cw
 | pulse_width, high and low, codes 0 and 15 (pulse), extracted | 222 to 334 ps | 268 to 282 | 255 to 272 | 259 to 273 | 272 to 281 | met |
 | supply_power (cw) | at most 22 mW at tt | 17.7 | | | | met |
 | enable_time (enable) | at most 20 ns | 3.30 | 3.30 | 3.30 | 2.18 | met |
-| model_agreement, model_gain_change | 0.5 dB, 1 dB | | | | | not built |
+| model_agreement, model against transistors, CW output power (model) | at most 0.5 dB | 0.007 | 0.017 | 0.021 | 0.010 | met |
+| model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.071 | 0.139 | 0.161 | 0.043 | met |
+| CW output power, model and transistors at code 8 (model, printed) | | 6.34, 6.34 dBm | 5.06, 5.08 | 5.19, 5.21 | 7.21, 7.22 | |
+| CW drain efficiency, model and transistors at code 8 (model, printed) | | 77.0, 75.5% | 76.9, 75.5 | 78.8, 77.2 | 76.6, 74.5 | |
 | enable_shoot_through, project row (enable) | at most 30 mA | 24.0 | 14.1 | 15.4 | 37.7 | open at ff |
 | enable peak VDDPA current (enable, printed) | | 42.0 | 23.1 | 24.6 | 71.2 | |
 | nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 13.8 to 26.7 | 12.7 to 30.2 | 13.9 to 32.1 | 15.0 to 26.4 | stretch, reported |
 | drain_efficiency_typ | at least 70% | 74.8 | | | | met (stretch) |
+| ampm, carrier phase at 12 dB against 0 dB back-off (model) | at most 3 deg | 0.21 | 0.29 | 0.34 | 0.20 | met (stretch) |
 | h3_dbc, third harmonic (cw, printed) | | -21.5 dBc | -21.4 | -21.5 | -21.5 | |
 
 The whole macro works at every corner: the typ bench counts no bit errors, the isolated one-bit pulses at SW stay between 222 and 334 ps at codes 0 and 15, and output power and drain efficiency hold with the drawn core. The non-overlap and trim rows are still open. Trimming puts the nominal part at 14 to 19 ps at every corner, but over the mismatch samples 5 of the 64 trimmed edges at ss and ss_cold lie above 25 ps (27.8 ps at most), and 4 samples of the ss process stop at code 2 with 1.0 to 1.1 points less efficiency than code 15. Three recorded attempts at each are in doc/failures.rst, with the measured contributors, and doc/design_review.rst maps each review finding to its run. The enable figure at ff counts the charging of the switch node's capacitance to VDDPA as current through both switches, which doc/failures.rst shows from the waveforms.
 
-CPU time, measured on this machine with one ngspice thread a run: one cw run at tt took 392 s of wall time while ten runs shared 8 cores, and the whole of `.ci/run` on a clean clone of commit d7ca5ac (tcltest, `make core`, then `signoff run` on signoff/core.toml and signoff/wavbolt.toml) took 240 CPU-minutes, 35 minutes on 8 cores, a little over the 30 minutes that CI aims at. The cw bench at four corners over 8 samples is most of it. That run printed the same figures as the table above. Its last lines were SIGNOFF PASS for the core and SIGNOFF OPEN for wavbolt: every failed item of wavbolt is on the open list, signoff/pending, so nothing is signed off yet.
+The model follows the transistors' output power within 0.021 dB at every corner and the change of gain with back-off within 0.161 dB. Its drain efficiency reads 1.3 to 2.1 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
+
+CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit 73235f8 (tcltest, `make core`, `signoff run` on signoff/core.toml and signoff/wavbolt.toml, then `make datasheet`) took 116 CPU-minutes and 15.3 minutes of wall time on 8 cores, and ended with exit status 0. One cw run at tt took 156 s of wall time while the other runs shared the cores. Its last lines were SIGNOFF PASS for the core and SIGNOFF OPEN for wavbolt: every failed item of wavbolt is on the open list, signoff/pending, so nothing is signed off yet. The faults check caught all three planted faults, one of the core and two of wavbolt. In the same clone, with an empty HOME, `make trim CORNER=ss` took 2.1 minutes of wall time (16 CPU-minutes) and `make dsm BACKOFF=6` 45 s. An earlier measurement, of commit d7ca5ac before the model bench existed, took 240 CPU-minutes and 35 minutes; the machine was restarted between the two, and the difference was not looked into.
+
+## Model and bitstreams
+
+model/ holds a timed real-number SystemVerilog model of the output stage, one module a file, which scripts/model.tcl compiles and runs in Icarus Verilog. The bitstream places the ramps of the two switch gates: each gate ramps linearly over its edge time, and the gate that turns its switch on waits for the dead time of that edge. Above its threshold each switch conducts g = (vgs - vth) / ((vdd - vth) ron). The switch node with its switched capacitance c_sw is stepped by backward Euler and the series resonator (15 nH, 4.24 ohm and c_res into 50 ohm) by the trapezoidal rule, at a fixed 0.5 ps step, and the model writes the load voltage and the VDDPA current averaged over each output interval. With zero on-resistance, edges and capacitance it is the ideal-switch reference. A missing or garbled parameter file, an unknown or repeated key, or a bitstream holding anything but 0 and 1 stops it with a message and exit status 1 (tests/model.test).
+
+The model bench (benches/model.tcl) finds the parameters at the corner it runs at, in one ngspice run of its own: the on-resistance of each extracted switch at full and at 80% gate drive gives ron and vth, a ramp at SW with both switches off gives c_sw, the kit's cap_cmim gives c_res, and the gate path from the DAC through nol, drvp and drvn into the extracted core at code 8 gives the four edge times and the two dead times. It then runs the model on the CW pattern and on bitstreams at 0, 6 and 12 dB back-off, the ideal switches on the same bitstreams, and the whole macro on transistors at code 8 on the CW pattern. As it simulates the whole macro, its cell list names all seven blocks. It prints pout_error_db (model against transistors, CW), gain_error_db (the gain change from 12 to 0 dB back-off of the model less that of the ideal switches) and ampm_deg (the carrier phase at 12 dB against 0 dB back-off), and writes the model's spectrum at 12 dB back-off for the datasheet.
+
+scripts/dsm.tcl is the bitstream generator: a second-order bandpass error-feedback modulator with NTF 1 + z^-2, whose zeros sit at fs/4, STF 1 and a 1-bit quantiser, with a dither of +-0.02 from a seeded generator. The carrier falls on bin N/4 - 3 of an N-bit record, 897.4 MHz for 4096 bits, so that every record holds whole periods. The highest stable amplitude, 1.005 of the output levels, was found by dsm::find_max_amplitude: amplitudes from 0.9 upward in steps of 0.0025, four seeds of 65536 bits each, stable while the quantiser input stays within 2.04 and the carrier tracks the input within 0.01 dB. It first failed at 1.0075. Back-off of 0, 6 or 12 dB is taken from that amplitude, and any other back-off is refused. tests/dsm.test checks the notch of the noise transfer at fs/4, the carrier amplitude against the input, bits of only 0 and 1, the same stream for the same seed, and the refusal. The command line is `tclsh scripts/dsm.tcl -backoff 6 -count 4224 -seed 1 -out FILE`.
+
+The planted fault tests/faults/drvn_pulldown_width.patch draws the pull-down of drvn's last stage at 5 um with one finger in place of 50 um with ten. In the CI run above, signoff's faults check applied it to a copy and the pulse_width row caught it: the isolated low pulse at SW was 130.6 ps at tt and 181.0 ps at ff against 222 ps, and gave no value at ss and ss_cold, where it no longer crossed half supply. The other planted fault, tests/faults/nol_steering_drain.patch, was caught by function_typ with 105 bit errors at tt.
 
 ## Use
 
 ```
-make typ     # whole macro on transistors at tt, code 8, preamble then 1100
-make test    # Tcl tests, make core, then signoff run on every configuration in signoff/
+make typ                # whole macro on transistors at tt, code 8, preamble then 1100
+make test               # Tcl tests, make core, signoff run on every configuration in signoff/, then make datasheet
+make trim CORNER=ss     # trim search over the 8 mismatch samples of a process corner at 27 C and 1.2 V
+make dsm BACKOFF=6      # a 6 dB back-off bitstream through the model at tt (CORNER= picks another corner)
+make datasheet          # doc/datasheet.md and doc/plots from the last signoff runs
 ```
+
+`make trim` prints, for each sample, the code the search stopped at, both non-overlaps, the drain efficiency and its gap to the best code of the full sweep, then the worst of each. It runs the cw bench's own search and stops after it. `make dsm` prints the model's parameters at that corner, the carrier power, the signal-to-noise ratio over 20.2 MHz about the carrier, and the gain and phase against 0 dB back-off. In the clone of commit 73235f8 that CI ran, `make dsm BACKOFF=6` gave -2.825 dBm, 49.52 dB, -6.031 dB and 0.033 deg at tt, and `make trim CORNER=ss` stopped at codes 2 and 3 with non-overlaps of 7.60 to 23.81 ps, drain efficiencies of 75.20 to 76.95% and gaps of 0.777 to 1.124 points. `make model` runs the model bench at one corner.
 
 `make cw`, `make pulse` and `make enable` run one whole-macro bench at one corner (`CORNER=ss`, for example), over the 8 mismatch samples too where a row asks for them, and `make stimulus` rewrites the generated input files under benches/stimulus. `make core` draws and extracts the core under build/ (the whole-macro benches need it, and `make test` runs it first), and `make crossings` runs the block benches at the crossings of doc/crossings.rst, outside CI.
 
-The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, Tcl 8.6 and the IHP SG13G2 PDK under `PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. `make test` stops on SIGNOFF FAIL or SIGNOFF ERROR.
+The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, Magic 8.3, Icarus Verilog 13, Tcl 8.6 and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs Tcl, tcllib (for the datasheet's JSON) and gnuplot-nox (for its plots) from Debian's packages when they are missing, and stops if any of the others is not on the machine. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. `make test` stops on SIGNOFF FAIL or SIGNOFF ERROR.
 
 ## Ports
 
@@ -81,12 +102,13 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 | Folder | Contents |
 |---|---|
 | circuits | one block a file, hand-written SPICE |
-| benches | plain ngspice decks, the Tcl command bench cw, Tcl post-processing, the shared bench fixture and generated inputs |
-| scripts | measure.tcl (DFT, crossings, widths, bit comparison, valid time, non-overlap) and stimulus.tcl (input generator) |
-| tests | tcltest cases of the measurement code; inputs written by the project are in tests/cases |
+| benches | plain ngspice decks, the Tcl command benches cw and model, Tcl post-processing, the shared bench fixture and generated inputs |
+| model | the real-number SystemVerilog model of the output stage, one module a file |
+| scripts | measure.tcl (DFT, crossings, widths, bit comparison, valid time, non-overlap), stimulus.tcl (input generator), dsm.tcl and spectrum.tcl (bitstream generator and its spectra), model.tcl (runs the model), bench.tcl (shared ngspice session of the Tcl benches), trim_table.tcl, datasheet.tcl, merge_fingers.tcl and crossings.tcl |
+| tests | tcltest cases of the measurement code, the bitstream generator and the model; inputs written by the project are in tests/cases, planted faults in tests/faults |
 | signoff | the configuration, the locked limits and the list of open items |
 | layout | the core's Magic script, its extraction configuration and the picture script |
-| doc | design review table, design failure notes and the core layout picture |
+| doc | the datasheet (doc/datasheet.md and doc/plots, generated by `make datasheet`), design review table, design failure notes and the core layout picture |
 
 ## Core layout
 
