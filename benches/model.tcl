@@ -241,14 +241,18 @@ proc run_model {name parameter_file bits} {
     return [model::read $out_file]
 }
 
-# Carrier of the last record_bits bits at one bin, as {amplitude phase}
+# The load voltage over the last record_bits bits of a bitstream run, and
+# its carrier at one bin, as {amplitude phase}
 set record_bits 4096
 set lead_bits 128
 set samples_per_bit 8
-proc carrier_term {result} {
+proc record_values {result} {
     global record_bits samples_per_bit
-    set values [lrange [dict get $result v_load] end-[expr {$record_bits * $samples_per_bit - 1}] end]
-    return [spectrum::tone $values [dsm::carrier_bin $record_bits]]
+    lrange [dict get $result v_load] end-[expr {$record_bits * $samples_per_bit - 1}] end
+}
+proc carrier_term {result} {
+    global record_bits
+    spectrum::tone [record_values $result] [dsm::carrier_bin $record_bits]
 }
 
 # Model on the CW pattern
@@ -282,11 +286,11 @@ foreach backoff $backoffs {
     }
 }
 
-# Spectrum of the model's load voltage at the highest back-off, for the
-# datasheet, up to the bit rate
-set highest [lindex $backoffs end]
-set values [lrange [dict get [dict get $spectra $highest] v_load] end-[expr {$record_bits * $samples_per_bit - 1}] end]
-set powers [spectrum::power $values]
+# Spectrum of the model's load voltage, for the datasheet, up to the bit
+# rate: at 12 dB back-off, or at $BACKOFF in dsm mode, where it also gives
+# the signal-to-noise ratio
+set highest [expr {$dsm_only ? $env(BACKOFF) : 12}]
+set powers [spectrum::power [record_values [dict get $spectra $highest]]]
 set bin_width [expr {1.0 / ($record_bits * $bit_time)}]
 set channel [open [file join $folder spectrum_${highest}db.csv] w]
 puts $channel "freq_hz,dbm"
@@ -321,11 +325,10 @@ set band_bins [expr {int(10e6 / $bin_width)}]
 if {$dsm_only} {
     set zero [dict get $terms model 0]
     set term [dict get $terms model $env(BACKOFF)]
-    set noise_powers [spectrum::power [lrange [dict get [dict get $spectra $env(BACKOFF)] v_load] end-[expr {$record_bits * $samples_per_bit - 1}] end]]
     puts "backoff_db = $env(BACKOFF)"
     puts "carrier_dbm = [format %.3f [carrier_dbm $term]]"
     puts "snr_band_mhz = [format %.1f [expr {(2 * $band_bins + 1) * $bin_width / 1e6}]]"
-    puts "snr_db = [format %.2f [spectrum::snr $noise_powers [dsm::carrier_bin $record_bits] $band_bins]]"
+    puts "snr_db = [format %.2f [spectrum::snr $powers [dsm::carrier_bin $record_bits] $band_bins]]"
     puts "gain_db = [format %.3f [expr {[carrier_dbm $term] - [carrier_dbm $zero]}]]"
     puts "phase_deg = [format %.3f [phase_change $zero $term]]"
     exit 0

@@ -3,6 +3,7 @@
 namespace eval bench {
     variable session ""
     variable log ""
+    variable log_path ""
     variable name bench
 }
 
@@ -40,10 +41,12 @@ proc bench::write_file {path text} {
 
 # ngspice session
 
-proc bench::open_session {deck log_path} {
+proc bench::open_session {deck path} {
     variable session
     variable log
-    set log [open $log_path w]
+    variable log_path
+    set log_path $path
+    set log [open $path w]
     set session [open "|ngspice -p [list $deck] 2>@1" r+]
     fconfigure $session -buffering line
 }
@@ -53,6 +56,7 @@ proc bench::open_session {deck log_path} {
 proc bench::send {commands marker} {
     variable session
     variable log
+    variable log_path
     variable name
     foreach command $commands {
         puts $session $command
@@ -73,7 +77,7 @@ proc bench::send {commands marker} {
     }
     flush $log
     if {[llength $failures]} {
-        puts stderr "$name: ngspice failed: [lindex $failures 0]"
+        puts stderr "$name: ngspice failed: [lindex $failures 0] (see $log_path)"
         exit 1
     }
 }
@@ -85,10 +89,4 @@ proc bench::close_session {} {
     catch {close $session}
     close $log
     set session ""
-}
-
-# Figures
-
-proc bench::figure {name value {format %.4g}} {
-    puts "$name = [format $format $value]"
 }

@@ -3,25 +3,7 @@
 set folder [expr {$argc > 0 ? [lindex $argv 0] : "build/crossings"}]
 set corners {ss_low_cold ff_low_hot ss_bcs ff_wcs}
 
-# figures printed by a run
-proc read_figures {path} {
-    if {![file exists $path]} {
-        error "crossings: no run log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set figures [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            if {![string is double -strict $value]} {
-                error "crossings: $path: $name = '$value' is not a number"
-            }
-            dict lappend figures $name $value
-        }
-    }
-    return $figures
-}
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 proc figure {figures name {index 0}} {
     if {![dict exists $figures $name]} {
@@ -92,7 +74,7 @@ set rows(output) {
 # one simple table a bench
 foreach bench {rx_d2c dac_nol output} {
     foreach corner $corners {
-        set figures($corner) [read_figures [file join $folder spec $bench $corner run.log]]
+        set figures($corner) [measure::read_figures [file join $folder spec $bench $corner run.log]]
     }
     set table [list [concat [list "$bench figure" budget] $corners]]
     foreach row $rows($bench) {

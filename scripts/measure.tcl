@@ -4,15 +4,20 @@ namespace eval measure {}
 
 # Table input
 
-# Reads a whitespace table written by ngspice wrdata (set wr_vecnames,
-# set wr_singlescale). Returns a dict of column name to list of values.
-proc measure::read_table {path} {
+proc measure::read_text {path} {
     if {![file exists $path]} {
         error "measure: no such file $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Reads a whitespace table written by ngspice wrdata (set wr_vecnames,
+# set wr_singlescale). Returns a dict of column name to list of values.
+proc measure::read_table {path} {
+    set text [read_text $path]
     set lines [split [string trim $text] \n]
     if {[llength $lines] < 3} {
         error "measure: $path holds no data"
@@ -42,6 +47,22 @@ proc measure::read_table {path} {
         }
     }
     return $columns
+}
+
+# Reads the "name = value" lines that a bench prints into its run log.
+# Returns a dict of name to the list of its values, in the order printed.
+proc measure::read_figures {path} {
+    set text [read_text $path]
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+            if {![string is double -strict $value]} {
+                error "measure: $path: $name = '$value' is not a number"
+            }
+            dict lappend figures $name $value
+        }
+    }
+    return $figures
 }
 
 proc measure::column {table name} {

@@ -8,22 +8,11 @@ if {$folder eq "" || $corner eq ""} {
     exit 2
 }
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 # Figures printed by the cw bench in its trim mode
 proc read_figures {path} {
-    if {![file exists $path]} {
-        error "trim_table: no such file $path"
-    }
-    set channel [open $path r]
-    set figures [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                error "trim_table: $path: $name is not a number: $value"
-            }
-            dict lappend figures $name $value
-        }
-    }
-    close $channel
+    set figures [measure::read_figures $path]
     foreach {name count} {code 1 nol_ps 2 drain_eff_pct 1 trim_gap_pts 1} {
         if {![dict exists $figures $name] || [llength [dict get $figures $name]] != $count} {
             error "trim_table: $path does not hold $count value(s) of $name"

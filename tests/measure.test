@@ -397,4 +397,18 @@ test table-no-vector {asking for a vector the table lacks fails} -body {
     measure::column [measure::read_table [file join $cases good.dat]] v(sw)
 } -returnCodes error -match glob -result {*no vector v(sw)*}
 
+# Figures of a run log
+
+test figures-good {name = value lines are read in order, other lines passed over} -body {
+    measure::read_figures [file join $cases figures.log]
+} -result {code 2 nol_ps {14.92 15.56}}
+
+test figures-missing {a missing run log fails} -body {
+    measure::read_figures [file join $cases absent.log]
+} -returnCodes error -match glob -result {measure: no such file*}
+
+test figures-garbled {a figure that is no number fails} -body {
+    measure::read_figures [file join $cases figures_garbled.log]
+} -returnCodes error -match glob -result {*nol_ps = 'abc' is not a number}
+
 cleanupTests
