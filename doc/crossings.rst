@@ -3,8 +3,8 @@ Crossing runs
 
 The sign-off corners pair slow devices with wcs passives at low supply, and
 fast devices with bcs passives at high supply and -40 C. The specification's
-ranges also allow the crossings in between, and we run each block's shortest
-bench there once: rx_d2c for the receiver, dac_nol for the bias, trim DAC
+ranges also allow the crossings in between, and each block's shortest
+bench is run there once: rx_d2c for the receiver, dac_nol for the bias, trim DAC
 and non-overlap, and output for the driver chains and switches. These runs
 judge nothing, so they sit outside CI in their own configuration,
 crossings/crossings.toml, which uses the same benches, cells and simulator
@@ -104,6 +104,6 @@ and on-resistance within 5.15 ohm. The rx and d2c rows are unchanged from
 the run before the nol redesign: the isolated widths stay within 8 ps, but
 ss_bcs comes within 0.2 ps of the budget (7.8 ps, the isolated high pulse
 short), and the high level of d lies 45 mV under the supply at ss_bcs and
-32 mV at ff_low_hot, against 21 to 26 mV at the sign-off corners. We expect
+32 mV at ff_low_hot, against 21 to 26 mV at the sign-off corners. The likely cause is
 the bcs load resistors, which give the receiver less swing, but no run has
 separated that, and the crossings ran no samples.

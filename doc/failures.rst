@@ -269,9 +269,9 @@ Skew spread of 2.8 to 3.3 ps sigma between the chains
    2.85 ps on the rising edge and 3.31 ps on the falling edge. The worst
    sample read -10.2 ps, and the two edges of one sample parted with a sigma
    of 5.9 ps, because a chain that is slow on one edge adds to one
-   non-overlap and takes from the other. To find the devices we perturbed
-   each one in a nominal tt run by one sigma of threshold (a gate offset),
-   of length (2 nm) and of mobility, and summed the squares. That estimate
+   non-overlap and takes from the other. To find the devices, each one was
+   perturbed in a nominal tt run by one sigma of threshold (a gate offset),
+   of length (2 nm) and of mobility, and the squares were summed. That estimate
    (2.89/3.49 ps) agrees with the samples. It shows that the PMOS length
    error sets most of it. At minimum length a 2 nm error moves the PMOS
    current by 2.5% (0.3% for the NMOS, whose threshold term dominates), and
@@ -325,7 +325,7 @@ Input-to-SW latency over 600 ps at ss and ss_cold
    45 to 70 ps each at 1.08 V. The typ bench measured 502 ps at tt and
    709 ps at ss, where the 600 ps sampling window counts every bit as an
    error.
-   The window was our own choice, since the specification bounds no
+   The window was the project's own choice, since the specification bounds no
    latency, and every bit was right when sampled at the measured latency.
    Fix: the typ bench now samples at the latency of the first SW edge after
    the isolated preamble bit, accepted from 0 to 1.5 ns and printed. The 24
@@ -387,10 +387,10 @@ Trim search stopping in overlap
    rows stay open.
 
 Mismatch parting the two SW edges
-   Cause: measured before any resizing. We ran the dac_nol deck by hand at
+   Cause: measured before any resizing. The dac_nol deck was run by hand at
    tt over the same 8 seeds, each time with mismatch left on in one group
-   of devices only (the others given mm_ok=0), and took the spread of the
-   non-overlap at code 8 at the bench's reader outputs. The sigma of each
+   of devices only (the others given mm_ok=0), and the spread of the
+   non-overlap at code 8 was taken at the bench's reader outputs. The sigma of each
    edge and of their difference in one sample was:
 
    ===================================  ===============  =================
@@ -512,7 +512,7 @@ Enable bench stalling at ss
 Switch-node capacitance counted as shoot-through at ff
    Cause: with the extracted core the enable bench printed shoot_ma of
    37.7 mA at ff (17.2 mA on the schematic core), above the project's
-   30 mA row. We saved SW and the driver outputs at ff: the peak comes in
+   30 mA row. With SW and the driver outputs saved at ff, the peak comes in
    steady switching at 18.395 ns, while SW falls from 1.69 V (the coil
    lifts it above VDDPA in the dead time) to 0.03 V in about 15 ps and the
    N switch carries 74 mA. The P switch's input (pdrive) sits at 0 V then,

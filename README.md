@@ -123,4 +123,4 @@ The core (final drivers and switches) is drawn by layout/core.tcl with the kit's
 | P switch on-resistance, at most 8 ohm | 3.97 | 5.86 | 5.09 | 2.62 |
 | N switch on-resistance, at most 8 ohm | 3.89 | 5.80 | 4.64 | 3.09 |
 
-The core takes 3672 um2 and its wiring adds 753 fF, mostly between the source and drain strips of the switches and drivers. The whole-macro benches simulate the extracted core with the fingers of each device merged (scripts/merge_fingers.tcl), since Magic's one device a finger made the cw bench run past its time limit. The merge is not neutral: the kit's model gives 104 one-finger devices about 26% more off-state drain and gate charge than one 104-finger device of the same areas, and the output bench gave 74.5% drain efficiency on the merged netlist against 72.9% on the per-finger one. At tt the cw bench gives 6.33 dBm and 74.2% drain efficiency on the extracted core, against 6.34 dBm and 77.6% on the schematic.
+The core takes 3672 um2 and its wiring adds 753 fF, mostly between the source and drain strips of the switches and drivers. The whole-macro benches simulate the extracted core with the fingers of each device merged (scripts/merge_fingers.tcl), since Magic's one device a finger made the cw bench run past its time limit. The merge is not neutral: the kit's model gives 104 one-finger devices about 26% more off-state drain and gate charge than one 104-finger device of the same areas, and the output bench gave 74.5% drain efficiency on the merged netlist against 72.9% on the per-finger one, in the runs of that time recorded in doc/failures.rst (cw bench timed out on the extracted core). In the CI run of 72d4c1d the cw bench gave 6.34 dBm and 74.8% drain efficiency at tt on the extracted core. On the design as it stood when the core was first drawn (the README of commit 34cb94f), cw at tt gave 6.33 dBm and 74.2% on the extracted core against 6.34 dBm and 77.6% on the schematic; that comparison has not been run again since.
