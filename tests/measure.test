@@ -400,7 +400,7 @@ test table-no-vector {asking for a vector the table lacks fails} -body {
 # Figures of a run log
 
 test figures-good {name = value lines are read in order, other lines passed over} -body {
-    measure::read_figures [file join $cases figures.log]
+    measure::read_figures [file join $cases figures.txt]
 } -result {code 2 nol_ps {14.92 15.56}}
 
 test figures-missing {a missing run log fails} -body {
@@ -408,7 +408,7 @@ test figures-missing {a missing run log fails} -body {
 } -returnCodes error -match glob -result {measure: no such file*}
 
 test figures-garbled {a figure that is no number fails} -body {
-    measure::read_figures [file join $cases figures_garbled.log]
+    measure::read_figures [file join $cases figures_garbled.txt]
 } -returnCodes error -match glob -result {*nol_ps = 'abc' is not a number}
 
 cleanupTests
