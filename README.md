@@ -26,7 +26,7 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 
 ## Results
 
-The figures below come from the `signoff run` of commit 72d4c1d that `.ci/run` made on a clean clone (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well); doc/datasheet.md is generated from that run, and the run of commit 73235f8 before it printed the same figures. The core (final drivers and switches) is drawn and extracted, and the whole-macro benches simulate its extraction with each device's fingers merged back into one instance. Every other block is on the schematic (transistor netlists with junction areas and estimated wire loads). Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
+The figures below come from the `signoff run` of commit 664c271 that `.ci/run` made on a clean clone (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well); doc/datasheet.md is generated from that run, and the runs of commits 73235f8 and 72d4c1d before it printed the same figures. The core (final drivers and switches) is drawn and extracted, and the whole-macro benches simulate its extraction with each device's fingers merged back into one instance. Every other block is on the schematic (transistor netlists with junction areas and estimated wire loads). Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The whole macro works at every corner: the typ bench counts no bit errors, the i
 
 The model follows the transistors' output power within 0.021 dB at every corner and the change of gain with back-off within 0.161 dB. Its drain efficiency reads 1.3 to 2.1 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
 
-CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit 72d4c1d (tcltest, `make core`, `signoff run` on signoff/core.toml and signoff/wavbolt.toml, then `make datasheet`) took 116 CPU-minutes and 15.2 minutes of wall time on 8 cores, and ended with exit status 0; that of commit 73235f8 took the same. One cw run at tt took 156 s of wall time while the other runs shared the cores. Its last lines were SIGNOFF PASS for the core and SIGNOFF OPEN for wavbolt: every failed item of wavbolt is on the open list, signoff/pending, so nothing is signed off yet. The faults check caught all three planted faults, one of the core and two of wavbolt. In the clone of commit 73235f8, with an empty HOME, `make trim CORNER=ss` took 2.1 minutes of wall time (16 CPU-minutes) and `make dsm BACKOFF=6` 45 s. An earlier measurement, of commit d7ca5ac before the model bench existed, took 240 CPU-minutes and 35 minutes; the machine was restarted between the two, and the difference was not looked into.
+CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit 664c271 (tcltest, `make core`, `signoff run` on signoff/core.toml and signoff/wavbolt.toml, then `make datasheet`) took 115 CPU-minutes and 15.3 minutes of wall time on 8 cores, and ended with exit status 0; those of commits 73235f8 and 72d4c1d took the same. One cw run at tt took 156 s of wall time while the other runs shared the cores. Its last lines were SIGNOFF PASS for the core and SIGNOFF OPEN for wavbolt: every failed item of wavbolt is on the open list, signoff/pending, so nothing is signed off yet. The faults check caught all three planted faults, one of the core and two of wavbolt. In the clone of commit 73235f8, with an empty HOME, `make trim CORNER=ss` took 2.1 minutes of wall time (16 CPU-minutes) and `make dsm BACKOFF=6` 45 s. An earlier measurement, of commit d7ca5ac before the model bench existed, took 240 CPU-minutes and 35 minutes; the machine was restarted between the two, and the difference was not looked into.
 
 ## Model and bitstreams
 
@@ -123,4 +123,4 @@ The core (final drivers and switches) is drawn by layout/core.tcl with the kit's
 | P switch on-resistance, at most 8 ohm | 3.97 | 5.86 | 5.09 | 2.62 |
 | N switch on-resistance, at most 8 ohm | 3.89 | 5.80 | 4.64 | 3.09 |
 
-The core takes 3672 um2 and its wiring adds 753 fF, mostly between the source and drain strips of the switches and drivers. The whole-macro benches simulate the extracted core with the fingers of each device merged (scripts/merge_fingers.tcl), since Magic's one device a finger made the cw bench run past its time limit. The merge is not neutral: the kit's model gives 104 one-finger devices about 26% more off-state drain and gate charge than one 104-finger device of the same areas, and the output bench gave 74.5% drain efficiency on the merged netlist against 72.9% on the per-finger one, in the runs of that time recorded in doc/failures.rst (cw bench timed out on the extracted core). In the CI run of 72d4c1d the cw bench gave 6.34 dBm and 74.8% drain efficiency at tt on the extracted core. On the design as it stood when the core was first drawn (the README of commit 34cb94f), cw at tt gave 6.33 dBm and 74.2% on the extracted core against 6.34 dBm and 77.6% on the schematic; that comparison has not been run again since.
+The core takes 3672 um2 and its wiring adds 753 fF, mostly between the source and drain strips of the switches and drivers. The whole-macro benches simulate the extracted core with the fingers of each device merged (scripts/merge_fingers.tcl), since Magic's one device a finger made the cw bench run past its time limit. The merge is not neutral: the kit's model gives 104 one-finger devices about 26% more off-state drain and gate charge than one 104-finger device of the same areas, and the output bench gave 74.5% drain efficiency on the merged netlist against 72.9% on the per-finger one, in the runs of that time recorded in doc/failures.rst (cw bench timed out on the extracted core). In the CI run of 664c271 the cw bench gave 6.34 dBm and 74.8% drain efficiency at tt on the extracted core. On the design as it stood when the core was first drawn (the README of commit 34cb94f), cw at tt gave 6.33 dBm and 74.2% on the extracted core against 6.34 dBm and 77.6% on the schematic; that comparison has not been run again since.
