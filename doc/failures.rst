@@ -626,6 +626,40 @@ cw bench timed out on the extracted core
    one 104-finger device of the same areas, so on the per-finger netlist the
    output bench showed 72.9% drain efficiency against 74.5% merged.
 
+Merged fingers without their fringe capacitance
+   Cause: the merge above moved the figures. The kit's lv model cards set
+   the outer fringe capacitance to cfrw / ng, and the PSP model scales it
+   back by the number of fingers, so a device carries the fringe of one
+   finger whatever its ng: 1 fF per 5 um finger on each side of an NMOS and
+   0.5 fF for a PMOS. Magic's 104 one-finger P switches therefore carry 104
+   of them and the merged 104-finger device one. Operating points of the P
+   switch alone at tt gave a gate-drain overlap capacitance (cgdol) of
+   164.5 fF per finger summed against 112.9 fF merged, and every other
+   capacitance, the junctions and the on-current agreed. That is the 26%
+   more gate and off-state drain charge noted above.
+   Fix: the merge adds the missing fringe of N - 1 fingers to each merged
+   device as a fixed capacitor from gate to drain and one from gate to
+   source. With them the P switch's gate charge from 1.2 V to 0 V came to
+   539.8 fC against 540.2 fC for the fingers (416.2 fC before), and its
+   off-state drain charge to 298.7 fC against 298.9 fC (236.9 fC before).
+   The cw bench at tt on commit 4347a15 (layout/merge_check.toml, the
+   design of the CI run of 664c271) gave these figures:
+
+   ==================================  =========  =========  ===============
+   netlist of the extracted core       pout       drain eff  non-overlap
+   ==================================  =========  =========  ===============
+   merged without the fringe, 664c271  6.34 dBm   74.8%      14.9, 15.6 ps
+   merged with the fringe              6.347 dBm  73.10%     15.53, 13.92 ps
+   one device a finger                 6.347 dBm  73.10%     15.55, 13.90 ps
+   ==================================  =========  =========  ===============
+
+   The per-finger run took 8 minutes against 3 merged, so the benches keep
+   the merged netlist. The fringe adds 0.17 pF to the switched capacitance
+   (0.92 pF at tt on the output bench, against the 0.7 pF budget) and slows
+   the switch gate edges at ss to 46 ps for both P edges, 46 ps for the
+   N rise and 64 ps for the N fall, against the 45 ps budget. The pulse
+   bench still gives 257 to 281 ps at every corner on this core.
+
 On-resistance of 143 ohm at ss_cold
    Cause: with ``extracted`` set, ``signoff extract`` writes the project's
    netlist to build/extracted/core.spice, so the merge read its own output
