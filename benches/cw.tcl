@@ -165,9 +165,22 @@ set commands [list "alterparam sweep=0"]
 for {set bit 0} {$bit < 4} {incr bit} {
     lappend commands "alterparam chosen$bit=[code_bit $chosen $bit]"
 }
-lappend commands "alterparam vdd=$vdd" reset "option temp=$env(SIGNOFF_TEMP)" $saves \
-    "tran 1p [format %.6e [expr {$corner_stop + 20e-12}]]" {*}$vectors \
-    "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n"
+# The corner run also keeps the core nets for the device stress. VSSPA and
+# VSS are ground in this bench.
+set stress_nets {sw pgate ngate pin nin vddpa vdd}
+set stress_saves "save v(sw) v(xdut.xcore.pgate) v(xdut.xcore.ngate) v(xdut.pdrive) v(xdut.ndrive) v(vddpa) v(vdd)"
+set stress_vectors {
+    "let net_sw = v(sw)"
+    "let net_pgate = v(xdut.xcore.pgate)"
+    "let net_ngate = v(xdut.xcore.ngate)"
+    "let net_pin = v(xdut.pdrive)"
+    "let net_nin = v(xdut.ndrive)"
+    "let net_vddpa = v(vddpa)"
+    "let net_vdd = v(vdd)"
+}
+lappend commands "alterparam vdd=$vdd" reset "option temp=$env(SIGNOFF_TEMP)" $saves $stress_saves \
+    "tran 1p [format %.6e [expr {$corner_stop + 20e-12}]]" {*}$vectors {*}$stress_vectors \
+    "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n [lmap net $stress_nets {string cat net_ $net}]"
 bench::send $commands "@@corner-done"
 bench::close_session
 
@@ -201,3 +214,9 @@ puts "pout_dbm = [format %.3f [measure::dbm $fundamental 50]]"
 puts "drain_eff_pct = [format %.2f [expr {100.0 * $power / $final_stage}]]"
 puts "supply_mw = [format %.3f [expr {($final_stage + $drivers) * 1e3}]]"
 puts "h3_dbc = [format %.2f [expr {20.0 * log10($third / $fundamental)}]]"
+
+# Device stress over the corner run
+set table [measure::read_table [file join $folder corner.dat]]
+dict for {name result} [measure::core_stress [file join $root circuits core.spice] [dict create {} $table] {vsspa vss}] {
+    puts [join [measure::stress_lines $name $result] \n]
+}

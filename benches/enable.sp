@@ -8,6 +8,8 @@ ven en_source 0 pwl(0 0 4.978n 0 5.022n {vdd} 44.978n {vdd} 45.022n 0)
 .control
 set num_threads=1
 save v(inp) v(inn) v(en) v(xdut.d) i(vvddpa) i(vvsspa)
+* core nets for the device stress and the switch gates
+save v(sw) v(xdut.xcore.pgate) v(xdut.xcore.ngate) v(xdut.pdrive) v(xdut.ndrive) v(vddpa) v(vsspa) v(vdd)
 * A 0.5 ps step limit: with 1 ps ngspice stalled at an input edge at 9.94 ns
 * (timestep too small on the VSSPA source branch) at ss.
 tran 1p 50n 0 0.5p
@@ -16,8 +18,16 @@ let ven = v(en)
 let vd = v(xdut.d)
 let ivddpa = -i(vvddpa)
 let ivsspa = i(vvsspa)
+let net_sw = v(sw)
+let net_pgate = v(xdut.xcore.pgate)
+let net_ngate = v(xdut.xcore.ngate)
+let net_pin = v(xdut.pdrive)
+let net_nin = v(xdut.ndrive)
+let net_vddpa = v(vddpa)
+let net_vsspa = v(vsspa)
+let net_vdd = v(vdd)
 set wr_vecnames
 set wr_singlescale
-wrdata enable.dat vin ven vd ivddpa ivsspa
+wrdata enable.dat vin ven vd ivddpa ivsspa net_sw net_pgate net_ngate net_pin net_nin net_vddpa net_vsspa net_vdd
 .endc
 .end

@@ -1,6 +1,8 @@
-# Receiver valid time and VDDPA peak current of the enable bench
+# Receiver valid time, shoot-through, VDDPA peak and device stress of the
+# enable bench
 
-source [file join [file dirname [info script]] .. scripts measure.tcl]
+set root [file join [file dirname [info script]] ..]
+source [file join $root scripts measure.tcl]
 
 set vdd $env(SIGNOFF_VDD)
 set table [measure::read_table [file join $env(SIGNOFF_DIR) enable.dat]]
@@ -30,8 +32,20 @@ set windows [list $en_rise [expr {$en_rise + 10e-9}] $en_fall [lindex $time end]
 set supply [measure::column $table ivddpa]
 puts "peak_ma = [format %.3f [expr {[measure::window_peak $time $supply $windows] * 1e3}]]"
 
-# Current through both switches at once, the smaller of the VDDPA current in
-# and the VSSPA current out. Normal switching charges SW from VDDPA alone, so
-# this separates shoot-through from it.
-set through [lmap in $supply out [measure::column $table ivsspa] {expr {max(0.0, min($in, $out))}}]
+# Current through both switches at once. The smaller of the VDDPA current in
+# and the VSSPA current out is counted only while both switch gates are past
+# threshold: at ff a falling SW draws about 38 mA from VDDPA into the
+# SW-to-VDDPA capacitance with the P switch off, and the supply currents
+# alone cannot tell that from current through both channels. The channel
+# currents themselves would need the kit devices' names inside the extracted
+# core, which the extraction renumbers.
+set threshold 0.3
+set through [measure::through_current $supply [measure::column $table ivsspa] \
+    [measure::column $table net_pgate] [measure::column $table net_ngate] \
+    [measure::column $table net_vddpa] [measure::column $table net_vsspa] $threshold $threshold]
 puts "shoot_ma = [format %.3f [expr {[measure::window_peak $time $through $windows] * 1e3}]]"
+
+# Device stress over the whole run
+dict for {name result} [measure::core_stress [file join $root circuits core.spice] [dict create {} $table] {vss}] {
+    puts [join [measure::stress_lines $name $result] \n]
+}

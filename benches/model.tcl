@@ -152,15 +152,34 @@ bench::write_file $path $deck
 
 # Block and macro simulation
 
+# The whole macro's core nets for the device stress. VSSPA and VSS are
+# ground in this bench.
+set stress_saves ""
+set stress_vectors {}
+set stress_columns ""
+if {!$dsm_only} {
+    set stress_saves "v(sw) v(xdut.xcore.pgate) v(xdut.xcore.ngate) v(xdut.pdrive) v(xdut.ndrive) v(vddpa) v(vdd)"
+    set stress_vectors {
+        "let net_sw = v(sw)"
+        "let net_pgate = v(xdut.xcore.pgate)"
+        "let net_ngate = v(xdut.xcore.ngate)"
+        "let net_pin = v(xdut.pdrive)"
+        "let net_nin = v(xdut.ndrive)"
+        "let net_vddpa = v(vddpa)"
+        "let net_vdd = v(vdd)"
+    }
+    set stress_columns "net_sw net_pgate net_ngate net_pin net_nin net_vddpa net_vdd"
+}
+
 bench::open_session $path [file join $folder ngspice.log]
 bench::send [list \
-    "save v(swpf) v(swpw) v(swnf) v(swnw) i(vswoff) i(vcres) v(xpcore.pgate) v(xpcore.ngate) v(out2) [expr {$dsm_only ? "" : "v(out) i(vvddpa)"}]" \
+    "save v(swpf) v(swpw) v(swnf) v(swnw) i(vswoff) i(vcres) v(xpcore.pgate) v(xpcore.ngate) v(out2) [expr {$dsm_only ? "" : "v(out) i(vvddpa)"}] $stress_saves" \
     "tran 1p [format %.6e $stop]" \
     "let gate_p = v(xpcore.pgate)" "let gate_n = v(xpcore.ngate)" \
     "let vout = [expr {$dsm_only ? "v(out2)" : "v(out)"}]" "let ivddpa = [expr {$dsm_only ? "0 * v(out2)" : "-i(vvddpa)"}]" "let ioff = -i(vswoff)" "let icres = -i(vcres)" \
-    "let vpf = v(swpf)" "let vpw = v(swpw)" "let vnf = v(swnf)" "let vnw = v(swnw)" \
+    "let vpf = v(swpf)" "let vpw = v(swpw)" "let vnf = v(swnf)" "let vnw = v(swnw)" {*}$stress_vectors \
     "set wr_vecnames" "set wr_singlescale" \
-    "wrdata [file join $folder model.dat] gate_p gate_n vout ivddpa ioff icres vpf vpw vnf vnw"] "@@done"
+    "wrdata [file join $folder model.dat] gate_p gate_n vout ivddpa ioff icres vpf vpw vnf vnw $stress_columns"] "@@done"
 bench::close_session
 
 set table [measure::read_table [file join $folder model.dat]]
@@ -347,3 +366,8 @@ puts "drain_eff_transistor_pct = [format %.2f $eff_transistor]"
 puts "pout_error_db = [format %.3f [expr {abs($pout_model - $pout_transistor)}]]"
 puts "gain_error_db = [format %.3f [expr {abs($model_change - $ideal_change)}]]"
 puts "ampm_deg = [format %.3f [expr {abs([phase_change [dict get $terms model 0] [dict get $terms model 12]])}]]"
+
+# Device stress of the whole macro's core
+dict for {name result} [measure::core_stress [file join $root circuits core.spice] [dict create {} $table] {vsspa vss}] {
+    puts [join [measure::stress_lines $name $result] \n]
+}

@@ -9,6 +9,10 @@ ven en_source 0 {vdd}
 .control
 set num_threads=1
 save v(sw)
+* core nets for the device stress
+save v(xdut.xcore.pgate) v(xdut.xcore.ngate) v(xdut.pdrive) v(xdut.ndrive) v(vddpa) v(vsspa) v(vdd)
+set wr_vecnames
+set wr_singlescale
 * code 0 first, then 15
 foreach code 0 15
   alterparam trim_code=$code
@@ -27,11 +31,18 @@ foreach code 0 15
   echo "width_ps = $&low_ps"
   echo "width_high_ps = $&high_ps"
   echo "width_low_ps = $&low_ps"
+  let net_sw = v(sw)
+  let net_pgate = v(xdut.xcore.pgate)
+  let net_ngate = v(xdut.xcore.ngate)
+  let net_pin = v(xdut.pdrive)
+  let net_nin = v(xdut.ndrive)
+  let net_vddpa = v(vddpa)
+  let net_vsspa = v(vsspa)
+  let net_vdd = v(vdd)
+  wrdata pulse_core_$code net_sw net_pgate net_ngate net_pin net_nin net_vddpa net_vsspa net_vdd
 end
 
 * SW at code 15, for the datasheet
-set wr_vecnames
-set wr_singlescale
 wrdata pulse_sw.dat v(sw)
 .endc
 .end

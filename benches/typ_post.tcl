@@ -1,7 +1,8 @@
 # Figures of the typ bench from the waveforms it wrote
 
-source [file join [file dirname [info script]] .. scripts measure.tcl]
-source [file join [file dirname [info script]] .. scripts stimulus.tcl]
+set root [file join [file dirname [info script]] ..]
+source [file join $root scripts measure.tcl]
+source [file join $root scripts stimulus.tcl]
 
 set vdd $env(SIGNOFF_VDD)
 set table [measure::read_table [file join $env(SIGNOFF_DIR) typ.dat]]
@@ -12,7 +13,7 @@ set bits [stimulus::typ_bits]
 set first_bit 1e-9
 set bit_time $stimulus::bit_time
 lassign [measure::compare_stream $time [measure::column $table vin] \
-    $time [measure::column $table vsw] [expr {$vdd / 2.0}] \
+    $time [measure::column $table net_sw] [expr {$vdd / 2.0}] \
     $first_bit $bit_time [llength $bits] 49 1.5e-9] errors latency
 puts "bit_errors = $errors"
 if {$latency ne ""} {
@@ -30,3 +31,8 @@ puts "carrier_dbm = [format %.3f [measure::dbm $amplitude 50]]"
 set current [expr {[measure::mean $time [measure::column $table ivdd] $start $stop] + \
     [measure::mean $time [measure::column $table ivddpa] $start $stop]}]
 puts "supply_mw = [format %.3f [expr {$vdd * $current * 1e3}]]"
+
+# Device stress over the whole run
+dict for {name result} [measure::core_stress [file join $root circuits core.spice] [dict create {} $table] {vss}] {
+    puts [join [measure::stress_lines $name $result] \n]
+}

@@ -511,3 +511,142 @@ proc measure::trim_search {currents {fraction 0.01}} {
 proc measure::best_gap {values chosen} {
     return [expr {[tcl::mathfunc::max {*}$values] - [lindex $values $chosen]}]
 }
+
+# Device stress
+
+# The kit MOS instances of one subcircuit, as {name drain gate source bulk}
+proc measure::mos_devices {path subcircuit} {
+    set devices {}
+    set inside 0
+    foreach line [split [read_text $path] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $fields 0]]
+        if {$keyword eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq $subcircuit}]
+        } elseif {$keyword eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string match x* $keyword] && [string match sg13_*mos [lindex $fields 5]]} {
+            lappend devices [lrange $fields 0 4]
+        }
+    }
+    if {![llength $devices]} {
+        error "measure: $path holds no MOS device in subcircuit $subcircuit"
+    }
+    return $devices
+}
+
+# The voltage of each net from table columns named net_NAME; a grounded net
+# takes zero throughout
+proc measure::net_voltages {table nets {grounded {}}} {
+    set count [llength [column $table time]]
+    set voltages [dict create]
+    foreach net $nets {
+        if {$net in $grounded} {
+            dict set voltages $net [lrepeat $count 0.0]
+        } else {
+            dict set voltages $net [column $table net_$net]
+        }
+    }
+    return $voltages
+}
+
+# The largest voltage across any terminal pair of a device over a run, as
+# {volts pair signed time}: the magnitude, the pair that set it, the first
+# terminal's voltage less the second's, and when
+proc measure::stress {times voltages device} {
+    lassign $device name drain gate source bulk
+    set terminals [dict create drain $drain gate $gate source $source bulk $bulk]
+    if {![llength $times]} {
+        error "measure: no samples for the stress of $name"
+    }
+    dict for {terminal net} $terminals {
+        if {![dict exists $voltages $net]} {
+            error "measure: no voltage of net $net, the $terminal of $name"
+        }
+        if {[llength [dict get $voltages $net]] != [llength $times]} {
+            error "measure: net $net has [llength [dict get $voltages $net]] samples, not [llength $times]"
+        }
+    }
+
+    set worst [list -1.0 "" 0.0 0.0]
+    foreach pair {gate-source gate-drain gate-bulk drain-source drain-bulk source-bulk} {
+        lassign [split $pair -] first second
+        set high [dict get $voltages [dict get $terminals $first]]
+        set low [dict get $voltages [dict get $terminals $second]]
+        set largest [lindex $worst 0]
+        foreach time $times a $high b $low {
+            set difference [expr {$a - $b}]
+            if {abs($difference) > $largest} {
+                set largest [expr {abs($difference)}]
+                set worst [list $largest $pair $difference $time]
+            }
+        }
+    }
+    return $worst
+}
+
+# The worse of several stress results, the first where they tie
+proc measure::worst_stress {results} {
+    if {![llength $results]} {
+        error "measure: no stress results"
+    }
+    set worst [lindex $results 0]
+    foreach result [lrange $results 1 end] {
+        if {[lindex $result 0] > [lindex $worst 0]} {
+            set worst $result
+        }
+    }
+    return $worst
+}
+
+# The stress of every MOS device of the core over one or more runs, given
+# as a dict of run name to a table with net_ columns. Returns a dict of
+# device name to its worst result, with the name of its run appended.
+proc measure::core_stress {core_path runs {grounded {}}} {
+    set devices [mos_devices $core_path core]
+    set nets [lsort -unique [concat {*}[lmap device $devices {lrange $device 1 4}]]]
+    set voltages [dict map {run table} $runs {
+        list [column $table time] [net_voltages $table $nets $grounded]
+    }]
+    set found [dict create]
+    foreach device $devices {
+        set results {}
+        dict for {run samples} $voltages {
+            lappend results [list {*}[stress {*}$samples $device] $run]
+        }
+        dict set found [lindex $device 0] [worst_stress $results]
+    }
+    return $found
+}
+
+# The judged figure and, beside it, the pair that set it
+proc measure::stress_lines {name result} {
+    lassign $result volts pair signed time run
+    set where [format "%.3f ns" [expr {$time * 1e9}]]
+    if {$run ne ""} {
+        append where " of $run"
+    }
+    return [list "stress_v = [format %.3f $volts]" \
+        "stress of $name: $pair [format %+.3f $signed] V at $where"]
+}
+
+# Shoot-through
+
+# The current through both switches at once: the smaller of the VDDPA current
+# in and the VSSPA current out, counted only while both switch gates are past
+# their thresholds and zero otherwise. Without the gate test a falling SW
+# edge, which charges the SW-to-VDDPA capacitance with the P switch off,
+# would count as current through both switches.
+proc measure::through_current {supply_in ground_out gate_p gate_n vddpa vsspa threshold_p threshold_n} {
+    set lengths [lsort -unique [lmap list [list $supply_in $ground_out $gate_p $gate_n $vddpa $vsspa] {llength $list}]]
+    if {[llength $lengths] != 1 || $lengths == 0} {
+        error "measure: the currents and gate voltages differ in length or are empty"
+    }
+    lmap in $supply_in out $ground_out p $gate_p n $gate_n high $vddpa low $vsspa {
+        if {$high - $p > $threshold_p && $n - $low > $threshold_n} {
+            expr {max(0.0, min($in, $out))}
+        } else {
+            expr {0.0}
+        }
+    }
+}

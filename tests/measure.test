@@ -366,6 +366,149 @@ test transition-none {a window with no edge of that direction fails} -body {
     measure::transition_time $t $gn 0.12 1.08 1 0 1.5e-9
 } -returnCodes error -match glob -result {*no rising edges*}
 
+# Device stress
+
+# One device on nets d, g, s and b. At 1 ns the drain sits 1.5 V above the
+# source and 1.9 V above the bulk; every other pair stays smaller.
+set stress_times {0 1e-9 2e-9 3e-9}
+set stress_voltages [dict create \
+    d {0.0 1.5 0.2 0.0} \
+    g {0.0 0.3 1.0 0.0} \
+    s {0.0 0.0 0.0 0.0} \
+    b {0.0 -0.4 0.0 0.0}]
+
+proc stress_text {result} {
+    lassign $result volts pair signed time
+    list [format %.3f $volts] $pair [format %.3f $signed] [format %.1f [expr {$time * 1e9}]]
+}
+
+test stress-known {the drain-bulk pair sets the figure, with its sign and time} -body {
+    stress_text [measure::stress $stress_times $stress_voltages {xt d g s b}]
+} -result {1.900 drain-bulk 1.900 1.0}
+
+test stress-swapped-terminals {drain and source swapped, the same peak is named source-bulk with the opposite sign} -body {
+    stress_text [measure::stress $stress_times $stress_voltages {xt s g d b}]
+} -result {1.900 source-bulk 1.900 1.0}
+
+test stress-negative {a pair driven below its partner reads as a magnitude, its sign kept beside it} -body {
+    set voltages [dict create sw {0.0 -0.7 1.2 0.0} gate {1.2 1.2 0.0 0.0} ground {0.0 0.0 0.0 0.0}]
+    stress_text [measure::stress $stress_times $voltages {xn sw gate ground ground}]
+} -result {1.900 gate-drain 1.900 1.0}
+
+test stress-order-a {the larger of two pair peaks is taken when it comes last} -body {
+    set voltages [dict create d {0.0 0.6 0.0 1.4} g {0.0 1.2 0.0 0.7} s {0.0 0.0 0.0 0.0} b {0.0 0.1 0.0 0.1}]
+    stress_text [measure::stress $stress_times $voltages {xt d g s b}]
+} -result {1.400 drain-source 1.400 3.0}
+
+test stress-order-b {the larger of two pair peaks is taken when it comes first} -body {
+    set voltages [dict create d {0.0 1.4 0.0 0.6} g {0.0 0.7 0.0 1.2} s {0.0 0.0 0.0 0.0} b {0.0 0.1 0.0 0.1}]
+    stress_text [measure::stress $stress_times $voltages {xt d g s b}]
+} -result {1.400 drain-source 1.400 1.0}
+
+test stress-pair-order {a gate pair larger than a drain pair is taken, though the drain pair comes first in time} -body {
+    set voltages [dict create d {0.0 1.2 0.0 0.0} g {0.0 0.0 0.0 -1.3} s {0.0 0.0 0.0 0.2} b {0.0 0.0 0.0 0.0}]
+    stress_text [measure::stress $stress_times $voltages {xt d g s b}]
+} -result {1.500 gate-source -1.500 3.0}
+
+test worst-stress-order-a {the worse of two runs is taken when it comes last} -body {
+    lindex [measure::worst_stress {{1.2 drain-source 1.2 1e-9} {1.5 drain-bulk 1.5 2e-9}}] 0
+} -result 1.5
+
+test worst-stress-order-b {the worse of two runs is taken when it comes first} -body {
+    lindex [measure::worst_stress {{1.5 drain-bulk 1.5 2e-9} {1.2 drain-source 1.2 1e-9}}] 0
+} -result 1.5
+
+test stress-lines {one judged line, then the device and pair beside it} -body {
+    measure::stress_lines xsn {1.4123 drain-bulk -1.4123 18.395e-9 ""}
+} -result {{stress_v = 1.412} {stress of xsn: drain-bulk -1.412 V at 18.395 ns}}
+
+test stress-lines-run {the run that set the figure is named where there are several} -body {
+    lindex [measure::stress_lines xsp {1.5 drain-source -1.5 2.6e-9 "code 15"}] 1
+} -result {stress of xsp: drain-source -1.500 V at 2.600 ns of code 15}
+
+test stress-missing-net {a device on a net with no voltage fails} -body {
+    measure::stress $stress_times $stress_voltages {xt d g s vsspa}
+} -returnCodes error -match glob -result {*no voltage of net vsspa, the bulk of xt}
+
+test stress-short-net {a net with fewer samples than the time base fails} -body {
+    measure::stress $stress_times [dict replace $stress_voltages g {0.0 0.3}] {xt d g s b}
+} -returnCodes error -match glob -result {*net g has 2 samples, not 4}
+
+test stress-garbled {a sample that is no number fails} -body {
+    measure::stress $stress_times [dict replace $stress_voltages g {0.0 abc 1.0 0.0}] {xt d g s b}
+} -returnCodes error -match glob -result {*non-numeric*}
+
+test stress-no-samples {a run with no samples fails} -body {
+    measure::stress {} [dict create d {} g {} s {} b {}] {xt d g s b}
+} -returnCodes error -match glob -result {*no samples*}
+
+test net-voltages {nets come from net_ columns, grounded nets read zero} -body {
+    set table [dict create time {0 1 2} net_sw {0.1 1.2 -0.2} net_vddpa {1.2 1.2 1.2}]
+    measure::net_voltages $table {sw vddpa vss} {vss}
+} -result {sw {0.1 1.2 -0.2} vddpa {1.2 1.2 1.2} vss {0.0 0.0 0.0}}
+
+test net-voltages-missing {a net with no column that is not grounded fails} -body {
+    set table [dict create time {0 1 2} net_sw {0.1 1.2 -0.2}]
+    measure::net_voltages $table {sw pgate}
+} -returnCodes error -match glob -result {*no vector net_pgate*}
+
+test mos-devices {the kit MOS devices of one subcircuit, in order, without other devices} -body {
+    measure::mos_devices [file join $cases stress_core.spice] core
+} -result {{xup out gate high high} {xdown out gate low low}}
+
+test mos-devices-absent {a subcircuit that is not in the file fails} -body {
+    measure::mos_devices [file join $cases stress_core.spice] stage
+} -returnCodes error -match glob -result {*no MOS device in subcircuit stage}
+
+# An inverter stage over two runs: out overshoots to 1.5 V in one and
+# undershoots to -0.3 V in the other while the gate sits at mid-supply
+proc stage_run {out} {
+    dict create time {0 1e-9 2e-9} net_gate {1.2 0.6 1.2} net_out [list 0.0 $out 0.0] net_high {1.2 1.2 1.2}
+}
+
+proc core_stress_text {runs} {
+    set found [measure::core_stress [file join $::cases stress_core.spice] $runs {low}]
+    dict map {name result} $found {
+        list {*}[stress_text [lrange $result 0 3]] [lindex $result 4]
+    }
+}
+
+test core-stress-order-a {each device takes its worse run, for xup the later one} -body {
+    core_stress_text [dict create over [stage_run 1.5] under [stage_run -0.3]]
+} -result {xup {1.500 drain-source -1.500 1.0 under} xdown {1.500 drain-source 1.500 1.0 over}}
+
+test core-stress-order-b {each device takes its worse run, for xdown the later one} -body {
+    core_stress_text [dict create under [stage_run -0.3] over [stage_run 1.5]]
+} -result {xup {1.500 drain-source -1.500 1.0 under} xdown {1.500 drain-source 1.500 1.0 over}}
+
+# Shoot-through
+
+# Gate thresholds of 0.4 V at 1.2 V supplies. The P gate is on below 0.8 V.
+proc through {in out gate_p gate_n} {
+    set count [llength $in]
+    measure::through_current $in $out $gate_p $gate_n [lrepeat $count 1.2] [lrepeat $count 0.0] 0.4 0.4
+}
+
+test through-overlap {with both gates on, the smaller supply current is shoot-through} -body {
+    through {0.050 0.060 0.020} {0.045 0.070 0.010} {0.0 0.3 0.7} {1.2 0.9 0.5}
+} -result {0.045 0.06 0.01}
+
+test through-p-off {charging SW with the P switch off is not shoot-through} -body {
+    through {0.038 0.038} {0.074 0.074} {1.2 0.9} {1.2 1.2}
+} -result {0.0 0.0}
+
+test through-n-off {discharging SW with the N switch off is not shoot-through} -body {
+    through {0.045 0.045} {0.012 0.012} {0.0 0.0} {0.0 0.35}
+} -result {0.0 0.0}
+
+test through-reverse {a current that flows back into a supply counts as none} -body {
+    through {-0.010 0.020} {0.030 -0.005} {0.0 0.0} {1.2 1.2}
+} -result {0.0 0.0}
+
+test through-lengths {currents and gates of different lengths fail} -body {
+    measure::through_current {0.01 0.02} {0.01} {0 0} {1.2 1.2} {1.2 1.2} {0 0} 0.4 0.4
+} -returnCodes error -match glob -result {*differ in length*}
+
 # Table input
 
 test table-good {a table is read by column} -body {
