@@ -33,13 +33,15 @@ set supply [measure::column $table ivddpa]
 puts "peak_ma = [format %.3f [expr {[measure::window_peak $time $supply $windows] * 1e3}]]"
 
 # Current through both switches at once. The smaller of the VDDPA current in
-# and the VSSPA current out is counted only while both switch gates are past
-# threshold: at ff a falling SW draws about 38 mA from VDDPA into the
-# SW-to-VDDPA capacitance with the P switch off, and the supply currents
-# alone cannot tell that from current through both channels. The channel
-# currents themselves would need the kit devices' names inside the extracted
-# core, which the extraction renumbers.
-set threshold 0.3
+# and the VSSPA current out is counted only while both switch gates are more
+# than 0.2 V past their off level, which lies below the switch thresholds that
+# the model bench extracts at every corner (0.26 V for P and 0.33 V for N at
+# ff, the lowest). Without the gate test, a falling SW at ff charges the
+# SW-to-VDDPA capacitance with about 32 mA with the P switch off, and the
+# supply currents alone read that as current through both switches. The
+# channel currents themselves are not used, since the extraction renames
+# the kit devices inside the core.
+set threshold 0.2
 set through [measure::through_current $supply [measure::column $table ivsspa] \
     [measure::column $table net_pgate] [measure::column $table net_ngate] \
     [measure::column $table net_vddpa] [measure::column $table net_vsspa] $threshold $threshold]
