@@ -1,6 +1,8 @@
-# Receiver valid time and VDDPA peak current of the enable bench
+# Receiver valid time, shoot-through, VDDPA peak and device stress of the
+# enable bench
 
-source [file join [file dirname [info script]] .. scripts measure.tcl]
+set root [file join [file dirname [info script]] ..]
+source [file join $root scripts measure.tcl]
 
 set vdd $env(SIGNOFF_VDD)
 set table [measure::read_table [file join $env(SIGNOFF_DIR) enable.dat]]
@@ -30,8 +32,22 @@ set windows [list $en_rise [expr {$en_rise + 10e-9}] $en_fall [lindex $time end]
 set supply [measure::column $table ivddpa]
 puts "peak_ma = [format %.3f [expr {[measure::window_peak $time $supply $windows] * 1e3}]]"
 
-# Current through both switches at once, the smaller of the VDDPA current in
-# and the VSSPA current out. Normal switching charges SW from VDDPA alone, so
-# this separates shoot-through from it.
-set through [lmap in $supply out [measure::column $table ivsspa] {expr {max(0.0, min($in, $out))}}]
+# Current through both switches at once. The smaller of the VDDPA current in
+# and the VSSPA current out is counted only while both switch gates are more
+# than 0.2 V past their off level, which lies below the switch thresholds that
+# the model bench extracts at every corner (0.26 V for P and 0.33 V for N at
+# ff, the lowest). Without the gate test, a falling SW at ff charges the
+# SW-to-VDDPA capacitance with about 32 mA with the P switch off, and the
+# supply currents alone read that as current through both switches. The
+# channel currents themselves are not used, since the extraction renames
+# the kit devices inside the core.
+set threshold 0.2
+set through [measure::through_current $supply [measure::column $table ivsspa] \
+    [measure::column $table net_pgate] [measure::column $table net_ngate] \
+    [measure::column $table net_vddpa] [measure::column $table net_vsspa] $threshold $threshold]
 puts "shoot_ma = [format %.3f [expr {[measure::window_peak $time $through $windows] * 1e3}]]"
+
+# Device stress over the whole run
+dict for {name result} [measure::core_stress [file join $root circuits core.spice] [dict create {} $table] {vss}] {
+    puts [join [measure::stress_lines $name $result] \n]
+}
