@@ -105,9 +105,23 @@ set vectors {
 }
 
 set saves "save v(out) i(vvdd) i(vvddpa) v(xdut.xcore.pgate) v(xdut.xcore.ngate)"
-bench::send [list "alterparam vdd=$trim_vdd" reset "option temp=$trim_temp" $saves \
-    "tran 1p [format %.6e [expr {$sweep_stop + 20e-12}]]" {*}$vectors \
-    "wrdata [file join $folder sweep.dat] vout ivdd ivddpa gate_p gate_n"] "@@sweep-done"
+
+# Both runs also keep the core nets for the device stress. VSSPA and VSS
+# are ground in this bench.
+set stress_nets {sw pgate ngate pin nin vddpa vdd}
+set stress_saves "save v(sw) v(xdut.xcore.pgate) v(xdut.xcore.ngate) v(xdut.pdrive) v(xdut.ndrive) v(vddpa) v(vdd)"
+set stress_vectors {
+    "let net_sw = v(sw)"
+    "let net_pgate = v(xdut.xcore.pgate)"
+    "let net_ngate = v(xdut.xcore.ngate)"
+    "let net_pin = v(xdut.pdrive)"
+    "let net_nin = v(xdut.ndrive)"
+    "let net_vddpa = v(vddpa)"
+    "let net_vdd = v(vdd)"
+}
+bench::send [list "alterparam vdd=$trim_vdd" reset "option temp=$trim_temp" $saves $stress_saves \
+    "tran 1p [format %.6e [expr {$sweep_stop + 20e-12}]]" {*}$vectors {*}$stress_vectors \
+    "wrdata [file join $folder sweep.dat] vout ivdd ivddpa gate_p gate_n [lmap net $stress_nets {string cat net_ $net}]"] "@@sweep-done"
 
 # Trim search
 
@@ -165,19 +179,6 @@ set commands [list "alterparam sweep=0"]
 for {set bit 0} {$bit < 4} {incr bit} {
     lappend commands "alterparam chosen$bit=[code_bit $chosen $bit]"
 }
-# The corner run also keeps the core nets for the device stress. VSSPA and
-# VSS are ground in this bench.
-set stress_nets {sw pgate ngate pin nin vddpa vdd}
-set stress_saves "save v(sw) v(xdut.xcore.pgate) v(xdut.xcore.ngate) v(xdut.pdrive) v(xdut.ndrive) v(vddpa) v(vdd)"
-set stress_vectors {
-    "let net_sw = v(sw)"
-    "let net_pgate = v(xdut.xcore.pgate)"
-    "let net_ngate = v(xdut.xcore.ngate)"
-    "let net_pin = v(xdut.pdrive)"
-    "let net_nin = v(xdut.ndrive)"
-    "let net_vddpa = v(vddpa)"
-    "let net_vdd = v(vdd)"
-}
 lappend commands "alterparam vdd=$vdd" reset "option temp=$env(SIGNOFF_TEMP)" $saves $stress_saves \
     "tran 1p [format %.6e [expr {$corner_stop + 20e-12}]]" {*}$vectors {*}$stress_vectors \
     "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n [lmap net $stress_nets {string cat net_ $net}]"
@@ -215,8 +216,11 @@ puts "drain_eff_pct = [format %.2f [expr {100.0 * $power / $final_stage}]]"
 puts "supply_mw = [format %.3f [expr {($final_stage + $drivers) * 1e3}]]"
 puts "h3_dbc = [format %.2f [expr {20.0 * log10($third / $fundamental)}]]"
 
-# Device stress over the corner run
-set table [measure::read_table [file join $folder corner.dat]]
-dict for {name result} [measure::core_stress [file join $root circuits core.spice] [dict create {} $table] {vsspa vss}] {
+# Device stress over the sweep and the corner run
+set runs [dict create]
+foreach run {sweep corner} {
+    dict set runs $run [measure::read_table [file join $folder $run.dat]]
+}
+dict for {name result} [measure::core_stress [file join $root circuits core.spice] $runs {vsspa vss}] {
     puts [join [measure::stress_lines $name $result] \n]
 }
