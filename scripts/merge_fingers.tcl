@@ -7,12 +7,22 @@
 # w = fingers * w and ng = fingers. Junction areas and perimeters are summed
 # on the side they belong to, since the models take as and ad as given
 # whenever as is not zero. Every capacitor is kept.
+#
+# The kit's lv model cards divide the outer fringe capacitance (cfrw) by ng,
+# so one device of N fingers carries the fringe of one finger while N
+# one-finger devices carry N of them. Each merged device therefore gets the
+# missing (N - 1) fingers' fringe as a fixed capacitor from gate to drain and
+# one from gate to source, which the fringe term is in the model.
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice"
     exit 2
 }
 lassign $argv source_path merged_path
+
+# Outer fringe capacitance of one finger per um of its width, gate to each
+# side, for extracted devices (rfmode 0)
+array set fringe_per_um {sg13_lv_nmos 2e-16 sg13_lv_pmos 1e-16}
 
 proc value {text} {
     array set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
@@ -51,8 +61,8 @@ foreach line $lines {
     }
     set fields [regexp -all -inline {\S+} $line]
     lassign $fields name drain gate source body model
-    if {![string match sg13_* $model]} {
-        error "merge_fingers: $name is not a kit MOS device: $line"
+    if {![info exists fringe_per_um($model)]} {
+        error "merge_fingers: $name is not a kit lv MOS device: $line"
     }
     array unset parameter
     foreach pair [lrange $fields 6 end] {
@@ -111,6 +121,13 @@ foreach key $groups {
         $index [dict get $group drain] $gate [dict get $group source] $body $model \
         [expr {$count * $width}] $length $count \
         [dict get $group ad] [dict get $group pd] [dict get $group as] [dict get $group ps] $extra]
+    if {$count > 1} {
+        set missing [expr {($count - 1) * $fringe_per_um($model) * $width * 1e6}]
+        foreach side {drain source} {
+            puts $out [format "Cfringe%d%s %s %s %.6g" $index [string index $side 0] \
+                $gate [dict get $group $side] $missing]
+        }
+    }
     incr index
 }
 foreach line $tail {
