@@ -1,19 +1,51 @@
 * P gate pre-driver chain
+*
+* Every device is written as the fingers that are drawn, one kit instance a
+* finger with the diffusion areas of a shared row (shared diffusion w x 0.19u
+* and w + 0.38u a side, end diffusion w x 0.34u and 2 (w + 0.34u)). The kit
+* draws its 2 nm length error once per instance, so only fingers average it.
 .subckt drvp in out vdd vss
 
-* reader of the starved node
-xn1 m1 in vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xp1 m1 in vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* reader of the starved node, the same cell as nol's readers
+xn1_1 m1 in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xn1_2 m1 in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xp1_1 m1 in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xp1_2 m1 in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.38p ps=4.68u pd=2.38u
 
-* fixed second stage, the reader's load
-xn2 m2 m1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xp2 m2 m1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+* second stage, the reader's load
+* The 14.2u pull-up sets the rising-edge skew against drvn at every corner.
+xn2_1 m2 m1 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xn2_2 m2 m1 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xp2_1 m2 m1 vdd vdd sg13_lv_pmos w=3.55u l=0.13u as=1.207p ad=0.6745p ps=7.78u pd=3.93u
+xp2_2 m2 m1 vdd vdd sg13_lv_pmos w=3.55u l=0.13u as=0.6745p ad=0.6745p ps=3.93u pd=3.93u
+xp2_3 m2 m1 vdd vdd sg13_lv_pmos w=3.55u l=0.13u as=0.6745p ad=0.6745p ps=3.93u pd=3.93u
+xp2_4 m2 m1 vdd vdd sg13_lv_pmos w=3.55u l=0.13u as=1.207p ad=0.6745p ps=7.78u pd=3.93u
 
 * taper
-xn3 m3 m2 vss vss sg13_lv_nmos w=28u l=0.13u ng=6
-xp3 m3 m2 vdd vdd sg13_lv_pmos w=56u l=0.13u ng=11
+xn3_1 m3 m2 vss vss sg13_lv_nmos w=9.33u l=0.13u as=3.1722p ad=1.7727p ps=19.34u pd=9.71u
+xn3_2 m3 m2 vss vss sg13_lv_nmos w=9.33u l=0.13u as=1.7727p ad=1.7727p ps=9.71u pd=9.71u
+xn3_3 m3 m2 vss vss sg13_lv_nmos w=9.33u l=0.13u as=1.7727p ad=3.1722p ps=9.71u pd=19.34u
+xp3_1 m3 m2 vdd vdd sg13_lv_pmos w=9.33u l=0.13u as=3.1722p ad=1.7727p ps=19.34u pd=9.71u
+xp3_2 m3 m2 vdd vdd sg13_lv_pmos w=9.33u l=0.13u as=1.7727p ad=1.7727p ps=9.71u pd=9.71u
+xp3_3 m3 m2 vdd vdd sg13_lv_pmos w=9.33u l=0.13u as=1.7727p ad=1.7727p ps=9.71u pd=9.71u
+xp3_4 m3 m2 vdd vdd sg13_lv_pmos w=9.33u l=0.13u as=1.7727p ad=1.7727p ps=9.71u pd=9.71u
+xp3_5 m3 m2 vdd vdd sg13_lv_pmos w=9.33u l=0.13u as=1.7727p ad=1.7727p ps=9.71u pd=9.71u
+xp3_6 m3 m2 vdd vdd sg13_lv_pmos w=9.33u l=0.13u as=3.1722p ad=1.7727p ps=19.34u pd=9.71u
 
-* Sized with the 190u/330u final driver for P gate edges under 45 ps at ss
-xn4 out m3 vss vss sg13_lv_nmos w=90u l=0.13u ng=18
-xp4 out m3 vdd vdd sg13_lv_pmos w=180u l=0.13u ng=36
+* Feeds the 190u/330u final driver. Fingers of 18u and 20u hold the instance
+* count down, and six or more PMOS fingers leave little of the length error.
+xn4_1 out m3 vss vss sg13_lv_nmos w=18u l=0.13u as=6.12p ad=3.42p ps=36.68u pd=18.38u
+xn4_2 out m3 vss vss sg13_lv_nmos w=18u l=0.13u as=3.42p ad=3.42p ps=18.38u pd=18.38u
+xn4_3 out m3 vss vss sg13_lv_nmos w=18u l=0.13u as=3.42p ad=3.42p ps=18.38u pd=18.38u
+xn4_4 out m3 vss vss sg13_lv_nmos w=18u l=0.13u as=3.42p ad=3.42p ps=18.38u pd=18.38u
+xn4_5 out m3 vss vss sg13_lv_nmos w=18u l=0.13u as=3.42p ad=6.12p ps=18.38u pd=36.68u
+xp4_1 out m3 vdd vdd sg13_lv_pmos w=20u l=0.13u as=6.8p ad=3.8p ps=40.68u pd=20.38u
+xp4_2 out m3 vdd vdd sg13_lv_pmos w=20u l=0.13u as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xp4_3 out m3 vdd vdd sg13_lv_pmos w=20u l=0.13u as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xp4_4 out m3 vdd vdd sg13_lv_pmos w=20u l=0.13u as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xp4_5 out m3 vdd vdd sg13_lv_pmos w=20u l=0.13u as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xp4_6 out m3 vdd vdd sg13_lv_pmos w=20u l=0.13u as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xp4_7 out m3 vdd vdd sg13_lv_pmos w=20u l=0.13u as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xp4_8 out m3 vdd vdd sg13_lv_pmos w=20u l=0.13u as=3.8p ad=3.8p ps=20.38u pd=20.38u
+xp4_9 out m3 vdd vdd sg13_lv_pmos w=20u l=0.13u as=3.8p ad=6.8p ps=20.38u pd=40.68u
 .ends
