@@ -11,13 +11,14 @@ xp1_2 m1 in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.38p ps=4.68u pd=2.38
 
 * second stage
 * Smaller than drvp's: the lighter reader load cuts the reader's share of the
-* skew spread, and stage 3 needs less drive than on the P side.
+* skew spread, and stage 3 needs less drive than on the P side. The 13.8u
+* pull-up sets the falling-edge skew against drvp.
 xn2_1 m2 m1 vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=0.57p ps=6.68u pd=3.38u
 xn2_2 m2 m1 vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=0.57p ps=6.68u pd=3.38u
-xp2_1 m2 m1 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=0.57p ps=6.68u pd=3.38u
-xp2_2 m2 m1 vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.57p ad=0.57p ps=3.38u pd=3.38u
-xp2_3 m2 m1 vdd vdd sg13_lv_pmos w=3u l=0.13u as=0.57p ad=0.57p ps=3.38u pd=3.38u
-xp2_4 m2 m1 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=0.57p ps=6.68u pd=3.38u
+xp2_1 m2 m1 vdd vdd sg13_lv_pmos w=3.45u l=0.13u as=1.173p ad=0.6555p ps=7.58u pd=3.83u
+xp2_2 m2 m1 vdd vdd sg13_lv_pmos w=3.45u l=0.13u as=0.6555p ad=0.6555p ps=3.83u pd=3.83u
+xp2_3 m2 m1 vdd vdd sg13_lv_pmos w=3.45u l=0.13u as=0.6555p ad=0.6555p ps=3.83u pd=3.83u
+xp2_4 m2 m1 vdd vdd sg13_lv_pmos w=3.45u l=0.13u as=1.173p ad=0.6555p ps=7.58u pd=3.83u
 
 * taper
 * The 16.4u pull-down sets the rising-edge skew against drvp, and it moves the

@@ -12,14 +12,13 @@ xn1_2 m1 in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38
 xp1_1 m1 in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.38p ps=4.68u pd=2.38u
 xp1_2 m1 in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.38p ps=4.68u pd=2.38u
 
-* second stage, the reader's load
-* The 14.2u pull-up sets the rising-edge skew against drvn at every corner.
+* second stage, the reader's load as in nol
 xn2_1 m2 m1 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
 xn2_2 m2 m1 vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
-xp2_1 m2 m1 vdd vdd sg13_lv_pmos w=3.55u l=0.13u as=1.207p ad=0.6745p ps=7.78u pd=3.93u
-xp2_2 m2 m1 vdd vdd sg13_lv_pmos w=3.55u l=0.13u as=0.6745p ad=0.6745p ps=3.93u pd=3.93u
-xp2_3 m2 m1 vdd vdd sg13_lv_pmos w=3.55u l=0.13u as=0.6745p ad=0.6745p ps=3.93u pd=3.93u
-xp2_4 m2 m1 vdd vdd sg13_lv_pmos w=3.55u l=0.13u as=1.207p ad=0.6745p ps=7.78u pd=3.93u
+xp2_1 m2 m1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xp2_2 m2 m1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xp2_3 m2 m1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xp2_4 m2 m1 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=0.76p ps=8.68u pd=4.38u
 
 * taper
 xn3_1 m3 m2 vss vss sg13_lv_nmos w=9.33u l=0.13u as=3.1722p ad=1.7727p ps=19.34u pd=9.71u
