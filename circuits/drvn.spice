@@ -1,9 +1,9 @@
 * N gate pre-driver chain
 *
-* Written one kit instance a finger, as drvp.
+* One kit instance a finger, with diffusion areas as in drvp
 .subckt drvn in out vdd vss
 
-* reader of the starved node, the same cell as nol's readers
+* reader of the starved node, nol's reader cell
 xn1_1 m1 in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn1_2 m1 in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp1_1 m1 in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.38p ps=4.68u pd=2.38u

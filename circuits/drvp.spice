@@ -1,12 +1,11 @@
 * P gate pre-driver chain
 *
-* Every device is written as the fingers that are drawn, one kit instance a
-* finger with the diffusion areas of a shared row (shared diffusion w x 0.19u
-* and w + 0.38u a side, end diffusion w x 0.34u and 2 (w + 0.34u)). The kit
-* draws its 2 nm length error once per instance, so only fingers average it.
+* One kit instance a finger, since the kit draws its 2 nm length error once per
+* instance. Shared diffusions give each finger w x 0.19u and w + 0.38u, end
+* diffusions w x 0.34u and 2 (w + 0.34u), as Magic extracts them.
 .subckt drvp in out vdd vss
 
-* reader of the starved node, the same cell as nol's readers
+* reader of the starved node, nol's reader cell
 xn1_1 m1 in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn1_2 m1 in vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp1_1 m1 in vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.38p ps=4.68u pd=2.38u
