@@ -1,11 +1,20 @@
 * Non-overlap generator with enable forcing
 .subckt nol d en iref idac sp sn vdd vss
 
+* Each device is written as the fingers the layout will draw, one kit instance
+* a finger with Magic's shared diffusions, because the kit draws its 2 nm
+* length error once per instance and the extraction gets one per finger. The
+* kit divides its outer fringe capacitance (cfrw) by ng, so single fingers also
+* carry ng times the fringe of one instance with ng fingers, as the extraction
+* will. That slowed every starved stage by about 9%.
+
 * bias diodes
-* Long fingers for matching, the 2 nm length error being 0.8% at 0.26 um. Each
-* diode drives two starving devices, one in each path.
-xdref iref iref vss vss sg13_lv_nmos w=5u l=0.26u ng=5 $ 64 uA in
-xddac idac idac vss vss sg13_lv_nmos w=5u l=0.26u ng=5 $ 36 to 486 uA in
+* Each diode drives two starving devices, one in each path, all of 5u fingers
+* at 0.26u. Narrower diode fingers than mirror fingers moved the mirror ratio by
+* about 15%. One finger is enough because threshold sets the diode spread: a
+* 2 nm longer ref diode moved the non-overlap by only 0.1 ps.
+xdref iref iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 64 uA in
+xddac idac idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 36 to 486 uA in
 * Every starved edge kicks its bias line through the starving device as the
 * tail node falls at the end of the ramp. With 150 fF the lines rippled by
 * 47 mV over a 1100 period, so the rising and falling edges saw different
@@ -23,116 +32,211 @@ xcdac idac vss cap_cmim w=20u l=20u $ same as iref, so both settle alike
 * Both turn-on edges are made later than the turn-off edges at every code,
 * which lifts the trim curve so that the supply-current search stops near
 * 14 ps rather than 6 ps. Half of it comes from the plain pull-ups that turn
-* a switch on (P stage 4, N stage 1, 1.8u against 2u) and half from the
-* starving devices on iref (54u against 60u on idac). A gate delay grows at
+* a switch on (1.86u in P stage 4 and 1.83u in N stage 1, against 2u) and half
+* from the starving devices on iref (55u against 60u on idac). A gate delay grows at
 * low supply while a starved delay shrinks with it, so the two halves drift
 * in opposite directions and partly cancel.
 
 * P path, stage 1 starved from iref
-xp0n dp d vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ steering inverter
-xp0p dp d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xp1p ap d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 $ small, the starved node carries little else
-xp1n ap d tp1 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ limits the current at high codes, which flattens the top of the trim curve
-xp1x vdd dp tp1 vss sg13_lv_nmos w=3u l=0.13u ng=3 $ same as the switch, so the tail stays put
-xp1s tp1 iref vss vss sg13_lv_nmos w=54u l=0.26u ng=54 $ 691 uA at iref, a starved ramp of about 30 ps
+xp0n_1 dp d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ steering inverter
+xp0n_2 dp d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xp0p_1 dp d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xp0p_2 dp d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xp1p_1 ap d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ small, the starved node carries little else
+xp1p_2 ap d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xp1n_1 ap d tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ limits the current at high codes, which flattens the top of the trim curve
+xp1n_2 ap d tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
+xp1n_3 ap d tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xp1x_1 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ same as the switch, so the tail stays put
+xp1x_2 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
+xp1x_3 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xp1s_1 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ 704 uA at iref, a starved ramp of about 30 ps
+xp1s_2 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp1s_3 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp1s_4 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp1s_5 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp1s_6 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp1s_7 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp1s_8 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp1s_9 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp1s_10 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp1s_11 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=1.7p ps=5.38u pd=10.68u
 cwp ap vss 2f $ wire estimate, as on sp and sn at the top level
 
 * P path, reader and plain stage
-xp2n bp ap vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ reader cell
-xp2p bp ap vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ reader cell
-xp3n cp bp vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ reader load stage
-xp3p cp bp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ reader load stage
+xp2n_1 bp ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ reader cell
+xp2n_2 bp ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xp2p_1 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader cell
+xp2p_2 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xp3n_1 cp bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader load stage
+xp3n_2 cp bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xp3n_3 cp bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xp3n_4 cp bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xp3p_1 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader load stage
+xp3p_2 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xp3p_3 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xp3p_4 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xp3p_5 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xp3p_6 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xp3p_7 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xp3p_8 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 
 * P path, stage 4 starved from idac
-xp5n cpb cp vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ steering inverter
-xp5p cpb cp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xp4p sp cp vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=2 $ turn-on pull-up
-xp4n sp cp tp4 vss sg13_lv_nmos w=3u l=0.13u ng=3
-xp4x vdd cpb tp4 vss sg13_lv_nmos w=3u l=0.13u ng=3
-xp4s tp4 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ 12 times the diode
+xp5n_1 cpb cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ steering inverter
+xp5n_2 cpb cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xp5p_1 cpb cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xp5p_2 cpb cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xp4p_1 sp cp vdd vdd sg13_lv_pmos w=0.93u l=0.13u ng=1 as=0.3162p ad=0.1767p ps=2.54u pd=1.31u $ turn-on pull-up
+xp4p_2 sp cp vdd vdd sg13_lv_pmos w=0.93u l=0.13u ng=1 as=0.3162p ad=0.1767p ps=2.54u pd=1.31u
+xp4n_1 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xp4n_2 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
+xp4n_3 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xp4x_1 vdd cpb tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xp4x_2 vdd cpb tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
+xp4x_3 vdd cpb tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xp4s_1 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ 12 times the diode
+xp4s_2 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp4s_3 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp4s_4 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp4s_5 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp4s_6 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp4s_7 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp4s_8 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp4s_9 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp4s_10 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp4s_11 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xp4s_12 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u
 
 * N path, stage 1 starved from idac
-xn0n dn d vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ same cell as P stage 1
-xn0p dn d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xn1p an d vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=2 $ turn-on pull-up
-xn1n an d tn1 vss sg13_lv_nmos w=3u l=0.13u ng=3
-xn1x vdd dn tn1 vss sg13_lv_nmos w=3u l=0.13u ng=3
-xn1s tn1 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=60 $ 12 times the diode
+xn0n_1 dn d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ same cell as P stage 1
+xn0n_2 dn d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xn0p_1 dn d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xn0p_2 dn d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xn1p_1 an d vdd vdd sg13_lv_pmos w=0.915u l=0.13u ng=1 as=0.3111p ad=0.1739p ps=2.51u pd=1.295u $ turn-on pull-up
+xn1p_2 an d vdd vdd sg13_lv_pmos w=0.915u l=0.13u ng=1 as=0.3111p ad=0.1739p ps=2.51u pd=1.295u
+xn1n_1 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xn1n_2 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
+xn1n_3 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xn1x_1 vdd dn tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xn1x_2 vdd dn tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
+xn1x_3 vdd dn tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xn1s_1 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ 12 times the diode
+xn1s_2 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn1s_3 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn1s_4 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn1s_5 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn1s_6 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn1s_7 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn1s_8 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn1s_9 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn1s_10 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn1s_11 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn1s_12 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u
 cwn an vss 2f $ wire estimate, as on sp and sn at the top level
 
 * N path, reader and plain stage
-xn2n bn an vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ reader cell
-xn2p bn an vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ reader cell
-xn3n cn bn vss vss sg13_lv_nmos w=8u l=0.13u ng=4 $ reader load stage
-xn3p cn bn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ reader load stage
+xn2n_1 bn an vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ reader cell
+xn2n_2 bn an vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xn2p_1 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader cell
+xn2p_2 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xn3n_1 cn bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader load stage
+xn3n_2 cn bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xn3n_3 cn bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xn3n_4 cn bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xn3p_1 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader load stage
+xn3p_2 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xn3p_3 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xn3p_4 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xn3p_5 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xn3p_6 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xn3p_7 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
+xn3p_8 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 
 * N path, stage 4 starved from iref
-xn5n cnb cn vss vss sg13_lv_nmos w=2u l=0.13u ng=2 $ same cell as P stage 1
-xn5p cnb cn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xn4p sn cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
-xn4n sn cn tn4 vss sg13_lv_nmos w=3u l=0.13u ng=3
-xn4x vdd cnb tn4 vss sg13_lv_nmos w=3u l=0.13u ng=3
-xn4s tn4 iref vss vss sg13_lv_nmos w=54u l=0.26u ng=54 $ same as P stage 1
+xn5n_1 cnb cn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ same cell as P stage 1
+xn5n_2 cnb cn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xn5p_1 cnb cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xn5p_2 cnb cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xn4p_1 sn cn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xn4p_2 sn cn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xn4n_1 sn cn tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xn4n_2 sn cn tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
+xn4n_3 sn cn tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xn4x_1 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xn4x_2 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
+xn4x_3 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
+xn4s_1 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ same as P stage 1
+xn4s_2 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn4s_3 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn4s_4 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn4s_5 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn4s_6 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn4s_7 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn4s_8 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn4s_9 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn4s_10 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
+xn4s_11 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=1.7p ps=5.38u pd=10.68u
 
 * forcing
 * Stage 1 nodes are pulled high and sp, sn low, which is the d = 0 state of both
 * paths. Every starved node carries one forcing device and one off dummy of the
 * other type, so stage 1 and stage 4 see the same load.
-xpfa ap en_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ beats the starved pull-down
-xpda ap vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ dummy, matches xpfs
-xpfs sp dis_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ holds sp low once cp is high
-xpds sp vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ dummy, matches xpfa
-xnfa an en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ as xpfa
-xnda an vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ dummy, matches xnfs
-xnfs sn dis_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as xpfs
-xnds sn vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ dummy, matches xnfa
+xpfa ap en_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ beats the starved pull-down
+xpda ap vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dummy, matches xpfs
+xpfs sp dis_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds sp low once cp is high
+xpds sp vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dummy, matches xpfa
+xnfa an en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xpfa
+xnda an vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dummy, matches xnfs
+xnfs sn dis_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xpfs
+xnds sn vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dummy, matches xnfa
 
 * EN buffer
-xe1n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ light load on the 1 kohm pin
-xe1p enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xe2n ena enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ drives the P force gate directly
-xe2p ena enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xe1n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on the 1 kohm pin
+xe1p enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xe2n ena enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the P force gate directly
+xe2p ena enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bias-good delay
-* About 4 ns after EN rises. iref is within 1% only at about 6 ns (dac_nol at
+* About 4 ns after EN rises. iref is within 1% only at about 7 ns (dac_nol at
 * tt), but from code 2 up idac settles first, so the early edges only gain
 * non-overlap.
 xr1 ena rc1 vss rppd w=0.5u l=48u $ about 24 kohm
 xc1 rc1 vss cap_cmim w=10u l=10u $ about 150 fF
-xd1n rc1b rc1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ small, the slow input costs little crowbar
-xd1p rc1b rc1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xd2n endl rc1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xd2p endl rc1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xd1n rc1b rc1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, the slow input costs little crowbar
+xd1p rc1b rc1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd2n endl rc1b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xd2p endl rc1b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * good = ena and endl, falls with EN at once
-xg1n goodb ena gm vss sg13_lv_nmos w=1u l=0.13u ng=1
-xg2n gm endl vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xg1p goodb ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xg2p goodb endl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xg3n good goodb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xg3p good goodb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xg1n goodb ena gm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg2n gm endl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg1p goodb ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg2p goodb endl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xg3n good goodb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xg3p good goodb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * P/N separation delay, about 0.5 ns
 xr2 good rc2 vss rppd w=0.5u l=19u $ about 10 kohm
 xc2 rc2 vss cap_cmim w=5u l=5u $ about 40 fF
-xl1n rc2b rc2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xl1p rc2b rc2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xl2n late rc2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xl2p late rc2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xl1n rc2b rc2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xl1p rc2b rc2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xl2n late rc2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xl2p late rc2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * P released by ena and late, forced by ena alone
-xa1n dis_p ena am vss sg13_lv_nmos w=1u l=0.13u ng=1
-xa2n am late vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xa1p dis_p ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xa2p dis_p late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xa3n en_p dis_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xa3p en_p dis_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xa1n dis_p ena am vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa2n am late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa1p dis_p ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa2p dis_p late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa3n en_p dis_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xa3p en_p dis_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * N released by good, forced once late has fallen too
-xo1n dis_n good vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xo2n dis_n late vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xo1p om good vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xo2p dis_n late om vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xo3n en_n dis_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xo3p en_n dis_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xo1n dis_n good vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xo2n dis_n late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xo1p om good vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xo2p dis_n late om vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xo3n en_n dis_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xo3p en_n dis_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends
+
