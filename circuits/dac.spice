@@ -3,6 +3,13 @@
 
 * Every mirror device is built of one PMOS finger, w=0.3u l=0.3u, which carries
 * 2 uA (one unit) at 10 uA IBIAS. Weights are finger counts, never m.
+*
+* Each branch stays one kit instance of ng unit fingers, so it gets one length
+* draw where the drawn array gets one a finger. We accept that overstatement
+* (an estimated 0.03 ps at code 8, against 0.4 ps for the whole DAC), because
+* the threshold draw of the small units, which no split changes, is about
+* twice the length draw of a branch. A single-finger array would add about 290
+* instances to every run of the macro.
 
 * pin buffers
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load on the 1 kohm pin
