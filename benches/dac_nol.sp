@@ -48,7 +48,8 @@ xnol d en iref idac sp sn vddn 0 nol
 xrxd irx irx 0 0 sg13_lv_nmos w=4u l=0.3u ng=4
 xd2cd id2c id2c 0 0 sg13_lv_nmos w=4u l=0.3u ng=4
 
-* sp and sn loads as in drvp and drvn: wire estimate 2 fF, reader, 8u/16u stage,
+* sp and sn loads as in drvp and drvn: wire estimate 2 fF, reader, second stage
+* (8u/16u on sp, 6u/13.8u on sn),
 * then stage 3 (20u/40u), itself loaded by a stage-4 gate (60u/120u)
 csp sp 0 2f
 xrpn rp sp 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
@@ -62,8 +63,8 @@ xfpp vddb tp vddb vddb sg13_lv_pmos w=120u l=0.13u ng=24
 csn sn 0 2f
 xrnn rn sn 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
 xrnp rn sn vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2
-xqnn qn rn 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xqnp qn rn vddb vddb sg13_lv_pmos w=16u l=0.13u ng=8
+xqnn qn rn 0 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xqnp qn rn vddb vddb sg13_lv_pmos w=13.8u l=0.13u ng=4
 xtnn tn qn 0 0 sg13_lv_nmos w=20u l=0.13u ng=4
 xtnp tn qn vddb vddb sg13_lv_pmos w=40u l=0.13u ng=8
 xfnn 0 tn 0 0 sg13_lv_nmos w=60u l=0.13u ng=12

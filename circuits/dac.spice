@@ -42,13 +42,13 @@ xrefen iref enb refm vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ EN switch
 * top: idac runs from 0.56 to 7.6 times iref.
 xbase dacm ibias vdd vdd sg13_lv_pmos w=5.4u l=0.3u ng=18 $ 36 uA
 xbit0 bit0 ibias vdd vdd sg13_lv_pmos w=4.5u l=0.3u ng=15 $ 30 uA
-xbit1 bit1 ibias vdd vdd sg13_lv_pmos w=9u l=0.3u ng=30
-xbit2 bit2 ibias vdd vdd sg13_lv_pmos w=18u l=0.3u ng=60
-xbit3 bit3 ibias vdd vdd sg13_lv_pmos w=36u l=0.3u ng=120
+xbit1 bit1 ibias vdd vdd sg13_lv_pmos w=18u l=0.3u ng=60
+xbit2 bit2 ibias vdd vdd sg13_lv_pmos w=22.8u l=0.3u ng=76
+xbit3 bit3 ibias vdd vdd sg13_lv_pmos w=45.6u l=0.3u ng=152
 xsw0 dacm trimb0 bit0 vdd sg13_lv_pmos w=5u l=0.13u ng=5 $ 6 uA per um in every switch, so the drops match
-xsw1 dacm trimb1 bit1 vdd sg13_lv_pmos w=10u l=0.13u ng=10
-xsw2 dacm trimb2 bit2 vdd sg13_lv_pmos w=20u l=0.13u ng=20
-xsw3 dacm trimb3 bit3 vdd sg13_lv_pmos w=40u l=0.13u ng=40
+xsw1 dacm trimb1 bit1 vdd sg13_lv_pmos w=20u l=0.13u ng=20
+xsw2 dacm trimb2 bit2 vdd sg13_lv_pmos w=25u l=0.13u ng=25
+xsw3 dacm trimb3 bit3 vdd sg13_lv_pmos w=50u l=0.13u ng=50
 xdacen idac enb dacm vdd sg13_lv_pmos w=40u l=0.13u ng=20 $ wide, so dacm rises little up to 486 uA
 
 * receiver tails, 20 uA each

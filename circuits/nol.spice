@@ -7,6 +7,12 @@
 * kit divides its outer fringe capacitance (cfrw) by ng, so single fingers also
 * carry ng times the fringe of one instance with ng fingers, as the extraction
 * will. That slowed every starved stage by about 9%.
+*
+* The starving devices are the exception. Their length draws moved the
+* non-overlap by 0.3 ps at most, so each is one instance with the summed
+* diffusions of its fingers, and the fringe of the other fingers is added
+* from gate to drain and source (the cp*f capacitors), which gives the same
+* charge as the separate fingers. It saves 42 instances of simulation time.
 
 * bias diodes
 * Each diode drives two starving devices, one in each path, all of 5u fingers
@@ -31,9 +37,9 @@ xcdac idac vss cap_cmim w=20u l=20u $ same as iref, so both settle alike
 *
 * Both turn-on edges are made later than the turn-off edges at every code,
 * which lifts the trim curve so that the supply-current search stops near
-* 14 ps rather than 6 ps. Half of it comes from the plain pull-ups that turn
-* a switch on (1.86u in P stage 4 and 1.83u in N stage 1, against 2u) and half
-* from the starving devices on iref (55u against 60u on idac). A gate delay grows at
+* 14 ps rather than 6 ps. It comes from the small plain pull-ups that turn a
+* switch on (2u in P stage 4 and 1.97u in N stage 1) and from the starving
+* devices on iref (55u against 60u on idac). A gate delay grows at
 * low supply while a starved delay shrinks with it, so the two halves drift
 * in opposite directions and partly cancel.
 
@@ -50,17 +56,9 @@ xp1n_3 ap d tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd
 xp1x_1 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ same as the switch, so the tail stays put
 xp1x_2 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xp1x_3 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xp1s_1 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ 704 uA at iref, a starved ramp of about 30 ps
-xp1s_2 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp1s_3 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp1s_4 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp1s_5 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp1s_6 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp1s_7 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp1s_8 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp1s_9 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp1s_10 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp1s_11 tp1 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=1.7p ps=5.38u pd=10.68u
+xp1s tp1 iref vss vss sg13_lv_nmos w=55u l=0.26u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u $ 704 uA at iref, a starved ramp of about 30 ps
+cp1sfd iref tp1 10f
+cp1sfs iref vss 10f
 cwp ap vss 2f $ wire estimate, as on sp and sn at the top level
 
 * P path, reader and plain stage
@@ -68,70 +66,46 @@ xp2n_1 bp ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u p
 xp2n_2 bp ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp2p_1 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader cell
 xp2p_2 bp ap vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xp3n_1 cp bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader load stage
-xp3n_2 cp bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xp3n_3 cp bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xp3n_4 cp bp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xp3p_1 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader load stage
-xp3p_2 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xp3p_3 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xp3p_4 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xp3p_5 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xp3p_6 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xp3p_7 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xp3p_8 cp bp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xp3n_1 cp bp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u $ reader load stage, drvp's second stage
+xp3n_2 cp bp vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xp3p_1 cp bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xp3p_2 cp bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xp3p_3 cp bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xp3p_4 cp bp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 
 * P path, stage 4 starved from idac
 xp5n_1 cpb cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ steering inverter
 xp5n_2 cpb cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp5p_1 cpb cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 xp5p_2 cpb cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xp4p_1 sp cp vdd vdd sg13_lv_pmos w=0.93u l=0.13u ng=1 as=0.3162p ad=0.1767p ps=2.54u pd=1.31u $ turn-on pull-up
-xp4p_2 sp cp vdd vdd sg13_lv_pmos w=0.93u l=0.13u ng=1 as=0.3162p ad=0.1767p ps=2.54u pd=1.31u
+xp4p_1 sp cp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ turn-on pull-up
+xp4p_2 sp cp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp4n_1 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp4n_2 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xp4n_3 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
 xp4x_1 vdd cpb tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp4x_2 vdd cpb tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xp4x_3 vdd cpb tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xp4s_1 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ 12 times the diode
-xp4s_2 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp4s_3 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp4s_4 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp4s_5 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp4s_6 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp4s_7 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp4s_8 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp4s_9 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp4s_10 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp4s_11 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xp4s_12 tp4 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u
+xp4s tp4 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 12 times the diode
+cp4sfd idac tp4 11f
+cp4sfs idac vss 11f
 
 * N path, stage 1 starved from idac
 xn0n_1 dn d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ same cell as P stage 1
 xn0n_2 dn d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn0p_1 dn d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 xn0p_2 dn d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xn1p_1 an d vdd vdd sg13_lv_pmos w=0.915u l=0.13u ng=1 as=0.3111p ad=0.1739p ps=2.51u pd=1.295u $ turn-on pull-up
-xn1p_2 an d vdd vdd sg13_lv_pmos w=0.915u l=0.13u ng=1 as=0.3111p ad=0.1739p ps=2.51u pd=1.295u
+xn1p_1 an d vdd vdd sg13_lv_pmos w=0.985u l=0.13u ng=1 as=0.3349p ad=0.1872p ps=2.65u pd=1.365u $ turn-on pull-up
+xn1p_2 an d vdd vdd sg13_lv_pmos w=0.985u l=0.13u ng=1 as=0.3349p ad=0.1872p ps=2.65u pd=1.365u
 xn1n_1 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn1n_2 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xn1n_3 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
 xn1x_1 vdd dn tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn1x_2 vdd dn tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xn1x_3 vdd dn tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xn1s_1 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ 12 times the diode
-xn1s_2 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn1s_3 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn1s_4 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn1s_5 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn1s_6 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn1s_7 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn1s_8 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn1s_9 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn1s_10 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn1s_11 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn1s_12 tn1 idac vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u
+xn1s tn1 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 12 times the diode
+cn1sfd idac tn1 11f
+cn1sfs idac vss 11f
 cwn an vss 2f $ wire estimate, as on sp and sn at the top level
 
 * N path, reader and plain stage
@@ -139,18 +113,12 @@ xn2n_1 bn an vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u p
 xn2n_2 bn an vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn2p_1 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader cell
 xn2p_2 bn an vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xn3n_1 cn bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader load stage
-xn3n_2 cn bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xn3n_3 cn bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xn3n_4 cn bn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xn3p_1 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u $ reader load stage
-xn3p_2 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xn3p_3 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xn3p_4 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xn3p_5 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xn3p_6 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xn3p_7 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.38p ad=0.38p ps=2.38u pd=2.38u
-xn3p_8 cn bn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xn3n_1 cn bn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u $ reader load stage, drvp's second stage
+xn3n_2 cn bn vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xn3p_1 cn bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xn3p_2 cn bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xn3p_3 cn bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xn3p_4 cn bn vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 
 * N path, stage 4 starved from iref
 xn5n_1 cnb cn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ same cell as P stage 1
@@ -165,17 +133,9 @@ xn4n_3 sn cn tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u p
 xn4x_1 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn4x_2 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xn4x_3 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xn4s_1 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=1.7p ad=0.95p ps=10.68u pd=5.38u $ same as P stage 1
-xn4s_2 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn4s_3 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn4s_4 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn4s_5 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn4s_6 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn4s_7 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn4s_8 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn4s_9 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn4s_10 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=0.95p ps=5.38u pd=5.38u
-xn4s_11 tn4 iref vss vss sg13_lv_nmos w=5u l=0.26u ng=1 as=0.95p ad=1.7p ps=5.38u pd=10.68u
+xn4s tn4 iref vss vss sg13_lv_nmos w=55u l=0.26u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u $ same as P stage 1
+cn4sfd iref tn4 10f
+cn4sfs iref vss 10f
 
 * forcing
 * Stage 1 nodes are pulled high and sp, sn low, which is the d = 0 state of both
