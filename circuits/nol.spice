@@ -38,7 +38,7 @@ xcdac idac vss cap_cmim w=20u l=20u $ same as iref, so both settle alike
 * Both turn-on edges are made later than the turn-off edges at every code,
 * which lifts the trim curve so that the supply-current search stops near
 * 14 ps rather than 6 ps. It comes from the small plain pull-ups that turn a
-* switch on (2u in P stage 4 and 1.97u in N stage 1) and from the starving
+* switch on (2.1u in P stage 4 and 2.07u in N stage 1) and from the starving
 * devices on iref (55u against 60u on idac). A gate delay grows at
 * low supply while a starved delay shrinks with it, so the two halves drift
 * in opposite directions and partly cancel.
@@ -78,8 +78,8 @@ xp5n_1 cpb cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u 
 xp5n_2 cpb cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp5p_1 cpb cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 xp5p_2 cpb cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xp4p_1 sp cp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ turn-on pull-up
-xp4p_2 sp cp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
+xp4p_1 sp cp vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.1995p ps=2.78u pd=1.43u $ turn-on pull-up
+xp4p_2 sp cp vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.1995p ps=2.78u pd=1.43u
 xp4n_1 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp4n_2 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xp4n_3 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
@@ -95,8 +95,8 @@ xn0n_1 dn d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd
 xn0n_2 dn d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn0p_1 dn d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 xn0p_2 dn d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xn1p_1 an d vdd vdd sg13_lv_pmos w=0.985u l=0.13u ng=1 as=0.3349p ad=0.1872p ps=2.65u pd=1.365u $ turn-on pull-up
-xn1p_2 an d vdd vdd sg13_lv_pmos w=0.985u l=0.13u ng=1 as=0.3349p ad=0.1872p ps=2.65u pd=1.365u
+xn1p_1 an d vdd vdd sg13_lv_pmos w=1.035u l=0.13u ng=1 as=0.3519p ad=0.1966p ps=2.75u pd=1.415u $ turn-on pull-up
+xn1p_2 an d vdd vdd sg13_lv_pmos w=1.035u l=0.13u ng=1 as=0.3519p ad=0.1966p ps=2.75u pd=1.415u
 xn1n_1 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn1n_2 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xn1n_3 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u

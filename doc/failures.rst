@@ -471,6 +471,101 @@ Attempt 3 at the nonoverlap row: turn-on delay split for drift
    process (sigma 5.3 ps against 3.7 at tt) and the code-2-or-3 choice
    there, which alone moves a sample by about 3 ps.
 
+Attempt 4 at the nonoverlap and trim_efficiency rows
+   The sweep files of the last CI run showed where the ss process lost the
+   trim. At 27 C and 1.2 V code 1 already sat 6 to 12 ps out of overlap in
+   every ss sample, and out of overlap the VDDPA current still falls about
+   0.12% for each ps of dead time there (0.03% at tt), because the coil
+   slews SW in the dead time. The 8 ps step from code 1 to code 2 therefore
+   lowered the current by 0.9 to 1.2%, right on the search's threshold, and
+   code 2 lay 9 ps below code 15, which at 0.12 point per ps is the
+   1.1-point gap. The search finds the flat top of the curve, not the edge
+   of the overlap, so it cannot take out a sample's offset either.
+
+   Changed, in three steps:
+
+   - The trim DAC's binary weights went from 15, 30, 60 and 120 units to
+     15, 60, 76 and 152 above the base of 18 (EN and bit switches widened
+     alike). Code 2 now carries 78 units, which puts it on the flat top of
+     the curve, so codes 2 and 3 lie within about 2 ps of each other and 4
+     to 6 ps below code 15, and it no longer matters where the search stops.
+     Alone (trim bench at 27 C and 1.2 V, nominal) it moved ss to code 3 at
+     20.9 / 19.8 ps with a gap of 0.52 point, and tt to code 2 at 18.7 /
+     17.1 ps.
+   - The turn-on pull-ups were widened, which lowers every code alike and
+     centres the trimmed part (first 1.95u against 1.8u, then per finger).
+   - nol, drvp and drvn are written as the fingers that the layout will draw
+     (the two entries after this one), so that each finger gets its own length draw
+     and the fringe capacitance that the extraction will show.
+
+   The DAC and pull-up steps alone, on the single-instance netlists (cw
+   bench over 8 samples at every corner, design of commit 4347a15 with the
+   DAC at 18/15/60/76/152 and pull-ups at 1.95u), gave a trim gap of 0 to
+   0.66 point in every sample, so trim_efficiency was met, and non-overlaps
+   of 3.54 to 24.45 ps, two values under 5 ps (sample 3 at ss and ss_cold).
+
+   On the finger netlists (commit 18b2836, pull-ups 2u and 1.97u), the cw
+   bench over 8 samples at every corner gave:
+
+   ========  ================  ===============  ==============  ===========
+   corner    nominal (ps)      8 samples (ps)   sigma rise /    trim gap
+                                                fall (ps)       (points)
+   ========  ================  ===============  ==============  ===========
+   tt        15.54, 15.10      10.80 to 22.78   3.59 / 2.11     0.25 to 0.53
+   ss        14.17, 14.85      9.28 to 24.12    5.52 / 2.82     0.39 to 0.53
+   ss_cold   17.03, 17.03      11.72 to 28.23   5.60 / 3.64     0.39 to 0.53
+   ff        18.35, 16.88      13.22 to 24.80   3.19 / 2.28     0 to 0.23
+   ========  ================  ===============  ==============  ===========
+
+   Every sample stopped at code 2 at tt and ff and at code 3 at ss and
+   ss_cold. trim_efficiency is met in all 64 values. Three non-overlaps
+   lie over 25 ps, all at ss_cold (25.18, 25.92 and 28.23 ps). The spread
+   within a sample (rise less fall) has a sigma of 4.4 ps at tt and 7.0 to
+   7.5 ps at ss and ss_cold, against 2.0 to 2.9 ps for the mean of the two
+   edges, so the two SW edges part far more than they move together.
+
+nol written as drawn fingers
+   Cause: one instance with ng fingers gets one 2 nm length draw, and the
+   kit gives it the outer fringe capacitance of one finger (see Merged
+   fingers without their fringe capacitance).
+   Fix: every nol device is one kit instance a finger with the diffusions
+   that Magic extracts (a shared diffusion gives each finger w x 0.19 um and
+   w + 0.38 um, an end diffusion w x 0.34 um and 2 (w + 0.34 um)). The
+   diodes and starving devices use 5 um fingers, since 1 um diode fingers
+   against 9 um mirror fingers moved the mirror ratio by about 15%, so the
+   iref starving devices are 55u (11 fingers). The fringe slowed every
+   starved stage by about 9% (dac_nol at tt, starved delay 40.0 to 43.7 ps)
+   and put code 0 about 10 ps deeper into overlap. In one-group mismatch
+   runs (dac_nol, tt, 8 samples, code 8) a 2 nm longer reference diode moved
+   the non-overlap by 0.1 ps and the starving devices gave 0.31 / 0.32 ps,
+   so threshold, not length, sets both. The starving devices were then
+   written back as one instance each, with the fringe of their other
+   fingers added as fixed capacitors from gate to drain and source, which
+   left the trim curve within 0.03 ps at tt and ss and saved 42 of the 166
+   instances. The reader load stages take drvp's second stage (2 x 4u and
+   4 x 4u). The pull-ups that turn a switch on, two PMOS fingers of about
+   1 um, are now the largest nol contributor (1.5 / 1.5 ps). The DAC
+   mirrors stay one instance a branch: their threshold draw per unit is about twice a
+   branch's length draw, no split changes it, and a unit a finger would add
+   about 290 instances to every run.
+
+Driver chains written as drawn fingers
+   Cause: as for nol. The chains' skew spread came mostly from the PMOS
+   length draw (about 2.5% of current for 2 nm at 0.13 um).
+   Fix: both chains are one kit instance a finger, 64 in all, with fingers
+   up to 20 um in the last stages to hold the count down. One finger for
+   each ng finger of the old netlist (171 instances) gave a skew sigma of
+   2.00 / 3.21 ps and made one cw run take 327 s against 158 s, so it was
+   not kept. The per-finger fringe added about 38 ps of chain delay and 7.5%
+   of VDD power at tt. drvn's stage-2 pull-up went to 13.8u and its stage-3
+   pull-down to 16.4u, which puts the P-against-N skews within 1.2 ps at
+   every corner with the extracted core (output bench). Over the 8 tt
+   samples the skew sigma went from 2.57 / 2.59 ps to 2.76 / 1.52 ps
+   (rise / fall). Stage 3's falling-edge share fell from 3.05 to 1.13 ps,
+   while the reader and stage 2 barely moved, and sample 8 alone sets the
+   rising figure (1.25 ps without it), so the rest of the rising spread is
+   not the length draw.
+
 Bias lines rippling under the steered stages
    Cause: every starved edge ends with its tail node falling to ground, and
    the 60u starving device couples that into its bias line. With 150 fF of
@@ -521,9 +616,53 @@ Switch-node capacitance counted as shoot-through at ff
    of extracted wiring between the SW and VDDPA strips), about 0.34 pF at
    110 V/ns. The figure, the smaller of the VDDPA and VSSPA currents,
    cannot tell that from current through both channels.
-   Fix: none yet. The row is listed in signoff/pending. A figure that
-   only counts the current while both switch gates are past threshold
-   would separate the two.
+   Fix: the figure counts the smaller of the two supply currents only while
+   both switch gates are more than 0.2 V past their off level, which lies
+   under the lowest switch thresholds that the model bench extracts (0.26 V
+   for P and 0.33 V for N, at ff). On commit 999c51d it read 0 mA at every
+   corner at code 8 (20.4, 12.2, 13.2 and 31.9 mA before, with the fringe of
+   the merged core), and a copy of the enable bench at code 0, where the
+   gates overlap, read 79.4 mA at tt and 126.2 mA at ff. tcltest cases
+   check a forced overlap (counted) and SW charged with either switch off
+   (not counted).
+
+Switch node beyond the rails at ff
+   Cause: the sg13_lv cards bound every terminal pair at 1.6 V, which leaves
+   0.28 V above VDDPA and below VSSPA at 1.32 V. In the dead time both
+   switches are off, and the switch that turns off couples its gate swing
+   into SW through its gate-drain capacitance while the coil current keeps
+   flowing, so SW moves 0.3 to 0.4 V past the rail before the other switch
+   conducts. On the enable bench at ff (commit 3a9c8be) SW climbed to
+   1.729 V at 12.83 ns with about 4 mA flowing back into VDDPA, and dipped
+   to -0.26 to -0.40 V on rising edges. When EN falls, the P switch is
+   forced off at once and the N switch about 250 ps later, and the coil
+   pulled SW to -0.445 V until the N drain junction clamped it (1.765 V
+   across the P switch). Every worst pair is the drain-source (and, with
+   the bulk on the source, drain-bulk) of a switch. The final drivers stay
+   under 1.39 V.
+   Attempts, each on a copy of the enable bench at ff, one run each:
+
+   ========================================= ========== ==========
+   change                                    xsn (V)    xsp (V)
+   ========================================= ========== ==========
+   none                                      1.729      1.765
+   resonator capacitor 10% larger            1.724      1.742
+   N forced on as soon as good falls         1.729      1.755
+   code 2 in place of code 8 (6 ps less      1.671      1.766
+   dead time)
+   N-on final driver pull-up 300u (190u)     1.731      1.765
+   P-on final driver pull-down 300u (190u)   1.704      1.766
+   ========================================= ========== ==========
+
+   A Schottky clamp from the kit was ruled out from its model card alone:
+   about 1000 units would still clamp near 0.36 V at -40 C and would add
+   about 0.8 pF at SW. Less dead time is the only lever that moved the
+   steady figure, about 10 mV a ps, and reaching 1.6 V that way needs a
+   dead time near 0 ps at ff, which the non-overlap row (at least 5 ps)
+   forbids. Earlier forcing of N on EN fall removes the EN-fall event
+   without shoot-through at ff, but it gives up the 100 ps between P off
+   and N on that the enable sequencing keeps, for 10 mV, so it was not
+   kept. Fix: none. The stress rows stay open at ff with this cause.
 
 Enable peak current set by normal switching
    Cause: charging the 0.58 pF switch node through the PMOS switch draws 44
