@@ -173,3 +173,52 @@ other block on the schematic.
      - serious
      - This table covers every finding of both reviews.
      - This document.
+   * - W1
+     - After three recorded attempts, 5 of 64 trimmed edges lay over 25 ps
+       at ss and ss_cold and four ss-process samples stopped at code 2 with
+       1.09 to 1.12 points less efficiency than code 15.
+     - blocker
+     - Attempt 4: a trim DAC of 18 + 15, 60, 76 and 152 units, flat from
+       code 2, so the stopping code no longer matters; turn-on pull-ups
+       that centre the trimmed part; nol, drvp and drvn written as the
+       fingers the layout will draw (doc/failures.rst, Attempt 4).
+     - Rows nonoverlap and trim_efficiency, every corner and 8 samples
+       (cw bench, run RUNREF): NOLRANGE, trim gap GAPRANGE, both met.
+       Contributor table and the reach analysis in doc/failures.rst.
+   * - W2
+     - SW reaches 1.60 to 1.69 V at ff against the 1.6 V that the sg13_lv
+       cards give every terminal pair, and no bench measured it.
+     - serious
+     - Every bench that switches SW prints the largest terminal-pair
+       voltage of each switch and final-driver device (stress_v), with a
+       row at 1.6 V for each. Five changes were tried at ff; none brings
+       the dead-time excursion under 0.28 V past a rail.
+     - Rows stress, stress_typ, stress_pulse, stress_enable and
+       stress_model (run RUNREF): STRESSFIG. Open at ff with its cause
+       (doc/failures.rst, Switch node beyond the rails at ff).
+   * - W3
+     - enable_shoot_through counted the charging of the SW-to-VDDPA
+       capacitance as current through both switches (37.7 mA at ff).
+     - serious
+     - The smaller supply current counts only while both switch gates are
+       more than 0.2 V past their off level.
+     - Row enable_shoot_through (run RUNREF): SHOOTFIG, met; tcltest
+       cases for a forced overlap (counted) and SW charged with one switch
+       off (not counted); code 0 on a copy of the bench reads 79.4 mA at tt.
+   * - W4
+     - The merged core gave 1.6 points more drain efficiency than the
+       per-finger netlist.
+     - serious
+     - The kit gives a device one finger's outer fringe whatever its ng,
+       so the merge adds the fringe of the other fingers from gate to drain
+       and source.
+     - cw bench at tt on commit 4347a15 (layout/merge_check.toml): 6.347
+       dBm and 73.10% on both netlists, against 74.8% merged without the
+       fringe.
+   * - W5
+     - rx_d2c at the ss_bcs crossing uses 7.8 ps of its 8 ps width budget
+       with d 45 mV under the supply, cause not traced.
+     - minor
+     - None. The receiver did not change, so the entry stays as written in
+       doc/crossings.rst.
+     - Crossing runs of doc/crossings.rst (not rerun).

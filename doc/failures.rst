@@ -504,25 +504,80 @@ Attempt 4 at the nonoverlap and trim_efficiency rows
    0.66 point in every sample, so trim_efficiency was met, and non-overlaps
    of 3.54 to 24.45 ps, two values under 5 ps (sample 3 at ss and ss_cold).
 
-   On the finger netlists (commit 18b2836, pull-ups 2u and 1.97u), the cw
-   bench over 8 samples at every corner gave:
+   On the finger netlists with pull-ups of 2u and 1.97u (commit 18b2836)
+   the cw bench over 8 samples at every corner met trim_efficiency in all
+   64 values (0 to 0.53 point), but three non-overlaps at ss_cold lay over
+   25 ps (25.18, 25.92 and 28.23 ps), with the nominal part at 14.2 to
+   18.4 ps and the lowest sample at 9.28 ps. The pull-ups then went to 2.1u
+   and 2.07u (commit 6d35885), which lowered every corner by 1.7 to 4.6 ps.
+   The cw bench over 8 samples at every corner then gave:
 
-   ========  ================  ===============  ==============  ===========
-   corner    nominal (ps)      8 samples (ps)   sigma rise /    trim gap
-                                                fall (ps)       (points)
-   ========  ================  ===============  ==============  ===========
-   tt        15.54, 15.10      10.80 to 22.78   3.59 / 2.11     0.25 to 0.53
-   ss        14.17, 14.85      9.28 to 24.12    5.52 / 2.82     0.39 to 0.53
-   ss_cold   17.03, 17.03      11.72 to 28.23   5.60 / 3.64     0.39 to 0.53
-   ff        18.35, 16.88      13.22 to 24.80   3.19 / 2.28     0 to 0.23
-   ========  ================  ===============  ==============  ===========
+   ========  ============  ==============  ==============  =============  ======
+   corner    nominal (ps)  8 samples (ps)  sigma rise /    trim gap       code
+                                           fall (ps)       (points)
+   ========  ============  ==============  ==============  =============  ======
+   tt        13.02, 12.18  8.29 to 20.20   3.80 / 2.19     0.16 to 0.44   2
+   ss        10.19, 10.26  5.26 to 20.10   5.86 / 2.97     0.34 to 0.50   3
+   ss_cold   12.89, 12.30  7.56 to 24.02   5.93 / 3.84     0.34 to 0.50   3
+   ff        16.69, 14.94  12.82 to 23.11  3.12 / 2.26     0 to 0.16      2, 3
+   ========  ============  ==============  ==============  =============  ======
 
-   Every sample stopped at code 2 at tt and ff and at code 3 at ss and
-   ss_cold. trim_efficiency is met in all 64 values. Three non-overlaps
-   lie over 25 ps, all at ss_cold (25.18, 25.92 and 28.23 ps). The spread
-   within a sample (rise less fall) has a sigma of 4.4 ps at tt and 7.0 to
-   7.5 ps at ss and ss_cold, against 2.0 to 2.9 ps for the mean of the two
-   edges, so the two SW edges part far more than they move together.
+   Both rows are met in every sample at every corner. The sigmas are
+   sample sigmas over the 8 samples, each known only to within about 0.7 to
+   1.8 times its value. The two SW edges of one sample part far more than
+   they move together: rise less fall has a sigma of 4.6 ps at tt, 7.4 ps
+   at ss and 7.9 ps at ss_cold, against 2.1 to 3.1 ps for the mean of the
+   two edges.
+
+   Contributors on the netlists of commit 18b2836 (tt, 8 samples, mismatch
+   on in one group at a time, the others with mm_ok=0; the pull-ups of
+   6d35885 differ by 5% in width). The chains were measured on the output
+   bench (P-against-N skew), nol and dac on the dac_nol bench at code 8:
+
+   ====================================  =========  ======================
+   group                                 instances  sigma (ps)
+   ====================================  =========  ======================
+   drvp, drvn readers                    8          0.57 / 1.65
+   drvp, drvn stage 2                    12         1.41 / 0.80
+   drvp, drvn stage 3                    15         0.98 / 1.13
+   drvp, drvn stage 4                    29         0.50 / 0.34
+   final drivers (merged core)           4          0.26 / 0.49
+   switches (merged core)                2          0.13 / 0.10
+   all of the output stage               70         2.76 / 1.52
+   nol bias diodes                       2          0.95 / 0.63, 0.31
+   nol starving devices                  4          0.27 / 0.24, 0.31
+   nol series switches                   12         0.71 / 0.74, 1.30
+   nol turn-on and turn-off pull-ups     8          1.43 / 1.40, 1.57
+   nol steering devices and inverters    28         0.14 / 0.27, 0.25
+   nol readers and load stages           20         1.72 / 1.82, 2.97
+   dac mirrors                           9          0.74 / 0.53, 0.22
+   all of nol and dac                    146        3.99 / 2.78, 4.72
+   ====================================  =========  ======================
+
+   For the output stage the figures are the skew on the rising and falling
+   SW edge; for nol and dac the rise and fall non-overlap and, after the
+   comma, their difference. The root sum of the groups comes to 1.90 / 2.24
+   ps for the output stage and 2.60 / 2.54 ps (3.64 on the difference) for
+   nol and dac, under the all rows, which is within the scatter of 8
+   samples. The core's devices are merged, so each gets one draw where the
+   layout has 8 to 104 fingers, which overstates their small share.
+
+   Reach. The search stops on the flat top of the trim curve whatever a
+   sample's offset, so the trimmed spread is the untrimmed spread, and the
+   window must hold the corner drift plus the sample spread. The nominal
+   part now lies at 10.2 to 16.7 ps over the corners, which leaves about
+   +-5 ps for the samples around the window's middle, or a sigma of about
+   1.7 ps per edge for three sigma. The rising edge has 5.9 ps at ss and
+   ss_cold. The kit's figures put that spread in small devices of the
+   readers, the second stages, the pull-ups and the series switches, whose
+   threshold and length draws at 1 to 4 um and 0.13 um give 1 to 3% of
+   current each, and a spread grows with the delay it acts on, which is
+   longest at the ss process. Cutting it threefold takes about nine times
+   their area, and the attempts in the output stage notes show that a
+   longer or wider stage costs more delay than it saves. The 8 samples here
+   all lie in the window, with 0.26 ps to spare at ss (5.26 ps) and 0.98 ps
+   at ss_cold (24.02 ps), but from these sigmas a part out of every few
+   would miss, so the row is met on its samples and not in yield.
 
 nol written as drawn fingers
    Cause: one instance with ng fingers gets one 2 nm length draw, and the

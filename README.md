@@ -2,7 +2,7 @@
 
 wavbolt is a voltage-mode class-D output macro for IHP SG13G2. It takes a 1-bit bandpass delta-sigma bitstream at 3.6 Gb/s on a 100 ohm differential input and switches an sg13_lv class-D stage whose switch node SW drives an external series resonator (15 nH at Q = 20, 2.08 pF) into 50 ohm. The carrier sits at fs/4 = 900 MHz. The macro runs from one supply of 1.08 to 1.32 V over -40 to 105 C.
 
-The NMOS and PMOS switches get separate gate paths (dual-input drive). In each path both edges pass a current-starved inverter of the same cell, read by the same plain inverter. The edge that turns a switch on is starved by a fixed reference current and the edge that turns it off by the current of a 4-bit trim DAC, both mirrored from one diode. The non-overlap between the switch gates therefore follows C V (1/I_ref - 1/I_dac), and the trim code on the TRIM pins sets it without shortening short pulses. Each starving device is a long-channel mirror whose current is steered to the supply while its stage is idle, so its tail node never dumps charge into the starved node. The trim curve is steep through the overlap and flat on top, because the series switch limits the current at high codes. The code is chosen once for each part at 27 C and 1.2 V, by the supply-current search described in the cw bench.
+The NMOS and PMOS switches get separate gate paths (dual-input drive). In each path both edges pass a current-starved inverter of the same cell, read by the same plain inverter. The edge that turns a switch on is starved by a fixed reference current and the edge that turns it off by the current of a 4-bit trim DAC, both mirrored from one diode. The non-overlap between the switch gates therefore follows C V (1/I_ref - 1/I_dac), and the trim code on the TRIM pins sets it without shortening short pulses. Each starving device is a long-channel mirror whose current is steered to the supply while its stage is idle, so its tail node never dumps charge into the starved node. The trim curve is steep from code 0 to code 2 and flat from there on, because code 2 already carries 78 of the DAC's units and the series switch of each starved stage limits the current at high codes. The supply-current search therefore stops at code 2 or 3, within about 2 ps and half a point of drain efficiency of code 15. The code is chosen once for each part at 27 C and 1.2 V, by the supply-current search described in the cw bench.
 
 ## Block diagram
 
@@ -17,7 +17,7 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 |---|---|---|
 | rx | circuits/rx.spice | 100 ohm termination, NMOS pair with rppd loads, tail mirrored from `irx` |
 | d2c | circuits/d2c.spice | differential to CMOS `d` through a push-pull mirror output |
-| dac | circuits/dac.spice | PMOS diode on IBIAS, reference branch of 32 units, trim branch of 18 units plus 15, 30, 60 and 120 units, receiver bias; EN gates the outputs |
+| dac | circuits/dac.spice | PMOS diode on IBIAS, reference branch of 32 units, trim branch of 18 units plus 15, 60, 76 and 152 units, receiver bias; EN gates the outputs |
 | nol | circuits/nol.spice | P and N paths of starved, plain, plain, starved inverters whose starving currents are steered, not switched; enable forcing and sequencing |
 | drvp, drvn | circuits/drvp.spice, circuits/drvn.spice | four-stage tapered chains, the first stage the same reader cell as in nol |
 | core | circuits/core.spice | final drivers, 520 um PMOS and 165 um NMOS switches |
@@ -104,10 +104,10 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 | circuits | one block a file, hand-written SPICE |
 | benches | plain ngspice decks, the Tcl command benches cw and model, Tcl post-processing, the shared bench fixture and generated inputs |
 | model | the real-number SystemVerilog model of the output stage, one module a file |
-| scripts | measure.tcl (DFT, crossings, widths, bit comparison, valid time, non-overlap), stimulus.tcl (input generator), dsm.tcl and spectrum.tcl (bitstream generator and its spectra), model.tcl (runs the model), bench.tcl (shared ngspice session of the Tcl benches), trim_table.tcl, datasheet.tcl, merge_fingers.tcl and crossings.tcl |
+| scripts | measure.tcl (DFT, crossings, widths, bit comparison, valid time, non-overlap, device stress, shoot-through), stimulus.tcl (input generator), dsm.tcl and spectrum.tcl (bitstream generator and its spectra), model.tcl (runs the model), bench.tcl (shared ngspice session of the Tcl benches), trim_table.tcl, datasheet.tcl, merge_fingers.tcl and crossings.tcl |
 | tests | tcltest cases of the measurement code, the bitstream generator and the model; inputs written by the project are in tests/cases, planted faults in tests/faults |
 | signoff | the configuration, the locked limits and the list of open items |
-| layout | the core's Magic script, its extraction configuration and the picture script |
+| layout | the core's Magic script, its extraction configuration, the picture script and layout/merge_check.toml, which runs the cw and output benches on the merged or the per-finger extraction outside CI |
 | doc | the datasheet (doc/datasheet.md and doc/plots, generated by `make datasheet`), design review table, design failure notes and the core layout picture |
 
 ## Core layout
@@ -123,4 +123,4 @@ The core (final drivers and switches) is drawn by layout/core.tcl with the kit's
 | P switch on-resistance, at most 8 ohm | 3.97 | 5.86 | 5.09 | 2.62 |
 | N switch on-resistance, at most 8 ohm | 3.89 | 5.80 | 4.64 | 3.09 |
 
-The core takes 3672 um2 and its wiring adds 753 fF, mostly between the source and drain strips of the switches and drivers. The whole-macro benches simulate the extracted core with the fingers of each device merged (scripts/merge_fingers.tcl), since Magic's one device a finger made the cw bench run past its time limit. The merge is not neutral: the kit's model gives 104 one-finger devices about 26% more off-state drain and gate charge than one 104-finger device of the same areas, and the output bench gave 74.5% drain efficiency on the merged netlist against 72.9% on the per-finger one, in the runs of that time recorded in doc/failures.rst (cw bench timed out on the extracted core). In the CI run of 664c271 the cw bench gave 6.34 dBm and 74.8% drain efficiency at tt on the extracted core. On the design as it stood when the core was first drawn (the README of commit 34cb94f), cw at tt gave 6.33 dBm and 74.2% on the extracted core against 6.34 dBm and 77.6% on the schematic; that comparison has not been run again since.
+The core takes 3672 um2 and its wiring adds 753 fF, mostly between the source and drain strips of the switches and drivers. The whole-macro benches simulate the extracted core with the fingers of each device merged into one instance (scripts/merge_fingers.tcl), since one device a finger makes each cw run about 2.7 times longer. The merge adds to each device the outer fringe capacitance of its other fingers, which the kit's model leaves out of a multi-finger instance, so the merged netlist gives the per-finger figures (see Netlists and mismatch draws). With the fringe the switch gate edges at ss take 46 to 67 ps, over the 45 ps budget, and the switched capacitance at tt is about 0.92 pF against 0.7 pF, while every row that they feed is met (doc/failures.rst, Merged fingers without their fringe capacitance). On the design as it stood when the core was first drawn (the README of commit 34cb94f), cw at tt gave 6.33 dBm and 74.2% on the extracted core against 6.34 dBm and 77.6% on the schematic; that comparison has not been run again since.
