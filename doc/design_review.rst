@@ -5,11 +5,13 @@ The plan was reviewed before any circuit was drawn, and again after the
 first cut by a reading of its netlists, waveforms and sign-off run. Nothing
 was simulated in the reviews themselves. The first review gave R1 to R9, a
 second reading of the plan gave S1, the review of the first cut gave L1 to
-L4, and a reading of the revised plan gave V1 to V5. Each finding below
-names the run or test that now covers it and what that run shows. Unless a
-row says otherwise, the figures come from the runs named in the README's
-results table, on commit 9241fd8, with the core drawn and extracted and every
-other block on the schematic.
+L4, a reading of the revised plan gave V1 to V5, and a review of the
+built design gave W1 to W5. Each finding below names the run or test that
+now covers it and what that run shows. The figures of R1 to R3, L2 to L4,
+V1, V2, V4 and W1 to W5 come from the CI run of commit 58c790f (the
+README's results table), unless the row names another run. The others come
+from the runs of commit 9241fd8. In both, the core is drawn and extracted
+and every other block is on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +31,9 @@ other block on the schematic.
        starved by the reference branch and the turn-off edge by the DAC,
        from one mirror. Driver chains have equal stage counts.
      - Row nonoverlap (cw bench, trim at 27 C and 1.2 V, held to the
-       corner), every corner and 8 samples: 7.5 to 27.8 ps over all corners and samples, 5 of 64 edges over 25 ps at ss and ss_cold, open after three recorded attempts; the nominal part lies at 14.4 to 19.4 ps. Crossing runs in
-       doc/crossings.rst.
+       corner), every corner and 8 samples: 5.26 to 24.02 ps, met after
+       attempt 4; the nominal part lies at 10.2 to 16.7 ps. Crossing runs
+       in doc/crossings.rst (on an earlier design).
    * - R2
      - A DAC of 8 + code units steps 4.3 ps at low codes and 0.6 ps at high
        codes, so the trimmed code can miss the best efficiency by more than a
@@ -40,7 +43,7 @@ other block on the schematic.
        binary steps of 15 against a reference of 32. The search takes the
        first code whose VDDPA current falls by less than 1%, else 15.
      - Row trim_efficiency (cw.trim_gap_pts) and the printed code, every
-       corner and 8 samples: 0.03 to 1.12 points, met at tt and ff, over 1 point in four ss-process samples, open after three recorded attempts.
+       corner and 8 samples: 0 to 0.50 point, met after attempt 4.
    * - R3
      - At EN rise and fall the starving bias is missing while the unstarved
        edge still acts, so both switches conduct (90 to 200 mA).
@@ -48,8 +51,10 @@ other block on the schematic.
      - EN forces the nol outputs with unstarved devices (P off before N on,
        released in the other order), releases about 4 ns after EN rises, and
        gates the mirror outputs, never the IBIAS diode.
-     - enable bench, every corner: enable_time met (2.2 to 3.3 ns);
-       enable_shoot_through 14.1 to 24.0 mA at tt, ss and ss_cold and 37.7 mA at ff, open: at ff the figure counts the charging of the SW-to-VDDPA capacitance while the P switch is off (doc/failures.rst). The VDDPA peak is printed (23.1 to 71.2 mA).
+     - enable bench, every corner: enable_time met (2.2 to 3.9 ns);
+       enable_shoot_through 0 to 0.24 mA, met, now that it counts current
+       only while both switch gates are on (W3). The VDDPA peak is
+       printed.
    * - R4
      - A fresh settle for each of 16 codes makes the cw bench overrun CI
        several times.
@@ -120,7 +125,7 @@ other block on the schematic.
      - serious
      - The project row bounds the current through both switches at once
        (enable.shoot_ma); the VDDPA peak is printed only.
-     - enable bench: 14.1 to 24.0 mA at tt, ss and ss_cold and 37.7 mA at ff, open: at ff the figure counts the charging of the SW-to-VDDPA capacitance while the P switch is off (doc/failures.rst).
+     - enable bench: 0 to 0.24 mA at every corner, met (see W3).
    * - L3
      - Efficiency rises about 0.1 point per ps of dead time, so the best
        code of a sweep is code 15 and the trimmed code lay 0.1 to 3.9
@@ -129,7 +134,8 @@ other block on the schematic.
      - A trim curve steep through the overlap and flat on top (steered
        starving stages whose series switch limits the current at high
        codes), with the search stopping near 14 ps.
-     - Row trim_efficiency: 0.03 to 1.12 points, met at tt and ff, over 1 point in four ss-process samples, open after three recorded attempts. The sweep files of the cw bench
+     - Row trim_efficiency: 0 to 0.50 point, met after attempt 4, where
+       the curve is flat from code 2. The sweep files of the cw bench
        (sweep.csv in each run folder) show the curve.
    * - L4
      - Within one sample the two SW edges part by up to 21 ps, and code 8
@@ -138,15 +144,21 @@ other block on the schematic.
      - Measure the contributors first (doc/failures.rst, Mismatch parting
        the two SW edges), then long-channel steered starving devices and
        mirrors, and driver chains retapered.
-     - Row nonoverlap: 7.5 to 27.8 ps over all corners and samples, 5 of 64 edges over 25 ps at ss and ss_cold, open after three recorded attempts; the nominal part lies at 14.4 to 19.4 ps. Contributor tables in doc/failures.rst for
-       nol and for the driver chains.
+     - Row nonoverlap: 5.26 to 24.02 ps over all corners and samples,
+       met after attempt 4. The two edges of a sample still part with a
+       sigma of 4.6 ps at tt and 7.4 to 7.9 ps at ss and ss_cold.
+       Contributor tables in doc/failures.rst (Attempt 4).
    * - V1
      - With 5 ps of skew and 4 ps of drift, a sample trimmed to 7 ps sits
        at 0.5 ps on its low edge at the corner.
      - blocker
      - Skew at most 4 ps, drift at most 2 ps, trimmed mean 10 to 20 ps.
-     - Row nonoverlap: 7.5 to 27.8 ps over all corners and samples, 5 of 64 edges over 25 ps at ss and ss_cold, open after three recorded attempts; the nominal part lies at 14.4 to 19.4 ps. Drift of the nominal part from 27 C and
-       1.2 V to the corner: +0.6 to +0.7 ps at tt (the sweep's own measurement against the corner run), +1.7 to +1.9 ps at ss, +2.9 to +3.1 ps at ss_cold and +0.9 to +1.5 ps at ff, so the 2 ps budget is missed at ss_cold.
+     - Row nonoverlap: 5.26 to 24.02 ps over all corners and samples,
+       met. Drift of the nominal part from the sweep at 27 C and 1.2 V to
+       the corner run (cw bench, commit 6d35885): +1.3 to +1.4 ps at tt
+       (the sweep's own measurement against the corner run), -1.8 to
+       -2.0 ps at ss, +0.1 to +1.0 ps at ss_cold and +4.1 to +5.1 ps at ff,
+       so the 2 ps budget is missed at ff.
    * - V2
      - The whole shoot-through at code 0 is only about 1% of the VDDPA
        current, so the search stops one code after the first code out of
@@ -154,8 +166,9 @@ other block on the schematic.
      - blocker
      - Code 0 deep in overlap on both edges in every sample, and large
        steps around the crossing.
-     - cw sweep files: code 0 lies at least 7.7 ps into overlap on both edges at 27 C and 1.2 V in every
-       sample and the search stops at code 2 or 3.
+     - cw sweep files: code 0 lies at least 14.1 ps into overlap on both
+       edges at 27 C and 1.2 V in every sample, and the search stops at
+       code 2 or 3.
    * - V3
      - The block table and the trim section described different DACs.
      - serious
@@ -167,7 +180,7 @@ other block on the schematic.
      - serious
      - Code 15 kept near 20 ps by the flat top of the trim curve, and the
        d2c, P and N path and history terms each within 8 ps.
-     - Row pulse_width: 255 to 282 ps at every corner, met.
+     - Row pulse_width: 235.6 to 282.2 ps at every corner, met.
    * - V5
      - The review record did not match the revised plan.
      - serious
@@ -183,7 +196,7 @@ other block on the schematic.
        that centre the trimmed part; nol, drvp and drvn written as the
        fingers the layout will draw (doc/failures.rst, Attempt 4).
      - Rows nonoverlap and trim_efficiency, every corner and 8 samples
-       (cw bench, run RUNREF): NOLRANGE, trim gap GAPRANGE, both met.
+       (cw bench, run the CI run of commit 58c790f): 5.26 to 24.02 ps, trim gap 0 to 0.50 point, both met.
        Contributor table and the reach analysis in doc/failures.rst.
    * - W2
      - SW reaches 1.60 to 1.69 V at ff against the 1.6 V that the sg13_lv
@@ -194,7 +207,7 @@ other block on the schematic.
        row at 1.6 V for each. Five changes were tried at ff; none brings
        the dead-time excursion under 0.28 V past a rail.
      - Rows stress, stress_typ, stress_pulse, stress_enable and
-       stress_model (run RUNREF): STRESSFIG. Open at ff with its cause
+       stress_model (run the CI run of commit 58c790f): stress met at every corner (1.596 V at ff on cw); at ff stress_typ and stress_model 1.605 V, stress_pulse 1.631 V and stress_enable 1.762 V, met at tt, ss and ss_cold. Open at ff with its cause
        (doc/failures.rst, Switch node beyond the rails at ff).
    * - W3
      - enable_shoot_through counted the charging of the SW-to-VDDPA
@@ -202,7 +215,7 @@ other block on the schematic.
      - serious
      - The smaller supply current counts only while both switch gates are
        more than 0.2 V past their off level.
-     - Row enable_shoot_through (run RUNREF): SHOOTFIG, met; tcltest
+     - Row enable_shoot_through (run the CI run of commit 58c790f): 0 to 0.24 mA, met; tcltest
        cases for a forced overlap (counted) and SW charged with one switch
        off (not counted); code 0 on a copy of the bench reads 79.4 mA at tt.
    * - W4

@@ -621,6 +621,16 @@ Driver chains written as drawn fingers
    rising figure (1.25 ps without it), so the rest of the rising spread is
    not the length draw.
 
+IBIAS node capacitance over its budget
+   Cause: the larger trim DAC (321 units of trim branch against 243) adds
+   gate area on IBIAS. An AC run of the dac alone at tt (1 GHz, code 2,
+   outputs held at 0.6 V) gave 349 fF against 277 fF for the DAC of commit
+   e0e16b0, both over the 0.15 pF budget, which the earlier figure of about
+   120 fF did not show.
+   Fix: none. IBIAS stays biased while EN is low, so the node never slews
+   from zero, and enable_time is met at every corner (2.2 to 3.9 ns in the
+   CI run of commit 6d35885).
+
 Bias lines rippling under the steered stages
    Cause: every starved edge ends with its tail node falling to ground, and
    the 60u starving device couples that into its bias line. With 150 fF of
@@ -677,7 +687,9 @@ Switch-node capacitance counted as shoot-through at ff
    for P and 0.33 V for N, at ff). On commit 999c51d it read 0 mA at every
    corner at code 8 (20.4, 12.2, 13.2 and 31.9 mA before, with the fringe of
    the merged core), and a copy of the enable bench at code 0, where the
-   gates overlap, read 79.4 mA at tt and 126.2 mA at ff. tcltest cases
+   gates overlap, read 79.4 mA at tt and 126.2 mA at ff. In the CI run of
+   commit 6d35885 it read 0.24 mA at ss and 0 mA at the other corners, so
+   the bench declares the figure as printed. tcltest cases
    check a forced overlap (counted) and SW charged with either switch off
    (not counted).
 
@@ -717,7 +729,11 @@ Switch node beyond the rails at ff
    forbids. Earlier forcing of N on EN fall removes the EN-fall event
    without shoot-through at ff, but it gives up the 100 ps between P off
    and N on that the enable sequencing keeps, for 10 mV, so it was not
-   kept. Fix: none. The stress rows stay open at ff with this cause.
+   kept. Fix: none. In the CI run of commit 6d35885 the worst figures at ff
+   were 1.596 V on the cw bench (met), 1.605 V on typ and model, 1.631 V on
+   pulse (code 15) and 1.762 V on enable (1.702 V in steady switching), all
+   drain-source of a switch, and every figure at tt, ss and ss_cold was
+   1.596 V or less. The four missed rows stay open at ff with this cause.
 
 Enable peak current set by normal switching
    Cause: charging the 0.58 pF switch node through the PMOS switch draws 44

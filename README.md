@@ -26,38 +26,69 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 
 ## Results
 
-The figures below come from the `signoff run` of commit 664c271 that `.ci/run` made on a clean clone (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well); doc/datasheet.md is generated from that run, and the runs of commits 73235f8 and 72d4c1d before it printed the same figures. The core (final drivers and switches) is drawn and extracted, and the whole-macro benches simulate its extraction with each device's fingers merged back into one instance. Every other block is on the schematic (transistor netlists with junction areas and estimated wire loads). Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
+The figures below come from the `signoff run` of commit 58c790f that `.ci/run` made on a clean clone (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The core (final drivers and switches) is drawn and extracted, and every other block is on the schematic, with the netlists and mismatch draws given in the next section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
 | function_typ, bit errors (typ) | 0 at tt | 0 | | | | met |
 | function, bit errors (typ) | 0 | 0 | 0 | 0 | 0 | met |
-| latency, input to SW (typ, printed) | 0 to 1.5 ns window | 493 ps | 713 ps | 707 ps | 370 ps | |
-| pout, output power (cw), extracted | at least 4 dBm | 6.34 | 5.08 | 5.22 | 7.21 | met |
-| drain_efficiency (cw), extracted | at least 55% | 74.8 | 74.8 | 76.4 | 74.0 | met |
-| nonoverlap after trim, 8 samples (cw), extracted | 5 to 25 ps | 8.7 to 21.4 | 7.5 to 25.9 | 9.0 to 27.8 | 9.6 to 21.3 | open (5 of 64 values over 25 ps) |
-| nonoverlap after trim, nominal (cw), extracted | 5 to 25 ps | 14.9, 15.6 | 16.3, 18.2 | 17.5, 19.4 | 14.4, 14.6 | |
-| trim_efficiency, 8 samples (cw), extracted | at most 1 point | 0.59 to 0.99 | 0.78 to 1.12 | 0.78 to 1.12 | 0.03 to 0.56 | open (4 ss-process samples over 1) |
-| trimmed code, 8 samples (cw) | | 2 | 2 or 3 | 2 or 3 | 2 | |
-| pulse_width, high and low, codes 0 and 15 (pulse), extracted | 222 to 334 ps | 268 to 282 | 255 to 272 | 259 to 273 | 272 to 281 | met |
-| supply_power (cw) | at most 22 mW at tt | 17.7 | | | | met |
-| enable_time (enable) | at most 20 ns | 3.29 | 3.29 | 3.30 | 2.18 | met |
-| model_agreement, model against transistors, CW output power (model) | at most 0.5 dB | 0.007 | 0.017 | 0.021 | 0.010 | met |
-| model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.071 | 0.139 | 0.161 | 0.043 | met |
-| CW output power, model and transistors at code 8 (model, printed) | | 6.34, 6.34 dBm | 5.06, 5.08 | 5.19, 5.21 | 7.21, 7.22 | |
-| CW drain efficiency, model and transistors at code 8 (model, printed) | | 77.0, 75.5% | 76.9, 75.5 | 78.8, 77.2 | 76.6, 74.5 | |
-| enable_shoot_through, project row (enable) | at most 30 mA | 24.0 | 14.1 | 15.4 | 37.7 | open at ff |
-| enable peak VDDPA current (enable, printed) | | 42.0 | 23.1 | 24.6 | 71.2 | |
-| nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 13.8 to 26.7 | 12.7 to 30.2 | 13.9 to 32.1 | 15.0 to 26.4 | stretch, reported |
-| drain_efficiency_typ | at least 70% | 74.8 | | | | met (stretch) |
-| ampm, carrier phase at 12 dB against 0 dB back-off (model) | at most 3 deg | 0.21 | 0.29 | 0.34 | 0.20 | met (stretch) |
-| h3_dbc, third harmonic (cw, printed) | | -21.5 dBc | -21.4 | -21.5 | -21.5 | |
+| latency, input to SW (typ, printed) | 0 to 1.5 ns window | 557 ps | 816 ps | 810 ps | 413 ps | |
+| pout, output power (cw) | at least 4 dBm | 6.34 | 5.08 | 5.22 | 7.21 | met |
+| drain_efficiency (cw) | at least 55% | 73.2 | 73.1 | 74.7 | 72.3 | met |
+| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | 8.29 to 20.2 | 5.26 to 20.1 | 7.56 to 24.0 | 12.8 to 23.1 | met |
+| nonoverlap after trim, nominal (cw) | 5 to 25 ps | 13.0, 12.2 | 10.2, 10.3 | 12.9, 12.3 | 16.7, 14.9 | |
+| trim_efficiency, 8 samples (cw) | at most 1 point | 0.16 to 0.44 | 0.34 to 0.50 | 0.34 to 0.50 | 0 to 0.16 | met |
+| trimmed code, 8 samples (cw) | | 2 | 3 | 3 | 2 or 3 | |
+| pulse_width, high and low, codes 0 and 15 (pulse) | 222 to 334 ps | 264 to 281 | 236 to 266 | 239 to 275 | 268 to 282 | met |
+| supply_power (cw) | at most 22 mW at tt | 19.5 | | | | met |
+| enable_time (enable) | at most 20 ns | 3.30 | 3.85 | 3.30 | 2.18 | met |
+| enable_shoot_through, project row (enable) | at most 30 mA | 0 | 0.24 | 0 | 0 | met |
+| enable peak VDDPA current (enable, printed) | | 41.1 | 23.1 | 24.5 | 71.2 | |
+| stress, project row, largest terminal-pair voltage of a core device (cw) | at most 1.6 V | 1.39 | 1.30 | 1.30 | 1.596 | met |
+| stress_typ (typ) | at most 1.6 V | 1.42 | 1.23 | 1.31 | 1.605 | open at ff |
+| stress_pulse (pulse) | at most 1.6 V | 1.46 | 1.26 | 1.35 | 1.631 | open at ff |
+| stress_enable (enable) | at most 1.6 V | 1.595 | 1.35 | 1.43 | 1.762 | open at ff |
+| stress_model (transistor CW run of the model bench) | at most 1.6 V | 1.42 | 1.23 | 1.31 | 1.605 | open at ff |
+| model_agreement, model against transistors, CW output power (model) | at most 0.5 dB | 0.009 | 0.016 | 0.019 | 0.013 | met |
+| model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.047 | 0.112 | 0.123 | 0.025 | met |
+| CW drain efficiency, model and transistors at code 8 (model, printed) | | 75.2, 73.4% | 75.1, 73.3 | 77.1, 75.0 | 75.0, 72.4 | |
+| nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 10.0 to 21.6 | 6.94 to 21.8 | 8.91 to 25.4 | 13.2 to 23.4 | stretch, reported |
+| drain_efficiency_typ | at least 70% | 73.2 | | | | met (stretch) |
+| ampm, carrier phase at 12 dB against 0 dB back-off (model) | at most 3 deg | 0.15 | 0.24 | 0.26 | 0.14 | met (stretch) |
+| h3_dbc, third harmonic (cw, printed) | | -21.5 dBc | -21.4 | -21.5 | -21.4 | |
 
-The whole macro works at every corner: the typ bench counts no bit errors, the isolated one-bit pulses at SW stay between 222 and 334 ps at codes 0 and 15, and output power and drain efficiency hold with the drawn core. The non-overlap and trim rows are still open. Trimming puts the nominal part at 14 to 19 ps at every corner, but over the mismatch samples 5 of the 64 trimmed edges at ss and ss_cold lie above 25 ps (27.8 ps at most), and 4 samples of the ss process stop at code 2 with 1.0 to 1.1 points less efficiency than code 15. Three recorded attempts at each are in doc/failures.rst, with the measured contributors, and doc/design_review.rst maps each review finding to its run. The enable figure at ff counts the charging of the switch node's capacitance to VDDPA as current through both switches, which doc/failures.rst shows from the waveforms.
+The whole macro works at every corner, and every binding row of the specification is met in every sample. The trim DAC is flat from code 2, so the supply-current search stops at code 2 or 3 and lies within half a point of the best code's efficiency. The non-overlap holds over the 8 samples with little to spare (5.26 ps at ss, 24.0 ps at ss_cold). The two SW edges of one sample part with a sigma of 4.6 ps at tt and 7.4 to 7.9 ps at ss and ss_cold, and the trim cannot take out a sample's offset, so the row is met on its samples but not in yield. doc/failures.rst (Attempt 4) gives the contributors and that analysis.
 
-The model follows the transistors' output power within 0.021 dB at every corner and the change of gain with back-off within 0.161 dB. Its drain efficiency reads 1.3 to 2.1 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
+The stress rows are the project's own, at the 1.6 V that the kit's sg13_lv cards give every terminal pair. At ff, with 1.32 V on VDDPA, the switch that turns off kicks SW 0.3 to 0.4 V past the rail through its gate-drain capacitance while the coil current flows in the dead time, and four of the five rows miss there (worst 1.762 V, across the P switch just after EN falls). They stay on the open list with the five changes that were tried (doc/failures.rst, Switch node beyond the rails at ff). The enable figure counts current only while both switch gates are on, so the charging of the switch node no longer reads as shoot-through.
 
-CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit 664c271 (tcltest, `make core`, `signoff run` on signoff/core.toml and signoff/wavbolt.toml, then `make datasheet`) took 115 CPU-minutes and 15.3 minutes of wall time on 8 cores, and ended with exit status 0; those of commits 73235f8 and 72d4c1d took the same. One cw run at tt took 156 s of wall time while the other runs shared the cores. Its last lines were SIGNOFF PASS for the core and SIGNOFF OPEN for wavbolt: every failed item of wavbolt is on the open list, signoff/pending, so nothing is signed off yet. The faults check caught all three planted faults, one of the core and two of wavbolt. In the clone of commit 73235f8, with an empty HOME, `make trim CORNER=ss` took 2.1 minutes of wall time (16 CPU-minutes) and `make dsm BACKOFF=6` 45 s. An earlier measurement, of commit d7ca5ac before the model bench existed, took 240 CPU-minutes and 35 minutes; the machine was restarted between the two, and the difference was not looked into.
+The model follows the transistors' output power within 0.019 dB at every corner and the change of gain with back-off within 0.123 dB. Its drain efficiency reads 1.8 to 2.6 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
+
+CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit 58c790f (tcltest, `make core`, `signoff run` on signoff/core.toml and signoff/wavbolt.toml, then `make datasheet`) took 194.5 CPU-minutes (11629 s user, 40 s system) and 25.6 minutes of wall time on 8 cores, and ended with exit status 0. That is 5.5 CPU-minutes under the 200 CPU-minute budget. The whole-macro benches took, summed over their runs (wall time of each single-threaded run, on a fully loaded machine):
+
+| Bench | Runs | CPU-minutes |
+|---|---|---|
+| cw | 36 | 151.0 |
+| enable | 4 | 16.7 |
+| model | 4 | 9.1 |
+| typ | 4 | 5.7 |
+| pulse | 4 | 5.2 |
+| faults check (typ at tt, pulse at four corners) | 5 | about 5 (82 s of wall time) |
+
+One cw run takes about 250 s, against about 155 s before nol, drvp and drvn were written as fingers. The last lines were SIGNOFF PASS for the core and SIGNOFF OPEN for wavbolt, whose failed items (the four stress rows at ff) are all on the open list, signoff/pending, so nothing is signed off yet. The faults check caught all three planted faults. An earlier run of commit 6d35885 on a clean clone took 199 CPU-minutes and ended SIGNOFF FAIL on two items that 58c790f mends (the enable figure needed its bench to declare it as printed, and the stress row on the cw bench met at every corner while it was still listed as open); the worst figure of every row in that run equals the one above.
+
+## Netlists and mismatch draws
+
+The kit's mismatch model draws a threshold and a mobility error that shrink with the square root of a device's area, but a 2 nm length error and a 4 nm width error once for every instance, whatever its size. A device written as one instance with ng fingers therefore gets one length draw, while the drawn device extracts as one device a finger and gets one draw a finger. The kit also gives every instance the outer fringe capacitance of one finger whatever its ng, so one instance of N fingers lacks N - 1 fingers' fringe against the drawn device. The whole-macro rows run on these netlists:
+
+| Block | Netlist | Instances | Length draws a device |
+|---|---|---|---|
+| rx, d2c | schematic, one instance a device with its ng fingers | 4 and 12 MOS | one |
+| dac | schematic, one instance a branch of ng unit fingers | 28 MOS | one a branch (the drawn array has one a unit) |
+| nol | schematic, one instance a finger, except the four starving devices | 112 MOS | one a finger; the starving devices one each, with their other fingers' fringe added as fixed capacitors |
+| drvp, drvn | schematic, one instance a finger | 33 and 31 MOS | one a finger |
+| core | Magic's extraction, each device's fingers merged, with their fringe added | 6 MOS | one (the layout has 8 to 104 fingers a device) |
+
+Each exception was measured before it was made (doc/failures.rst, Attempt 4 and the entries after it). The starving devices' and the DAC's spreads are set by threshold, not length, and one draw a device overstates the small share of the core's final drivers and switches. The merged core reproduces the per-finger extraction: the cw bench at tt on commit 4347a15 (layout/merge_check.toml) gave 6.347 dBm and 73.10% drain efficiency on both, and non-overlaps of 15.53 and 13.92 ps merged against 15.55 and 13.90 ps per finger. The per-finger run took 8 minutes against 3. Before the fringe was added, the merged core read 74.8% at tt (CI run of commit 664c271).
 
 ## Model and bitstreams
 
