@@ -108,20 +108,10 @@ set saves "save v(out) i(vvdd) i(vvddpa) v(xdut.xcore.pgate) v(xdut.xcore.ngate)
 
 # Both runs also keep the core nets for the device stress. VSSPA and VSS
 # are ground in this bench.
-set stress_nets {sw pgate ngate pin nin vddpa vdd}
-set stress_saves "save v(sw) v(xdut.xcore.pgate) v(xdut.xcore.ngate) v(xdut.pdrive) v(xdut.ndrive) v(vddpa) v(vdd)"
-set stress_vectors {
-    "let net_sw = v(sw)"
-    "let net_pgate = v(xdut.xcore.pgate)"
-    "let net_ngate = v(xdut.xcore.ngate)"
-    "let net_pin = v(xdut.pdrive)"
-    "let net_nin = v(xdut.ndrive)"
-    "let net_vddpa = v(vddpa)"
-    "let net_vdd = v(vdd)"
-}
-bench::send [list "alterparam vdd=$trim_vdd" reset "option temp=$trim_temp" $saves $stress_saves \
+lassign [bench::stress_probes] stress_columns stress_saves stress_vectors
+bench::send [list "alterparam vdd=$trim_vdd" reset "option temp=$trim_temp" $saves "save $stress_saves" \
     "tran 1p [format %.6e [expr {$sweep_stop + 20e-12}]]" {*}$vectors {*}$stress_vectors \
-    "wrdata [file join $folder sweep.dat] vout ivdd ivddpa gate_p gate_n [lmap net $stress_nets {string cat net_ $net}]"] "@@sweep-done"
+    "wrdata [file join $folder sweep.dat] vout ivdd ivddpa gate_p gate_n $stress_columns"] "@@sweep-done"
 
 # Trim search
 
@@ -179,9 +169,9 @@ set commands [list "alterparam sweep=0"]
 for {set bit 0} {$bit < 4} {incr bit} {
     lappend commands "alterparam chosen$bit=[code_bit $chosen $bit]"
 }
-lappend commands "alterparam vdd=$vdd" reset "option temp=$env(SIGNOFF_TEMP)" $saves $stress_saves \
+lappend commands "alterparam vdd=$vdd" reset "option temp=$env(SIGNOFF_TEMP)" $saves "save $stress_saves" \
     "tran 1p [format %.6e [expr {$corner_stop + 20e-12}]]" {*}$vectors {*}$stress_vectors \
-    "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n [lmap net $stress_nets {string cat net_ $net}]"
+    "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n $stress_columns"
 bench::send $commands "@@corner-done"
 bench::close_session
 
@@ -221,6 +211,4 @@ set runs [dict create]
 foreach run {sweep corner} {
     dict set runs $run [measure::read_table [file join $folder $run.dat]]
 }
-dict for {name result} [measure::core_stress [file join $root circuits core.spice] $runs {vsspa vss}] {
-    puts [join [measure::stress_lines $name $result] \n]
-}
+puts [measure::core_stress_report [file join $root circuits core.spice] $runs {vsspa vss}]

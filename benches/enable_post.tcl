@@ -48,6 +48,4 @@ set through [measure::through_current $supply [measure::column $table ivsspa] \
 puts "shoot_ma = [format %.3f [expr {[measure::window_peak $time $through $windows] * 1e3}]]"
 
 # Device stress over the whole run
-dict for {name result} [measure::core_stress [file join $root circuits core.spice] [dict create {} $table] {vss}] {
-    puts [join [measure::stress_lines $name $result] \n]
-}
+puts [measure::core_stress_report [file join $root circuits core.spice] [dict create {} $table] {vss}]

@@ -158,17 +158,7 @@ set stress_saves ""
 set stress_vectors {}
 set stress_columns ""
 if {!$dsm_only} {
-    set stress_saves "v(sw) v(xdut.xcore.pgate) v(xdut.xcore.ngate) v(xdut.pdrive) v(xdut.ndrive) v(vddpa) v(vdd)"
-    set stress_vectors {
-        "let net_sw = v(sw)"
-        "let net_pgate = v(xdut.xcore.pgate)"
-        "let net_ngate = v(xdut.xcore.ngate)"
-        "let net_pin = v(xdut.pdrive)"
-        "let net_nin = v(xdut.ndrive)"
-        "let net_vddpa = v(vddpa)"
-        "let net_vdd = v(vdd)"
-    }
-    set stress_columns "net_sw net_pgate net_ngate net_pin net_nin net_vddpa net_vdd"
+    lassign [bench::stress_probes] stress_columns stress_saves stress_vectors
 }
 
 bench::open_session $path [file join $folder ngspice.log]
@@ -368,6 +358,4 @@ puts "gain_error_db = [format %.3f [expr {abs($model_change - $ideal_change)}]]"
 puts "ampm_deg = [format %.3f [expr {abs([phase_change [dict get $terms model 0] [dict get $terms model 12]])}]]"
 
 # Device stress of the whole macro's core
-dict for {name result} [measure::core_stress [file join $root circuits core.spice] [dict create {} $table] {vsspa vss}] {
-    puts [join [measure::stress_lines $name $result] \n]
-}
+puts [measure::core_stress_report [file join $root circuits core.spice] [dict create {} $table] {vsspa vss}]

@@ -33,6 +33,4 @@ set current [expr {[measure::mean $time [measure::column $table ivdd] $start $st
 puts "supply_mw = [format %.3f [expr {$vdd * $current * 1e3}]]"
 
 # Device stress over the whole run
-dict for {name result} [measure::core_stress [file join $root circuits core.spice] [dict create {} $table] {vss}] {
-    puts [join [measure::stress_lines $name $result] \n]
-}
+puts [measure::core_stress_report [file join $root circuits core.spice] [dict create {} $table] {vss}]

@@ -39,6 +39,24 @@ proc bench::write_file {path text} {
     close $channel
 }
 
+# Core nets of the whole macro for the device stress, as saved vectors
+# named net_NET: the nets, the save list and the let commands
+proc bench::stress_probes {} {
+    set probes {
+        sw v(sw)
+        pgate v(xdut.xcore.pgate)
+        ngate v(xdut.xcore.ngate)
+        pin v(xdut.pdrive)
+        nin v(xdut.ndrive)
+        vddpa v(vddpa)
+        vdd v(vdd)
+    }
+    set columns [lmap {net vector} $probes {string cat net_ $net}]
+    set saves [lmap {net vector} $probes {set vector}]
+    set lets [lmap {net vector} $probes {string cat "let net_$net = " $vector}]
+    return [list [join $columns] [join $saves] $lets]
+}
+
 # ngspice session
 
 proc bench::open_session {deck path} {

@@ -630,6 +630,15 @@ proc measure::stress_lines {name result} {
         "stress of $name: $pair [format %+.3f $signed] V at $where"]
 }
 
+# The lines of every core device's stress, as the benches print them
+proc measure::core_stress_report {core_path runs {grounded {}}} {
+    set lines {}
+    dict for {name result} [core_stress $core_path $runs $grounded] {
+        lappend lines {*}[stress_lines $name $result]
+    }
+    return [join $lines \n]
+}
+
 # Shoot-through
 
 # The current through both switches at once: the smaller of the VDDPA current
