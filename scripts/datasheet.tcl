@@ -415,9 +415,11 @@ proc read_run {name config_path} {
             append status " (stretch)"
         }
 
-        if {$bench eq "model"} {
+        # The model bench's device stress comes from its transistor run of
+        # the whole macro, not from the model
+        if {$bench eq "model" && $figure ne "model.stress_v"} {
             set netlist model
-        } elseif {$bench in $whole_macro_benches} {
+        } elseif {$bench in $whole_macro_benches || $figure eq "model.stress_v"} {
             set netlist [expr {$core_drawn ? "extracted" : "schematic"}]
         } elseif {[dict exists $netlists $row]} {
             set netlist [string map {layout extracted configured "configured netlist"} [dict get $netlists $row]]
