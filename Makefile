@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet core core-gds core-png crossings
+.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png crossings
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -36,6 +36,20 @@ dsm: $(EXTRACTED)
 stimulus:
 	tclsh scripts/stimulus.tcl
 
+# Drawn blocks. Each is drawn by layout/BLOCK.tcl into build/gds/BLOCK.gds,
+# then extracted by make BLOCK. make layout draws and extracts them all.
+DRAWN := core
+
+layout: $(DRAWN)
+
+.PHONY: $(DRAWN) $(addsuffix -gds,$(DRAWN))
+
+$(addsuffix -gds,$(DRAWN)): %-gds:
+	@mkdir -p build/gds
+	@rm -f build/gds/$*.gds
+	$(MAGIC) layout/$*.tcl < /dev/null > build/$*-magic.log 2>&1 || { cat build/$*-magic.log; exit 1; }
+	@test -s build/gds/$*.gds || { cat build/$*-magic.log; echo "make: layout/$*.tcl wrote no build/gds/$*.gds"; exit 1; }
+
 # Core layout, then its extraction and LVS match, then the extraction with
 # each device's fingers merged, which the benches simulate
 core: core-gds
@@ -43,12 +57,6 @@ core: core-gds
 	mv build/extracted/core.spice build/extracted/core.fingers.spice
 	tclsh scripts/merge_fingers.tcl build/extracted/core.fingers.spice build/extracted/core.merged.spice
 	signoff extract signoff/core.toml core
-
-core-gds:
-	@mkdir -p build/gds
-	@rm -f build/gds/core.gds
-	$(MAGIC) layout/core.tcl < /dev/null > build/core-magic.log 2>&1 || { cat build/core-magic.log; exit 1; }
-	@test -s build/gds/core.gds || { cat build/core-magic.log; echo "make: layout/core.tcl wrote no build/gds/core.gds"; exit 1; }
 
 core-png: core-gds
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/core.gds doc/core_layout.png
@@ -87,7 +95,7 @@ signoff:
 datasheet:
 	tclsh scripts/datasheet.tcl
 
-test: unit core
+test: unit layout
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 	$(MAKE) --no-print-directory signoff
