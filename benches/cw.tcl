@@ -32,6 +32,12 @@ set sweep_stop [expr {$first_bit + 16 * $sweep_periods * $period}]
 set corner_switch [expr {$first_bit + $corner_chosen_periods * $period}]
 set corner_stop [expr {$corner_switch + $corner_untrimmed_periods * $period}]
 
+# Largest time step. ngspice otherwise caps the step at the 1 ps print step,
+# which took 250 s a run against 133 s. Against a 0.5 ps cap, 2 ps reads the
+# non-overlap up to 0.09 ps low and the device stress up to 5 mV low in the
+# nominal parts at tt and ff (1 ps: 0.01 ps and 2 mV).
+set max_step 2p
+
 proc code_bit {code bit} {
     expr {($code >> $bit) & 1}
 }
@@ -110,7 +116,7 @@ set saves "save v(out) i(vvdd) i(vvddpa) v(xdut.xcore.pgate) v(xdut.xcore.ngate)
 # are ground in this bench.
 lassign [bench::stress_probes] stress_columns stress_saves stress_vectors
 bench::send [list "alterparam vdd=$trim_vdd" reset "option temp=$trim_temp" $saves "save $stress_saves" \
-    "tran 1p [format %.6e [expr {$sweep_stop + 20e-12}]]" {*}$vectors {*}$stress_vectors \
+    "tran 1p [format %.6e [expr {$sweep_stop + 20e-12}]] 0 $max_step" {*}$vectors {*}$stress_vectors \
     "wrdata [file join $folder sweep.dat] vout ivdd ivddpa gate_p gate_n $stress_columns"] "@@sweep-done"
 
 # Trim search
@@ -170,7 +176,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     lappend commands "alterparam chosen$bit=[code_bit $chosen $bit]"
 }
 lappend commands "alterparam vdd=$vdd" reset "option temp=$env(SIGNOFF_TEMP)" $saves "save $stress_saves" \
-    "tran 1p [format %.6e [expr {$corner_stop + 20e-12}]]" {*}$vectors {*}$stress_vectors \
+    "tran 1p [format %.6e [expr {$corner_stop + 20e-12}]] 0 $max_step" {*}$vectors {*}$stress_vectors \
     "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n $stress_columns"
 bench::send $commands "@@corner-done"
 bench::close_session
