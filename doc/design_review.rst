@@ -8,7 +8,7 @@ second reading of the plan gave S1, the review of the first cut gave L1 to
 L4, a reading of the revised plan gave V1 to V5, and a review of the
 built design gave W1 to W5. Each finding below names the run or test that
 now covers it and what that run shows. The figures of R1 to R3, L2 to L4,
-V1, V2, V4 and W1 to W5 come from the CI run of commit 58c790f (the
+V1, V2, V4 and W1 to W5 come from the CI run of commit 8b34787 (the
 README's results table), unless the row names another run. The others come
 from the runs of commit 9241fd8. In both, the core is drawn and extracted
 and every other block is on the schematic.
@@ -31,7 +31,7 @@ and every other block is on the schematic.
        starved by the reference branch and the turn-off edge by the DAC,
        from one mirror. Driver chains have equal stage counts.
      - Row nonoverlap (cw bench, trim at 27 C and 1.2 V, held to the
-       corner), every corner and 8 samples: 5.26 to 24.02 ps, met after
+       corner), every corner and 8 samples: 5.26 to 24.01 ps, met after
        attempt 4; the nominal part lies at 10.2 to 16.7 ps. Crossing runs
        in doc/crossings.rst (on an earlier design).
    * - R2
@@ -43,7 +43,7 @@ and every other block is on the schematic.
        binary steps of 15 against a reference of 32. The search takes the
        first code whose VDDPA current falls by less than 1%, else 15.
      - Row trim_efficiency (cw.trim_gap_pts) and the printed code, every
-       corner and 8 samples: 0 to 0.50 point, met after attempt 4.
+       corner and 8 samples: 0 to 0.49 point, met after attempt 4.
    * - R3
      - At EN rise and fall the starving bias is missing while the unstarved
        edge still acts, so both switches conduct (90 to 200 mA).
@@ -134,7 +134,7 @@ and every other block is on the schematic.
      - A trim curve steep through the overlap and flat on top (steered
        starving stages whose series switch limits the current at high
        codes), with the search stopping near 14 ps.
-     - Row trim_efficiency: 0 to 0.50 point, met after attempt 4, where
+     - Row trim_efficiency: 0 to 0.49 point, met after attempt 4, where
        the curve is flat from code 2. The sweep files of the cw bench
        (sweep.csv in each run folder) show the curve.
    * - L4
@@ -144,7 +144,7 @@ and every other block is on the schematic.
      - Measure the contributors first (doc/failures.rst, Mismatch parting
        the two SW edges), then long-channel steered starving devices and
        mirrors, and driver chains retapered.
-     - Row nonoverlap: 5.26 to 24.02 ps over all corners and samples,
+     - Row nonoverlap: 5.26 to 24.01 ps over all corners and samples,
        met after attempt 4. The two edges of a sample still part with a
        sigma of 4.6 ps at tt and 7.4 to 7.9 ps at ss and ss_cold.
        Contributor tables in doc/failures.rst (Attempt 4).
@@ -153,7 +153,7 @@ and every other block is on the schematic.
        at 0.5 ps on its low edge at the corner.
      - blocker
      - Skew at most 4 ps, drift at most 2 ps, trimmed mean 10 to 20 ps.
-     - Row nonoverlap: 5.26 to 24.02 ps over all corners and samples,
+     - Row nonoverlap: 5.26 to 24.01 ps over all corners and samples,
        met. Drift of the nominal part from the sweep at 27 C and 1.2 V to
        the corner run (cw bench, commit 6d35885): +1.3 to +1.4 ps at tt
        (the sweep's own measurement against the corner run), -1.8 to
@@ -196,7 +196,7 @@ and every other block is on the schematic.
        that centre the trimmed part; nol, drvp and drvn written as the
        fingers the layout will draw (doc/failures.rst, Attempt 4).
      - Rows nonoverlap and trim_efficiency, every corner and 8 samples
-       (cw bench, run the CI run of commit 58c790f): 5.26 to 24.02 ps, trim gap 0 to 0.50 point, both met.
+       (cw bench, CI run of commit 8b34787): 5.26 to 24.01 ps, trim gap 0 to 0.49 point, both met.
        Contributor table and the reach analysis in doc/failures.rst.
    * - W2
      - SW reaches 1.60 to 1.69 V at ff against the 1.6 V that the sg13_lv
@@ -207,7 +207,7 @@ and every other block is on the schematic.
        row at 1.6 V for each. Five changes were tried at ff; none brings
        the dead-time excursion under 0.28 V past a rail.
      - Rows stress, stress_typ, stress_pulse, stress_enable and
-       stress_model (run the CI run of commit 58c790f): stress met at every corner (1.596 V at ff on cw); at ff stress_typ and stress_model 1.605 V, stress_pulse 1.631 V and stress_enable 1.762 V, met at tt, ss and ss_cold. Open at ff with its cause
+       stress_model (CI run of commit 8b34787): stress met at every corner (1.594 V at ff on cw); at ff stress_typ and stress_model 1.605 V, stress_pulse 1.631 V and stress_enable 1.762 V, met at tt, ss and ss_cold. Open at ff with its cause
        (doc/failures.rst, Switch node beyond the rails at ff).
    * - W3
      - enable_shoot_through counted the charging of the SW-to-VDDPA
@@ -215,7 +215,7 @@ and every other block is on the schematic.
      - serious
      - The smaller supply current counts only while both switch gates are
        more than 0.2 V past their off level.
-     - Row enable_shoot_through (run the CI run of commit 58c790f): 0 to 0.24 mA, met; tcltest
+     - Row enable_shoot_through (CI run of commit 8b34787): 0 to 0.24 mA, met; tcltest
        cases for a forced overlap (counted) and SW charged with one switch
        off (not counted); code 0 on a copy of the bench reads 79.4 mA at tt.
    * - W4

@@ -743,6 +743,20 @@ Enable peak current set by normal switching
    prints shoot_ma, the current through both switches at once, which shows
    shoot-through alone.
 
+cw bench over the CPU budget
+   Cause: the CI run of commit ac31992 on a clean clone took 218.7
+   CPU-minutes against the 200 of the budget, 151 of them in the 36 cw
+   runs. ngspice caps its time step at the print step when no largest step
+   is given, so every cw run took at least one step a picosecond over its
+   82 ns (252 s at tt).
+   Fix: the cw bench gives a largest step of 2 ps (133 s at tt). In the
+   nominal parts at tt and ff, against a 0.5 ps step, the non-overlap reads
+   up to 0.09 ps low, the device stress up to 5 mV low, the drain
+   efficiency within 0.03 points and the output power within 0.001 dB. The
+   1 ps step read within 0.01 ps and 2 mV. A sweep of 1 settling and 1
+   measured period a code was also tried and refused: at tt it stopped the
+   search at code 3 instead of 2, since the bias had not settled.
+
 Edge time of 588 ps at ff in the output bench
    Cause: the SW rise lifts the idle N gate to 0.134 V, just over its 10%
    level, and the measurement fired on that bump.

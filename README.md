@@ -26,7 +26,7 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 
 ## Results
 
-The figures below come from the `signoff run` of commit 58c790f that `.ci/run` made on a clean clone (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The core (final drivers and switches) is drawn and extracted, and every other block is on the schematic, with the netlists and mismatch draws given in the next section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
+The figures below come from the `signoff run` of commit 8b34787 that `.ci/run` made on a clean clone (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The core (final drivers and switches) is drawn and extracted, and every other block is on the schematic, with the netlists and mismatch draws given in the next section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
@@ -34,17 +34,17 @@ The figures below come from the `signoff run` of commit 58c790f that `.ci/run` m
 | function, bit errors (typ) | 0 | 0 | 0 | 0 | 0 | met |
 | latency, input to SW (typ, printed) | 0 to 1.5 ns window | 557 ps | 816 ps | 810 ps | 413 ps | |
 | pout, output power (cw) | at least 4 dBm | 6.34 | 5.08 | 5.22 | 7.21 | met |
-| drain_efficiency (cw) | at least 55% | 73.2 | 73.1 | 74.7 | 72.3 | met |
-| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | 8.29 to 20.2 | 5.26 to 20.1 | 7.56 to 24.0 | 12.8 to 23.1 | met |
-| nonoverlap after trim, nominal (cw) | 5 to 25 ps | 13.0, 12.2 | 10.2, 10.3 | 12.9, 12.3 | 16.7, 14.9 | |
-| trim_efficiency, 8 samples (cw) | at most 1 point | 0.16 to 0.44 | 0.34 to 0.50 | 0.34 to 0.50 | 0 to 0.16 | met |
+| drain_efficiency (cw) | at least 55% | 73.1 | 73.1 | 74.7 | 72.3 | met |
+| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | 8.28 to 20.2 | 5.26 to 20.1 | 7.55 to 24.0 | 12.8 to 23.1 | met |
+| nonoverlap after trim, nominal (cw) | 5 to 25 ps | 13.0, 12.1 | 10.2, 10.3 | 12.9, 12.3 | 16.7, 14.9 | |
+| trim_efficiency, 8 samples (cw) | at most 1 point | 0.17 to 0.44 | 0.34 to 0.49 | 0.34 to 0.49 | 0 to 0.17 | met |
 | trimmed code, 8 samples (cw) | | 2 | 3 | 3 | 2 or 3 | |
 | pulse_width, high and low, codes 0 and 15 (pulse) | 222 to 334 ps | 264 to 281 | 236 to 266 | 239 to 275 | 268 to 282 | met |
 | supply_power (cw) | at most 22 mW at tt | 19.5 | | | | met |
 | enable_time (enable) | at most 20 ns | 3.30 | 3.85 | 3.30 | 2.18 | met |
 | enable_shoot_through, project row (enable) | at most 30 mA | 0 | 0.24 | 0 | 0 | met |
 | enable peak VDDPA current (enable, printed) | | 41.1 | 23.1 | 24.5 | 71.2 | |
-| stress, project row, largest terminal-pair voltage of a core device (cw) | at most 1.6 V | 1.39 | 1.30 | 1.30 | 1.596 | met |
+| stress, project row, largest terminal-pair voltage of a core device (cw) | at most 1.6 V | 1.39 | 1.30 | 1.30 | 1.594 | met |
 | stress_typ (typ) | at most 1.6 V | 1.42 | 1.23 | 1.31 | 1.605 | open at ff |
 | stress_pulse (pulse) | at most 1.6 V | 1.46 | 1.26 | 1.35 | 1.631 | open at ff |
 | stress_enable (enable) | at most 1.6 V | 1.595 | 1.35 | 1.43 | 1.762 | open at ff |
@@ -53,7 +53,7 @@ The figures below come from the `signoff run` of commit 58c790f that `.ci/run` m
 | model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.047 | 0.112 | 0.123 | 0.025 | met |
 | CW drain efficiency, model and transistors at code 8 (model, printed) | | 75.2, 73.4% | 75.1, 73.3 | 77.1, 75.0 | 75.0, 72.4 | |
 | nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 10.0 to 21.6 | 6.94 to 21.8 | 8.91 to 25.4 | 13.2 to 23.4 | stretch, reported |
-| drain_efficiency_typ | at least 70% | 73.2 | | | | met (stretch) |
+| drain_efficiency_typ | at least 70% | 73.1 | | | | met (stretch) |
 | ampm, carrier phase at 12 dB against 0 dB back-off (model) | at most 3 deg | 0.15 | 0.24 | 0.26 | 0.14 | met (stretch) |
 | h3_dbc, third harmonic (cw, printed) | | -21.5 dBc | -21.4 | -21.5 | -21.4 | |
 
@@ -63,18 +63,18 @@ The stress rows are the project's own, at the 1.6 V that the kit's sg13_lv cards
 
 The model follows the transistors' output power within 0.019 dB at every corner and the change of gain with back-off within 0.123 dB. Its drain efficiency reads 1.8 to 2.6 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
 
-CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit 58c790f (tcltest, `make core`, `signoff run` on signoff/core.toml and signoff/wavbolt.toml, then `make datasheet`) took 194.5 CPU-minutes (11629 s user, 40 s system) and 25.6 minutes of wall time on 8 cores, and ended with exit status 0. That is 5.5 CPU-minutes under the 200 CPU-minute budget. The whole-macro benches took, summed over their runs (wall time of each single-threaded run, on a fully loaded machine):
+CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit 8b34787 (tcltest, `make layout`, `signoff run` on signoff/core.toml and signoff/wavbolt.toml, then `make datasheet`) took 151.9 CPU-minutes (9073 s user, 38 s system) and 21.6 minutes of wall time on 8 cores, and ended with exit status 0. That is 48 CPU-minutes under the 200 CPU-minute budget. The whole-macro benches took, summed over their runs (wall time of each single-threaded run, on a fully loaded machine):
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| cw | 36 | 151.0 |
-| enable | 4 | 16.7 |
-| model | 4 | 9.1 |
-| typ | 4 | 5.7 |
-| pulse | 4 | 5.2 |
-| faults check (typ at tt, pulse at four corners) | 5 | about 5 (82 s of wall time) |
+| cw | 36 | 98.8 |
+| enable | 4 | 21.2 |
+| model | 4 | 12.5 |
+| typ | 4 | 6.4 |
+| pulse | 4 | 6.1 |
+| faults check (typ at tt, pulse at four corners) | 5 | about 5 (107 s of wall time) |
 
-One cw run takes about 250 s, against about 155 s before nol, drvp and drvn were written as fingers. The last lines were SIGNOFF PASS for the core and SIGNOFF OPEN for wavbolt, whose failed items (the four stress rows at ff) are all on the open list, signoff/pending, so nothing is signed off yet. The faults check caught all three planted faults. An earlier run of commit 6d35885 on a clean clone took 199 CPU-minutes and ended SIGNOFF FAIL on two items that 58c790f mends (the enable figure needed its bench to declare it as printed, and the stress row on the cw bench met at every corner while it was still listed as open); the worst figure of every row in that run equals the one above.
+The machine also ran other simulations during that run, so each single run took longer than alone: a cw run takes 133 s alone at tt, and took 165 s on average here. The cw bench caps ngspice's time step at 2 ps. Without that cap ngspice steps at most 1 ps, the print step, and a cw run took 250 s (the run of commit ac31992 took 218.7 CPU-minutes, over the budget). In the nominal parts at tt and ff the 2 ps cap reads the non-overlap up to 0.09 ps lower than a 0.5 ps cap does, and the stress up to 5 mV lower (doc/failures.rst, cw bench over the CPU budget). The last lines were SIGNOFF PASS for the core and SIGNOFF OPEN for wavbolt, whose failed items (the four stress rows at ff) are all on the open list, signoff/pending, so nothing is signed off yet. The faults check caught all three planted faults.
 
 ## Netlists and mismatch draws
 
