@@ -38,7 +38,7 @@ stimulus:
 
 # Drawn blocks. Each is drawn by layout/BLOCK.tcl into build/gds/BLOCK.gds,
 # then extracted by make BLOCK. make layout draws and extracts them all.
-DRAWN := core
+DRAWN := core drvp drvn
 
 layout: $(DRAWN)
 
@@ -57,6 +57,13 @@ core: core-gds
 	mv build/extracted/core.spice build/extracted/core.fingers.spice
 	tclsh scripts/merge_fingers.tcl build/extracted/core.fingers.spice build/extracted/core.merged.spice
 	signoff extract signoff/core.toml core
+
+# Driver chains, simulated one instance a finger as the schematics have them
+drvp: drvp-gds
+	signoff extract signoff/drivers.toml drvp
+
+drvn: drvn-gds
+	signoff extract signoff/drivers.toml drvn
 
 core-png: core-gds
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/core.gds doc/core_layout.png
