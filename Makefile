@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png crossings
+.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png drivers-png crossings
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -67,6 +67,11 @@ drvn: drvn-gds
 
 core-png: core-gds
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/core.gds doc/core_layout.png
+
+drivers-png:
+	@mkdir -p build/gds
+	$(MAGIC) layout/drivers_picture.tcl < /dev/null > build/drivers_picture-magic.log 2>&1 || { cat build/drivers_picture-magic.log; exit 1; }
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/drivers_picture.gds doc/drivers_layout.png
 
 # Block benches at the crossings of the specification's ranges, outside CI.
 # The tables for doc/crossings.rst are written to build/crossings/tables.rst.

@@ -206,8 +206,11 @@ proc draw_chain {name side output} {
     label_port vdd metal4 [expr {$cell_right / 2.0}] [expr {$side * ($vdd_near + $rail_clearance + $vdd_far) / 2.0}] 3
     label_port vss metal4 [expr {$cell_right / 2.0}] [expr {$side * ($rail_height - $rail_clearance) / 2.0}] 4
 
-    select top cell
-    file mkdir [file dirname $output]
-    gds write $output
-    puts "$name: wrote $output"
+    if {$output ne ""} {
+        select top cell
+        file mkdir [file dirname $output]
+        gds write $output
+        puts "$name: wrote $output"
+    }
+    return [list $cell_right $vdd_far]
 }
