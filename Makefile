@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png crossings
+.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png dac-png crossings
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -38,7 +38,7 @@ stimulus:
 
 # Drawn blocks. Each is drawn by layout/BLOCK.tcl into build/gds/BLOCK.gds,
 # then extracted by make BLOCK. make layout draws and extracts them all.
-DRAWN := core
+DRAWN := core dac
 
 layout: $(DRAWN)
 
@@ -57,6 +57,16 @@ core: core-gds
 	mv build/extracted/core.spice build/extracted/core.fingers.spice
 	tclsh scripts/merge_fingers.tcl build/extracted/core.fingers.spice build/extracted/core.merged.spice
 	signoff extract signoff/core.toml core
+
+# Dac layout, its extraction and match, then the merged netlist for the bench
+dac: dac-gds
+	signoff extract layout/dac_extract.toml dac
+	mv build/extracted/dac.spice build/extracted/dac.fingers.spice
+	tclsh scripts/merge_fingers.tcl build/extracted/dac.fingers.spice build/extracted/dac.merged.spice
+	signoff extract signoff/dac.toml dac
+
+dac-png: dac-gds
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/dac.gds doc/dac_layout.png
 
 core-png: core-gds
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/core.gds doc/core_layout.png
