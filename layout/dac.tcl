@@ -7,8 +7,8 @@ snap internal
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Every row comes from the generator with its gate contacts on the top side
-# and its strips on the bottom side. Each strip leaves the row on a Metal2
+# Every row comes from the generator with gate contacts on both sides, of
+# which only the top ones are strapped. Each strip leaves the row on a Metal2
 # stub down into the channel below, where it meets its net's Metal3 track.
 # Each gate segment leaves on a Metal2 stub up into the channel above. The
 # tracks run right to one Metal4 spine a net.
@@ -18,7 +18,7 @@ proc generated_cell {kind w l nf} {
     global generated
     if {![info exists generated($kind,$w,$l,$nf)]} {
         set generated($kind,$w,$l,$nf) [magic::gencell_makecell sg13g2::sg13_lv_$kind \
-            w $w l $l nf $nf guard 1 gtc 0 topc 1 botc 0 \
+            w $w l $l nf $nf guard 1 gtc 0 topc 1 botc 1 \
             viagate 0 viasrc 0 viadrn 0 doports 0]
     }
     return $generated($kind,$w,$l,$nf)
@@ -26,8 +26,7 @@ proc generated_cell {kind w l nf} {
 
 # generator geometry from the cell centre, in um
 set ring_side 0.66
-set diffusion_offset -0.095
-set ring_height 0.645
+set ring_height 0.74
 set track_space 0.24
 set spine_pitch 0.6
 
@@ -45,13 +44,13 @@ proc row_width {row} {
 
 proc row_height {row} {
     lassign $row name kind w
-    return [expr {$w + 1.13}]
+    return [expr {$w + 1.32}]
 }
 
 # Geometry of a row placed with its ring's left edge at x_left and its
 # ring's bottom edge at y_base
 proc place_row {row x_left y_base} {
-    global ring_side ring_height diffusion_offset
+    global ring_side ring_height
     lassign $row name kind w l strips gates
     set nf [llength $gates]
     set pitch [expr {$l + 0.38}]
@@ -62,14 +61,13 @@ proc place_row {row x_left y_base} {
     box 0 0 0 0
     getcell [generated_cell $kind $w $l $nf] child 0 0 parent $xc $yc
     identify $name
-    set diffusion_top [expr {$yc + $diffusion_offset + $w / 2.0}]
     return [dict create name $name kind $kind w $w l $l nf $nf pitch $pitch \
         strips $strips gates $gates xc $xc yc $yc \
         first [expr {$xc - $half}] last [expr {$xc + $half}] \
-        contact_top [expr {$diffusion_top - 0.07}] \
-        pad_bottom [expr {$diffusion_top + 0.14}] \
-        ring_top [expr {$yc - $w / 2.0 - 0.415}] \
-        ring_bottom [expr {$yc - $w / 2.0 - 0.575}]]
+        strip_top [expr {$yc + $w / 2.0 - 0.04}] \
+        pad_bottom [expr {$yc + $w / 2.0 + 0.14}] \
+        ring_top [expr {$yc - $w / 2.0 - 0.51}] \
+        ring_bottom [expr {$yc - $w / 2.0 - 0.67}]]
 }
 
 # Stubs and the x positions where they meet each net's track, by band
@@ -106,19 +104,15 @@ proc strap_row {band row} {
         [grid [expr {$last + 0.2}]]um [grid [expr {$yc + $w_half + 0.8}]]um
     erase metal1
 
-    # strips
-    set via_bottom [expr {$yc - $w_half - 0.185}]
-    set via_top [expr {max($via_bottom + 0.2, $contact_top - 0.05)}]
+    # Strips. Metal1 is widened for the Via1 endcaps, up to 0.18 um from
+    # the gate contacts, which is just room enough at w = 0.3 um. There it
+    # is also widened across to reach the Metal1 area (M1.d).
+    set strip_half [expr {$w < 0.5 ? 0.21 : 0.145}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$first + $k * $pitch}]
-        set net [lindex $strips $k]
-        if {$net eq $ring} {
-            rect metal1 [expr {$x - 0.13}] [expr {$ring_bottom + 0.05}] [expr {$x + 0.13}] $contact_top
-        } else {
-            rect metal1 [expr {$x - 0.13}] [expr {$ring_top + 0.18}] [expr {$x + 0.13}] $contact_top
-        }
-        rect via1 [expr {$x - 0.1}] $via_bottom [expr {$x + 0.1}] $via_top
-        stub_down $band $net $x [expr {$via_top + 0.05}]
+        rect metal1 [expr {$x - $strip_half}] [expr {2 * $yc - $strip_top}] [expr {$x + $strip_half}] $strip_top
+        rect via1 [expr {$x - 0.1}] [expr {$yc - $w_half + 0.05}] [expr {$x + 0.1}] [expr {$yc + $w_half - 0.05}]
+        stub_down $band [lindex $strips $k] $x [expr {$yc + $w_half}]
     }
 
     # ring tap beside the last strip
@@ -126,6 +120,16 @@ proc strap_row {band row} {
     rect metal1 [expr {$x - 0.145}] [expr {$ring_bottom - 0.1}] [expr {$x + 0.145}] $ring_top
     rect via1 [expr {$x - 0.1}] [expr {$ring_bottom - 0.065}] [expr {$x + 0.1}] [expr {$ring_bottom + 0.135}]
     stub_down $band $ring $x [expr {$ring_bottom + 0.185}]
+
+    # The bottom gate contacts only need Metal1 area (M1.d): a pad each
+    # where the pitch allows it, else a bar along the segment.
+    set bottom_top [expr {$yc - $w_half - 0.14}]
+    if {$pitch > 0.6} {
+        for {set k 0} {$k < $nf} {incr k} {
+            set x [expr {$first + ($k + 0.5) * $pitch}]
+            rect metal1 [expr {$x - 0.24}] [expr {$bottom_top - 0.19}] [expr {$x + 0.24}] $bottom_top
+        }
+    }
 
     # Gates, in segments of one net. Dummy gates sit at the row ends, tied
     # to the ring's side or to the outer strip when that strip is theirs.
@@ -140,7 +144,7 @@ proc strap_row {band row} {
         set right [expr {$first + ($end + 0.5) * $pitch}]
         if {$k == $end && ($k == 0 && $net eq [lindex $strips 0] || $k == $nf - 1 && $net eq [lindex $strips end])} {
             set x [expr {$k == 0 ? $first : $last}]
-            rect metal1 [expr {$x - 0.13}] [expr {$contact_top - 0.01}] [expr {$x + 0.13}] [expr {$pad_bottom + 0.16}]
+            rect metal1 [expr {$x - 0.13}] [expr {$strip_top - 0.01}] [expr {$x + 0.13}] [expr {$pad_bottom + 0.16}]
             rect metal1 [expr {min($x, $left) - 0.13}] $pad_bottom [expr {max($x, $left) + 0.13}] [expr {$pad_bottom + 0.16}]
         } elseif {$net eq $ring} {
             if {$k == 0} {
@@ -152,9 +156,14 @@ proc strap_row {band row} {
             }
         } else {
             rect metal1 [expr {$left - 0.15}] $pad_bottom [expr {$right + 0.15}] [expr {$pad_bottom + 0.26}]
+            if {$pitch < 0.6 && $k < $end} {
+                rect metal1 [expr {$left - 0.15}] [expr {$bottom_top - 0.16}] [expr {$right + 0.15}] $bottom_top
+            } elseif {$pitch < 0.6} {
+                rect metal1 [expr {$left - 0.25}] [expr {$bottom_top - 0.19}] [expr {$right + 0.25}] $bottom_top
+            }
             rect metal1 [expr {$right - 0.145}] $pad_bottom [expr {$right + 0.145}] [expr {$pad_bottom + 0.44}]
             rect via1 [expr {$right - 0.1}] [expr {$pad_bottom + 0.19}] [expr {$right + 0.1}] [expr {$pad_bottom + 0.39}]
-            stub_up $band $net $right [expr {$pad_bottom + 0.15}]
+            stub_up $band $net $right [expr {$pad_bottom + 0.13}]
         }
         set k [expr {$end + 1}]
     }
@@ -280,7 +289,7 @@ for {set b 0} {$b < [llength $bands]} {incr b} {
             }
         }
         foreach net $gates {
-            if {$net ne $ring && $net ni $gate_nets} {
+            if {$net ne $ring && $net ni $strips && $net ni $gate_nets} {
                 lappend gate_nets $net
             }
         }
@@ -400,7 +409,7 @@ foreach name [array names stub_x] {
 foreach net $spine_order {
     set ys [lsort -real $spine_span($net)]
     set half [expr {$net in {vdd vss} ? 0.5 : 0.13}]
-    set end [expr {$net in {vdd vss} ? 0.3 : 0.15}]
+    set end 0.3
     rect metal4 [expr {$spine_x($net) - $half}] [expr {[lindex $ys 0] - $end}] \
         [expr {$spine_x($net) + $half}] [expr {[lindex $ys end] + $end}]
 }
