@@ -121,13 +121,18 @@ proc strap_row {band row} {
     rect via1 [expr {$x - 0.1}] [expr {$ring_bottom - 0.065}] [expr {$x + 0.1}] [expr {$ring_bottom + 0.135}]
     stub_down $band $ring $x [expr {$ring_bottom + 0.185}]
 
-    # The bottom gate contacts only need Metal1 area (M1.d): a pad each
-    # where the pitch allows it, else a bar along the segment.
+    # The bottom gate contacts would need Metal1 area (M1.d), and in the
+    # mirror rows that Metal1 would add to the IBIAS node. There they are
+    # taken out and the poly is left as a plain end. Elsewhere a bar joins
+    # them along the segment.
     set bottom_top [expr {$yc - $w_half - 0.14}]
     if {$pitch > 0.6} {
+        box [grid [expr {$first}]]um [grid [expr {$bottom_top - 0.2}]]um [grid [expr {$last}]]um [grid $bottom_top]um
+        erase polycont
+        erase metal1
         for {set k 0} {$k < $nf} {incr k} {
             set x [expr {$first + ($k + 0.5) * $pitch}]
-            rect metal1 [expr {$x - 0.24}] [expr {$bottom_top - 0.19}] [expr {$x + 0.24}] $bottom_top
+            rect poly [expr {$x - $l / 2.0}] [expr {$bottom_top - 0.16}] [expr {$x + $l / 2.0}] [expr {$bottom_top + 0.02}]
         }
     }
 
