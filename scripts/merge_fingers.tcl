@@ -1,5 +1,5 @@
 # Merges the parallel fingers of an extracted netlist into one multi-finger device each.
-# Usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice
+# Usage: tclsh scripts/merge_fingers.tcl [-gates NET,...] EXTRACTED.spice MERGED.spice
 #
 # Magic gives one sg13_lv device a finger, which made the whole-macro benches
 # about five times slower than on the schematic. Fingers that share gate,
@@ -13,9 +13,19 @@
 # one-finger devices carry N of them. Each merged device therefore gets the
 # missing (N - 1) fingers' fringe as a fixed capacitor from gate to drain and
 # one from gate to source, which the fringe term is in the model.
+#
+# With -gates, only the fingers whose gate is one of the listed nets are
+# merged (nol's starving devices, on iref and idac). A merged device keeps
+# its first finger's name and place, a lone finger stays as it is, and every
+# other line is written unchanged, kit resistors and MIMs included.
 
+set gates {}
+if {[lindex $argv 0] eq "-gates"} {
+    set gates [split [lindex $argv 1] ,]
+    set argv [lrange $argv 2 end]
+}
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh scripts/merge_fingers.tcl EXTRACTED.spice MERGED.spice"
+    puts stderr "usage: tclsh scripts/merge_fingers.tcl \[-gates NET,...\] EXTRACTED.spice MERGED.spice"
     exit 2
 }
 lassign $argv source_path merged_path
@@ -42,6 +52,7 @@ close $channel
 set head {}
 set tail {}
 set groups {}
+set body {}
 array set fingers {}
 set devices 0
 set inside 0
@@ -54,13 +65,18 @@ foreach line $lines {
     if {!$inside || ![regexp -nocase {^X} $line]} {
         if {$inside} {
             lappend tail $line
+            lappend body [list line $line]
         } else {
             lappend head $line
         }
         continue
     }
     set fields [regexp -all -inline {\S+} $line]
-    lassign $fields name drain gate source body model
+    lassign $fields name drain gate source bulk model
+    if {[llength $gates] && (![info exists fringe_per_um($model)] || $gate ni $gates)} {
+        lappend body [list line $line]
+        continue
+    }
     if {![info exists fringe_per_um($model)]} {
         error "merge_fingers: $name is not a kit lv MOS device: $line"
     }
@@ -77,11 +93,12 @@ foreach line $lines {
     set count [expr {[info exists parameter(ng)] ? $parameter(ng) : 1}]
     set width [expr {[value $parameter(w)] / $count}]
     set ends [lsort [list $drain $source]]
-    set key [list $model $gate $body [format %.6g $width] $parameter(l) $ends]
+    set key [list $model $gate $bulk [format %.6g $width] $parameter(l) $ends]
     if {![info exists fingers($key)]} {
         lappend groups $key
+        lappend body [list group $key]
         set fingers($key) [dict create drain $drain source $source count 0 \
-            ad 0.0 as 0.0 pd 0.0 ps 0.0 rest [array get parameter]]
+            ad 0.0 as 0.0 pd 0.0 ps 0.0 rest [array get parameter] name $name line $line]
     }
     set group $fingers($key)
     if {$drain eq [dict get $group drain]} {
@@ -102,32 +119,58 @@ foreach line $lines {
     incr devices $count
 }
 
-set out [open $merged_path w]
-foreach line $head {
-    puts $out $line
-}
-set index 0
-foreach key $groups {
-    lassign $key model gate body width length
+# One merged device line, and its missing fringe when it has several fingers
+proc write_device {out name key suffix} {
+    global fingers fringe_per_um
+    lassign $key model gate bulk width length
     set group $fingers($key)
     set count [dict get $group count]
     set extra {}
-    foreach {name text} [dict get $group rest] {
-        if {$name ni {w l as ad ps pd ng m}} {
-            append extra " $name=$text"
+    foreach {parameter text} [dict get $group rest] {
+        if {$parameter ni {w l as ad ps pd ng m}} {
+            append extra " $parameter=$text"
         }
     }
-    puts $out [format "X%d %s %s %s %s %s w=%.6g l=%s ng=%d ad=%.6g pd=%.6g as=%.6g ps=%.6g%s" \
-        $index [dict get $group drain] $gate [dict get $group source] $body $model \
+    puts $out [format "%s %s %s %s %s %s w=%.6g l=%s ng=%d ad=%.6g pd=%.6g as=%.6g ps=%.6g%s" \
+        $name [dict get $group drain] $gate [dict get $group source] $bulk $model \
         [expr {$count * $width}] $length $count \
         [dict get $group ad] [dict get $group pd] [dict get $group as] [dict get $group ps] $extra]
     if {$count > 1} {
         set missing [expr {($count - 1) * $fringe_per_um($model) * $width * 1e6}]
         foreach side {drain source} {
-            puts $out [format "Cfringe%d%s %s %s %.6g" $index [string index $side 0] \
+            puts $out [format "Cfringe%s%s %s %s %.6g" $suffix [string index $side 0] \
                 $gate [dict get $group $side] $missing]
         }
     }
+}
+
+set out [open $merged_path w]
+foreach line $head {
+    puts $out $line
+}
+
+if {[llength $gates]} {
+    set merged 0
+    foreach item $body {
+        lassign $item kind value
+        if {$kind eq "line"} {
+            puts $out $value
+        } elseif {[dict get $fingers($value) count] == 1} {
+            puts $out [dict get $fingers($value) line]
+        } else {
+            set name [dict get $fingers($value) name]
+            write_device $out $name $value $name
+            incr merged
+        }
+    }
+    close $out
+    puts "merge_fingers: $devices fingers on [join $gates {, }] into $merged devices and [expr {[llength $groups] - $merged}] single fingers in $merged_path"
+    exit 0
+}
+
+set index 0
+foreach key $groups {
+    write_device $out X$index $key $index
     incr index
 }
 foreach line $tail {
