@@ -10,9 +10,11 @@
 *
 * The starving devices are the exception. Their length draws moved the
 * non-overlap by 0.3 ps at most, so each is one instance with the summed
-* diffusions of its fingers, and the fringe of the other fingers is added
-* from gate to drain and source (the cp*f capacitors), which gives the same
-* charge as the separate fingers. It saves 42 instances of simulation time.
+* diffusions of its fingers, which saves 42 instances of simulation time. LVS
+* refuses plain capacitors, so the fringe of their other fingers (10 fF and
+* 11 fF from gate to each side) is not written here. The benches take it from
+* the extraction, where scripts/merge_fingers.tcl adds it back as it merges
+* these four, and the extraction also carries the wire on ap and an.
 
 * bias diodes
 * Each diode drives two starving devices, one in each path, all of 5u fingers
@@ -57,9 +59,6 @@ xp1x_1 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u 
 xp1x_2 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xp1x_3 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
 xp1s tp1 iref vss vss sg13_lv_nmos w=55u l=0.26u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u $ 704 uA at iref, a starved ramp of about 30 ps
-cp1sfd iref tp1 10f
-cp1sfs iref vss 10f
-cwp ap vss 2f $ wire estimate, as on sp and sn at the top level
 
 * P path, reader and plain stage
 xp2n_1 bp ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ reader cell
@@ -87,8 +86,6 @@ xp4x_1 vdd cpb tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u
 xp4x_2 vdd cpb tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xp4x_3 vdd cpb tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
 xp4s tp4 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 12 times the diode
-cp4sfd idac tp4 11f
-cp4sfs idac vss 11f
 
 * N path, stage 1 starved from idac
 xn0n_1 dn d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ same cell as P stage 1
@@ -104,9 +101,6 @@ xn1x_1 vdd dn tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u 
 xn1x_2 vdd dn tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xn1x_3 vdd dn tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
 xn1s tn1 idac vss vss sg13_lv_nmos w=60u l=0.26u ng=12 as=12.9p ad=11.4p ps=75.16u pd=64.56u $ 12 times the diode
-cn1sfd idac tn1 11f
-cn1sfs idac vss 11f
-cwn an vss 2f $ wire estimate, as on sp and sn at the top level
 
 * N path, reader and plain stage
 xn2n_1 bn an vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ reader cell
@@ -134,8 +128,6 @@ xn4x_1 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u
 xn4x_2 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xn4x_3 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
 xn4s tn4 iref vss vss sg13_lv_nmos w=55u l=0.26u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u $ same as P stage 1
-cn4sfd iref tn4 10f
-cn4sfs iref vss 10f
 
 * forcing
 * Stage 1 nodes are pulled high and sp, sn low, which is the d = 0 state of both
