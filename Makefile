@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png crossings
+.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png nol-png crossings
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -38,7 +38,7 @@ stimulus:
 
 # Drawn blocks. Each is drawn by layout/BLOCK.tcl into build/gds/BLOCK.gds,
 # then extracted by make BLOCK. make layout draws and extracts them all.
-DRAWN := core
+DRAWN := core nol
 
 layout: $(DRAWN)
 
@@ -60,6 +60,18 @@ core: core-gds
 
 core-png: core-gds
 	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/core.gds doc/core_layout.png
+
+# nol layout and its extraction, then the extraction with only the four
+# starving devices merged (the fingers on iref and idac), which the benches
+# simulate
+nol: nol-gds
+	signoff extract layout/extract_nol.toml nol
+	mv build/extracted/nol.spice build/extracted/nol.fingers.spice
+	tclsh scripts/merge_fingers.tcl -gates iref,idac build/extracted/nol.fingers.spice build/extracted/nol.merged.spice
+	signoff extract signoff/nol.toml nol
+
+nol-png: nol-gds
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/nol.gds doc/nol_layout.png
 
 # Block benches at the crossings of the specification's ranges, outside CI.
 # The tables for doc/crossings.rst are written to build/crossings/tables.rst.
