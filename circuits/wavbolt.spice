@@ -24,9 +24,9 @@ xdrvp sp pdrive vdd vss drvp
 xdrvn sn ndrive vdd vss drvn
 xcore pdrive ndrive sw vddpa vsspa vdd vss core
 
-* Wire estimates. Bias lines run from the dac across the macro; d and the
-* receiver outputs are short; sp and sn match the 2 fF nol puts on its
-* internal starved nodes.
+* Wire estimates between the blocks, which the blocks' own extractions
+* leave out. Bias lines run from the dac across the macro; d, the receiver
+* outputs, sp and sn are short.
 cw_rxp rxp vss 3f
 cw_rxn rxn vss 3f
 cw_d d vss 5f

@@ -325,10 +325,10 @@ proc read_run {name config_path} {
         fail "$folder/report.json has no spec check"
     }
     set corners [lmap corner [entries $config corner] {field $corner name}]
-    set core_drawn 0
+    set drawn {}
     foreach entry [entries $config cell] {
-        if {[field $entry name] eq "core"} {
-            set core_drawn 1
+        if {[field $entry extracted ""] ne ""} {
+            lappend drawn [field $entry name]
         }
     }
 
@@ -420,7 +420,7 @@ proc read_run {name config_path} {
         if {$bench eq "model" && $figure ne "model.stress_v"} {
             set netlist model
         } elseif {$bench in $whole_macro_benches || $figure eq "model.stress_v"} {
-            set netlist [expr {$core_drawn ? "extracted" : "schematic"}]
+            set netlist [expr {[llength $drawn] ? "extracted" : "schematic"}]
         } elseif {[dict exists $netlists $row]} {
             set netlist [string map {layout extracted configured "configured netlist"} [dict get $netlists $row]]
         } else {
@@ -437,7 +437,7 @@ proc read_run {name config_path} {
         }
     }
     return [dict create name $name folder $folder config $config report $report \
-        corners $corners rows $rows core_drawn $core_drawn commit $commit]
+        corners $corners rows $rows drawn $drawn commit $commit]
 }
 
 proc result_table {run} {
@@ -572,7 +572,19 @@ if {$gnuplot eq ""} {
 }
 
 set whole [read_run wavbolt signoff/wavbolt.toml]
-set core [read_run core signoff/core.toml]
+# Drawn blocks signed off alone: configuration name, what it holds, picture
+# and the make target that draws the picture
+set blocks {
+    core {cells core words {final drivers and switches} picture core_layout.png target core-png}
+    nol {cells nol words {non-overlap generator} picture nol_layout.png target nol-png}
+    dac {cells dac words {bias mirror and trim DAC} picture dac_layout.png target dac-png}
+    drivers {cells {drvp drvn} words {gate pre-driver chains} picture drivers_layout.png target drivers-png}
+}
+set block_runs [dict create]
+dict for {name block} $blocks {
+    dict set block_runs $name [read_run $name signoff/$name.toml]
+}
+set core [dict get $block_runs core]
 set limits [read_toml signoff/wavbolt.limits.toml]
 set corner_entries [entries $limits corner]
 if {![llength $corner_entries]} {
@@ -592,14 +604,22 @@ foreach line [read_lines signoff/pending] {
     lappend pending [list "`$key`" [string trim $reason]]
 }
 
-need doc/core_layout.png "make core-png draws it"
-foreach figure {core.area_um2 core.wiring_fF} {
-    if {![dict exists [dict get $core report] figures $figure]} {
-        fail "build/signoff/core/report.json has no figure $figure"
+set block_areas [dict create]
+dict for {name block} $blocks {
+    need doc/[dict get $block picture] "make [dict get $block target] draws it"
+    set words {}
+    foreach cell [dict get $block cells] {
+        foreach figure [list $cell.area_um2 $cell.wiring_fF] {
+            if {![dict exists [dict get $block_runs $name report] figures $figure]} {
+                fail "build/signoff/$name/report.json has no figure $figure"
+            }
+        }
+        set area [format %.0f [dict get $block_runs $name report figures $cell.area_um2]]
+        set wiring [format %.0f [dict get $block_runs $name report figures $cell.wiring_fF]]
+        lappend words "$cell takes $area um2 and its extracted wiring adds $wiring fF"
     }
+    dict set block_areas $name [join $words {, and }]
 }
-set core_area [format %.0f [dict get $core report figures core.area_um2]]
-set core_wiring [format %.0f [dict get $core report figures core.wiring_fF]]
 
 file mkdir $work
 file delete {*}[glob -nocomplain -directory $work *]
@@ -686,7 +706,7 @@ foreach {name start} [list high [lindex $rising 0] low [lindex $falling 1]] {
 
 # Plots
 
-if {[dict get $whole core_drawn]} {
+if {[llength [dict get $whole drawn]]} {
     set macro_netlist extracted
 } else {
     set macro_netlist schematic
@@ -770,14 +790,19 @@ foreach plot $plots {
 # Document
 
 set whole_commit [dict get $whole commit]
-set core_commit [dict get $core commit]
-if {$whole_commit eq $core_commit} {
-    set origin "the signoff runs of [commit_words $whole_commit] in build/signoff/wavbolt and build/signoff/core"
+set block_folders [lmap name [dict keys $blocks] {string cat build/signoff/$name}]
+set same_commit 1
+dict for {name run} $block_runs {
+    if {[dict get $run commit] ne $whole_commit} {
+        set same_commit 0
+    }
+}
+if {$same_commit} {
+    set origin "the signoff runs of [commit_words $whole_commit] in build/signoff/wavbolt, [join $block_folders {, }]"
 } else {
-    set origin "the signoff runs in build/signoff/wavbolt ([commit_words $whole_commit]) and build/signoff/core ([commit_words $core_commit])"
+    set origin "the signoff runs in build/signoff/wavbolt ([commit_words $whole_commit]), [join [lmap name [dict keys $blocks] {string cat build/signoff/$name " (" [commit_words [dict get $block_runs $name commit]] ")"}] {, }]"
 }
 set whole_verdict [dict get $whole report verdict]
-set core_verdict [dict get $core report verdict]
 
 set vdd_values [lmap entry $corner_entries {field $entry vdd}]
 set temp_values [lmap entry $corner_entries {field $entry temp}]
@@ -790,15 +815,30 @@ foreach entry $corner_entries {
         [field $entry res typical] [field $entry cap typical] [field $entry hbt typical]]
 }
 
-if {[dict get $whole core_drawn]} {
-    set netlist_note "Rows marked extracted come from the whole-macro benches ([join $whole_macro_benches {, }]), which simulate the extracted core (final drivers and switches, drawn by layout/core.tcl) and every other block on its schematic. The marking is read from the \[\[cell\]\] core entry of signoff/wavbolt.toml. Note that the netlist column of signoff's own values.csv reads \"schematic\" for these rows, because signoff prints that for every configuration of kind models."
+set drawn_cells [dict get $whole drawn]
+if {[llength $drawn_cells]} {
+    set netlist_note "Rows marked extracted come from the whole-macro benches ([join $whole_macro_benches {, }]), which simulate the extractions of the drawn blocks ([join $drawn_cells {, }]) and every other block on its schematic. The marking is read from the \[\[cell\]\] entries of signoff/wavbolt.toml. Note that the netlist column of signoff's own values.csv reads \"schematic\" for these rows, because signoff prints that for every configuration of kind models."
 } else {
-    set netlist_note "signoff/wavbolt.toml has no \[\[cell\]\] core entry, so the whole-macro benches ([join $whole_macro_benches {, }]) simulate every block, the core included, on its schematic."
+    set netlist_note "signoff/wavbolt.toml has no drawn \[\[cell\]\] entry, so the whole-macro benches ([join $whole_macro_benches {, }]) simulate every block on its schematic."
 }
 append netlist_note " Rows marked model come from the model bench."
 
 set sample_words [expr {[llength $samples] ? " The thin grey lines are the [llength $samples] mismatch samples at tt." : ""}]
 set sharing_words [expr {[llength $sharing] ? " The corner [join $sharing {, and the corner }], because the trim runs at 27 C and 1.2 V for each process." : ""}]
+
+# Each drawn block's own rows and picture
+set block_results {}
+set block_layouts {}
+set definitions [definition_rows $whole]
+dict for {name block} $blocks {
+    set run [dict get $block_runs $name]
+    set words [dict get $block words]
+    lappend block_results "The rows of the $words ([join [dict get $block cells] { and }]) come from the signoff run of [commit_words [dict get $run commit]] in build/signoff/$name, which ended SIGNOFF [dict get $run report verdict]. Its bench is simulated on the extraction of the drawn block, so these rows are marked extracted.\n\n[result_table $run]"
+    lappend block_layouts "### [string toupper [string index $words 0]][string range $words 1 end] ([join [dict get $block cells] { and }])\n\n!\[$words layout\]([dict get $block picture])\n\n[string toupper [string index [dict get $block_areas $name] 0]][string range [dict get $block_areas $name] 1 end]. The picture is drawn by `make [dict get $block target]`.\n"
+    set definitions [concat $definitions [definition_rows $run]]
+}
+set block_results [join $block_results "\n\n"]
+set block_layouts [join $block_layouts "\n"]
 
 set document "*Generated by `make datasheet` ($generator) from $origin. Edit the generator, not this file.*
 
@@ -832,13 +872,11 @@ The whole-macro rows come from the signoff run of [commit_words $whole_commit] i
 
 $netlist_note
 
-The core's rows come from the signoff run of [commit_words $core_commit] in build/signoff/core, which ended SIGNOFF $core_verdict. Its bench is simulated on the extraction of the drawn core, so these rows are marked extracted.
-
-[result_table $core]
+$block_results
 
 The rows measure the following.
 
-[table {Row Figure Measures} [concat [definition_rows $whole] [definition_rows $core]]]
+[table {Row Figure Measures} $definitions]
 
 ## Trim curve
 
@@ -858,12 +896,9 @@ Output spectrum of the 12 dB back-off stream from the model at tt (model). The d
 
 Isolated high and low pulses at SW from the pulse bench at tt and code 15 ($macro_netlist), each drawn from its leading half-supply crossing. The pulse width is measured at half supply, the dotted line.
 
-## Core layout
+## Layout
 
-!\[core layout\](core_layout.png)
-
-The core (final drivers and switches) takes $core_area um2, and its extracted wiring adds $core_wiring fF. The picture is drawn by `make core-png`.
-
+$block_layouts
 ## Open items
 
 Every line of signoff/pending, the project's list of items not met or not built yet.
