@@ -616,7 +616,7 @@ dict for {name block} $blocks {
         }
         set area [format %.0f [dict get $block_runs $name report figures $cell.area_um2]]
         set wiring [format %.0f [dict get $block_runs $name report figures $cell.wiring_fF]]
-        lappend words "$cell takes $area um2 and its extracted wiring adds $wiring fF"
+        lappend words "the layout of $cell takes $area um2 and its extracted wiring adds $wiring fF"
     }
     dict set block_areas $name [join $words {, and }]
 }
@@ -897,6 +897,8 @@ Output spectrum of the 12 dB back-off stream from the model at tt (model). The d
 Isolated high and low pulses at SW from the pulse bench at tt and code 15 ($macro_netlist), each drawn from its leading half-supply crossing. The pulse width is measured at half supply, the dotted line.
 
 ## Layout
+
+Each wiring figure is signoff's pex figure for the netlist that the benches simulate, so for the core, nol and dac it includes the gate fringe capacitors that scripts/merge_fingers.tcl adds to the devices it merges.
 
 $block_layouts
 ## Open items
