@@ -40,10 +40,11 @@ xcdac idac vss cap_cmim w=20u l=20u $ same as iref, so both settle alike
 * Both turn-on edges are made later than the turn-off edges at every code,
 * which lifts the trim curve so that the supply-current search stops near
 * 14 ps rather than 6 ps. It comes from the small plain pull-ups that turn a
-* switch on (2.1u in P stage 4 and 2.07u in N stage 1) and from the starving
+* switch on (2.26u in P stage 4 and 2.07u in N stage 1) and from the starving
 * devices on iref (55u against 60u on idac). A gate delay grows at
 * low supply while a starved delay shrinks with it, so the two halves drift
-* in opposite directions and partly cancel.
+* in opposite directions and partly cancel. The P pull-up is the wider one
+* because the drawn nol's wiring slows the rising SW edge's turn-on more.
 
 * P path, stage 1 starved from iref
 xp0n_1 dp d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ steering inverter
@@ -77,8 +78,8 @@ xp5n_1 cpb cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u 
 xp5n_2 cpb cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp5p_1 cpb cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 xp5p_2 cpb cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xp4p_1 sp cp vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.1995p ps=2.78u pd=1.43u $ turn-on pull-up
-xp4p_2 sp cp vdd vdd sg13_lv_pmos w=1.05u l=0.13u ng=1 as=0.357p ad=0.1995p ps=2.78u pd=1.43u
+xp4p_1 sp cp vdd vdd sg13_lv_pmos w=1.13u l=0.13u ng=1 as=0.3842p ad=0.2147p ps=2.94u pd=1.51u $ turn-on pull-up
+xp4p_2 sp cp vdd vdd sg13_lv_pmos w=1.13u l=0.13u ng=1 as=0.3842p ad=0.2147p ps=2.94u pd=1.51u
 xp4n_1 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp4n_2 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xp4n_3 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u

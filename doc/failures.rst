@@ -891,3 +891,74 @@ On-resistance of 143 ohm at ss_cold
    Fix: Magic's extraction comes from layout/extract.toml, a configuration
    without ``extracted``, and is kept as core.fingers.spice. The merge also
    reads ng where a device already has it.
+
+Layout (timing path)
+--------------------
+
+Non-overlap raised by the drawn nol
+   Cause: on the extraction the starved nodes carry more wire than their
+   estimates. ap and an hold 14.7 fF of wiring against the 2 fF that the
+   schematic gave them, and sp and sn about 9 fF inside nol on top of the
+   2 fF top-level estimate, so every starved ramp is longer and the whole
+   trim curve rises with it (the non-overlap goes as the starved nodes'
+   capacitance). The drawn chains are also about 25 ps faster than their
+   schematics, because the extracted devices take the kit's pre_layout=0,
+   which drops the kit's own estimate of the gate overlap capacitance, and
+   they moved the rising edge against the falling one. The cw bench at the
+   four corners over 8 samples on the drawn path (dac, nol, drvp, drvn and
+   core extracted, commit eaab39d) against the schematic path (CI run of
+   commit 8b34787):
+
+   ========  =====================  =====================  ==============
+   corner    nominal, rise / fall   8 samples (ps)         trim gap
+             (ps), drawn            drawn                  (points)
+   ========  =====================  =====================  ==============
+   tt        19.61 / 15.67          13.14 to 24.48         0.51 to 0.85
+   ss        16.93 / 12.16          7.81 to 21.25          0.67 to 0.83
+   ss_cold   20.88 / 15.18          9.79 to 26.84          0.67 to 0.83
+   ff        23.44 / 19.09          16.02 to 26.68         0.10 to 0.32
+   ========  =====================  =====================  ==============
+
+   The schematic path gave 13.01 / 12.14, 10.25 / 10.19, 12.89 / 12.28
+   and 16.68 / 14.86 ps nominal, 5.26 to 24.01 ps over the samples and
+   trim gaps of 0 to 0.49 point. With the dac and chains drawn and nol
+   still on its schematic, the nominal part at ss read 11.94 / 9.46 ps, so
+   the chains moved the rising edge by +1.7 ps and the falling edge by
+   -0.7 ps, and nol's wiring the rest. The samples are new draws too: the
+   kit gives out its draws in the order of the instances, which the
+   extractions reorder, so no sample of the drawn path is the same part as
+   the sample of the same number on the schematic path. Two values lie
+   over 25 ps, both on the rising edge (26.84 ps at ss_cold sample 6,
+   26.68 ps at ff sample 6), while the lowest falling edge lies at 7.81 ps.
+   The cw bench's stress figure at ff rose from 1.594 to 1.605 V.
+
+nol's turn-on skew row missed on its schematic
+   Cause: the row bounds the P-against-N turn-on difference of nol alone at
+   8 ps, the budget that the architecture gives the whole turn-on path
+   from d to the switch gates. nol alone parts by 15.5 ps at ss and 17.4 ps
+   at ss_cold on its schematic (1.8 ps at tt, 6.9 ps at ff) and by 31.6 and
+   34.6 ps on its extraction (nol bench, ideal bias currents). The N path
+   turns on through the plain 2 x 1.035 um pull-up on an, which slows at ss
+   far more than the starved edge of the P path, and each fF on an costs
+   the N path 2.8 ps against 1.75 ps for each fF on ap at tt. The isolated
+   pulse at SW, which the pulse_width row judges, takes in the whole path
+   with the chains.
+   Fix: none yet. The row stays open with its figures.
+
+dac ratio at code 8 low at ss
+   Cause: idac over iref at code 8 reads 5.68% under 170/32 at ss, 4.41%
+   at ss_cold, 2.51% at tt and 1.78% at ff, on the schematic and on the
+   extraction alike (dac bench, a DC figure). The trim branch carries 340
+   uA through its bit and EN switches against 64 uA in the reference, so
+   its mirror drains sit lower. At the 1/I law of the non-overlap, 5% of
+   ratio moves the untrimmed code 8 by about 0.3 ps.
+   Fix: none yet. The row stays open with its figures.
+
+IBIAS wiring in the drawn dac
+   Cause: the gate line of the mirror array carries 111 fF of wiring in
+   the extraction (65.8 fF to vdd, 12.8 fF to the substrate and the rest to
+   the mirror drains), on top of the devices' 349 fF, against the 0.15 pF
+   budget. A first cut with gate contacts on both sides of every mirror row
+   gave 170 fF.
+   Fix: the mirror rows take their gate contacts on one side only. The
+   node stays over its budget (IBIAS node capacitance over its budget).

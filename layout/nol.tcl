@@ -53,7 +53,7 @@ array set device {
     xp0p {pmos 2 0.13 2 dp d vdd}
     xpfa {pmos 2 0.13 1 ap en_p vdd}
     xp1p {pmos 1 0.13 2 ap d vdd}
-    xp4p {pmos 1.05 0.13 2 sp cp vdd}
+    xp4p {pmos 1.13 0.13 2 sp cp vdd}
     xp5p {pmos 2 0.13 2 cpb cp vdd}
     xpds {pmos 2 0.13 1 sp vdd vdd}
 
