@@ -932,6 +932,37 @@ Non-overlap raised by the drawn nol
    26.68 ps at ff sample 6), while the lowest falling edge lies at 7.81 ps.
    The cw bench's stress figure at ff rose from 1.594 to 1.605 V.
 
+Attempt 5 at the nonoverlap row: the drawn path centred
+   Changed: the P turn-on pull-up of nol (xp4p, stage 4 of the P path)
+   went from 2 x 1.05u to 2 x 1.13u in the schematic and the layout. It
+   turns the P switch on sooner, so it lowers the rising SW edge alone,
+   which the drawn path had lifted 4 to 5 ps over the falling one. 2 x
+   1.10u was run alongside. The cw bench at the four corners over 8
+   samples (1.05u on commit eaab39d, 1.10u on a copy of it with only the
+   pull-up changed, 1.13u on commit 965c464):
+
+   ========  ==================  ====================  ==============  ======
+   pull-up   nominal, rise /     corner span of the    8 samples       outside
+             fall at ss (ps)     nominal parts (ps)    (ps)
+   ========  ==================  ====================  ==============  ======
+   1.05u     16.93 / 12.16       12.16 to 23.44        7.81 to 26.84   2 high
+   1.10u     12.09 / 11.91       11.91 to 21.52        2.35 to 24.06   3 low
+   1.13u     9.41 / 11.75        9.41 to 20.45         4.74 to 23.41   1 low
+   ========  ==================  ====================  ==============  ======
+
+   1.13u was kept because its nominal parts span 9.41 to 20.45 ps over the
+   corners, centred on the window's 15 ps, not because of its samples.
+   The widths moved the extraction's device order, so the kit's draws went
+   to other devices and each column of samples is a new set of parts (the
+   falling edges moved by up to 7 ps where only the rising edge's pull-up
+   changed). With 1.13u one value of 64 lies outside, 4.74 ps on the
+   rising edge of ss sample 8, trim gaps are 0.04 to 0.76 point, and the
+   cw bench's stress at ff reads 1.608 V. The row stays open. The sample
+   spread of the drawn path (a sigma of 3.7 to 3.9 ps over the 16 values
+   of ss and ss_cold), in a window that must also hold the 11 ps corner
+   span of the nominal parts, gives the reach of Attempt 4's analysis: a
+   set of 8 samples often lands inside, and the yield does not.
+
 nol's turn-on skew row missed on its schematic
    Cause: the row bounds the P-against-N turn-on difference of nol alone at
    8 ps, the budget that the architecture gives the whole turn-on path

@@ -78,14 +78,14 @@ The machine also ran other simulations during that run, so each single run took 
 
 ## Netlists and mismatch draws
 
-The kit's mismatch model draws a threshold and a mobility error that shrink with the square root of a device's area, but a 2 nm length error and a 4 nm width error once for every instance, whatever its size. A device written as one instance with ng fingers therefore gets one length draw, while the drawn device extracts as one device a finger and gets one draw a finger. The kit also gives every instance the outer fringe capacitance of one finger whatever its ng, so one instance of N fingers lacks N - 1 fingers' fringe against the drawn device. The whole-macro rows run on these netlists:
+The kit's mismatch model draws a threshold and a mobility error that shrink with the square root of a device's area, but a 2 nm length error and a 4 nm width error once for every instance, whatever its size. A device written as one instance with ng fingers therefore gets one length draw, while the drawn device extracts as one device a finger and gets one draw a finger. The kit also gives every instance the outer fringe capacitance of one finger whatever its ng, so one instance of N fingers lacks N - 1 fingers' fringe against the drawn device. The whole-macro rows run on these netlists, which `make layout` writes from the drawn blocks (scripts/merge_fingers.tcl merges the fingers, with `-gates iref,idac` for nol's starving devices alone):
 
 | Block | Netlist | Instances | Length draws a device |
 |---|---|---|---|
 | rx, d2c | schematic, one instance a device with its ng fingers | 4 and 12 MOS | one |
-| dac | schematic, one instance a branch of ng unit fingers | 28 MOS | one a branch (the drawn array has one a unit) |
-| nol | schematic, one instance a finger, except the four starving devices | 112 MOS | one a finger; the starving devices one each, with their other fingers' fringe added as fixed capacitors |
-| drvp, drvn | schematic, one instance a finger | 33 and 31 MOS | one a finger |
+| dac | Magic's extraction, each branch's unit fingers merged, with their fringe added | 31 MOS, 3 of them shorted dummies | one a branch (the drawn array has one a unit) |
+| nol | Magic's extraction, one device a finger, except the four starving devices, whose fingers are merged with their fringe added | 118 MOS | one a finger; the starving devices one each |
+| drvp, drvn | Magic's extraction, one device a finger | 33 and 31 MOS | one a finger |
 | core | Magic's extraction, each device's fingers merged, with their fringe added | 6 MOS | one (the layout has 8 to 104 fingers a device) |
 
 Each exception was measured before it was made (doc/failures.rst, Attempt 4 and the entries after it). The starving devices' and the DAC's spreads are set by threshold, not length, and one draw a device overstates the small share of the core's final drivers and switches. The merged core reproduces the per-finger extraction: the cw bench at tt on commit 4347a15 (layout/merge_check.toml) gave 6.347 dBm and 73.10% drain efficiency on both, and non-overlaps of 15.53 and 13.92 ps merged against 15.55 and 13.90 ps per finger. The per-finger run took 8 minutes against 3. Before the fringe was added, the merged core read 74.8% at tt (CI run of commit 664c271).
@@ -104,7 +104,7 @@ The planted fault tests/faults/drvn_pulldown_width.patch draws the pull-down of 
 
 ```
 make typ                # whole macro on transistors at tt, code 8, preamble then 1100
-make test               # Tcl tests, make core, signoff run on every configuration in signoff/, then make datasheet
+make test               # Tcl tests, make layout, signoff run on every configuration in signoff/, then make datasheet
 make trim CORNER=ss     # trim search over the 8 mismatch samples of a process corner at 27 C and 1.2 V
 make dsm BACKOFF=6      # a 6 dB back-off bitstream through the model at tt (CORNER= picks another corner)
 make datasheet          # doc/datasheet.md and doc/plots from the last signoff runs
@@ -112,7 +112,7 @@ make datasheet          # doc/datasheet.md and doc/plots from the last signoff r
 
 `make trim` prints, for each sample, the code the search stopped at, both non-overlaps, the drain efficiency and its gap to the best code of the full sweep, then the worst of each. It runs the cw bench's own search and stops after it. `make dsm` prints the model's parameters at that corner, the carrier power, the signal-to-noise ratio over 20.2 MHz about the carrier, and the gain and phase against 0 dB back-off. In the clone of commit 73235f8 that CI ran, `make dsm BACKOFF=6` gave -2.825 dBm, 49.52 dB, -6.031 dB and 0.033 deg at tt, and `make trim CORNER=ss` stopped at codes 2 and 3 with non-overlaps of 7.60 to 23.81 ps, drain efficiencies of 75.20 to 76.95% and gaps of 0.777 to 1.124 points. `make model` runs the model bench at one corner.
 
-`make cw`, `make pulse` and `make enable` run one whole-macro bench at one corner (`CORNER=ss`, for example), over the 8 mismatch samples too where a row asks for them, and `make stimulus` rewrites the generated input files under benches/stimulus. `make core` draws and extracts the core under build/ (the whole-macro benches need it, and `make test` runs it first), and `make crossings` runs the block benches at the crossings of doc/crossings.rst, outside CI.
+`make cw`, `make pulse` and `make enable` run one whole-macro bench at one corner (`CORNER=ss`, for example), over the 8 mismatch samples too where a row asks for them, and `make stimulus` rewrites the generated input files under benches/stimulus. `make layout` draws and extracts every drawn block under build/ (the whole-macro benches need it, and `make test` runs it first; `make core`, `make nol`, `make dac`, `make drvp` and `make drvn` do one block each), and `make crossings` runs the block benches at the crossings of doc/crossings.rst, outside CI.
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, Magic 8.3, Icarus Verilog 13, Tcl 8.6 and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs Tcl, tcllib (for the datasheet's JSON) and gnuplot-nox (for its plots) from Debian's packages when they are missing, and stops if any of the others is not on the machine. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. `make test` stops on SIGNOFF FAIL or SIGNOFF ERROR.
 
@@ -137,9 +137,9 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 | model | the real-number SystemVerilog model of the output stage, one module a file |
 | scripts | measure.tcl (DFT, crossings, widths, bit comparison, valid time, non-overlap, device stress, shoot-through), stimulus.tcl (input generator), dsm.tcl and spectrum.tcl (bitstream generator and its spectra), model.tcl (runs the model), bench.tcl (shared ngspice session of the Tcl benches), trim_table.tcl, datasheet.tcl, merge_fingers.tcl and crossings.tcl |
 | tests | tcltest cases of the measurement code, the bitstream generator and the model; inputs written by the project are in tests/cases, planted faults in tests/faults |
-| signoff | the configuration, the locked limits and the list of open items |
-| layout | the core's Magic script, its extraction configuration, the picture script and layout/merge_check.toml, which runs the cw and output benches on the merged or the per-finger extraction outside CI |
-| doc | the datasheet (doc/datasheet.md and doc/plots, generated by `make datasheet`), design review table, design failure notes and the core layout picture |
+| signoff | the configurations (wavbolt.toml for the whole macro, core.toml, nol.toml, dac.toml and drivers.toml for the drawn blocks alone), the locked limits and the list of open items |
+| layout | the Magic scripts of the drawn blocks (core.tcl, nol.tcl, dac.tcl, drvp.tcl and drvn.tcl, with draw.tcl and chain.tcl shared), the extraction configuration of the merged blocks, the picture scripts and layout/merge_check.toml, which runs the cw and output benches on the merged or the per-finger core outside CI |
+| doc | the datasheet (doc/datasheet.md and doc/plots, generated by `make datasheet`), design review table, design failure notes and the layout pictures |
 
 ## Core layout
 
@@ -155,3 +155,28 @@ The core (final drivers and switches) is drawn by layout/core.tcl with the kit's
 | N switch on-resistance, at most 8 ohm | 3.89 | 5.80 | 4.64 | 3.09 |
 
 The core takes 3672 um2 and its wiring adds 753 fF, mostly between the source and drain strips of the switches and drivers. The whole-macro benches simulate the extracted core with the fingers of each device merged into one instance (scripts/merge_fingers.tcl), since one device a finger makes each cw run about 2.7 times longer. The merge adds to each device the outer fringe capacitance of its other fingers, which the kit's model leaves out of a multi-finger instance, so the merged netlist gives the per-finger figures (see Netlists and mismatch draws). With the fringe the switch gate edges at ss take 46 to 67 ps, over the 45 ps budget, and the switched capacitance at tt is about 0.92 pF against 0.7 pF, while every row that they feed is met (doc/failures.rst, Merged fingers without their fringe capacitance). On the design as it stood when the core was first drawn (the README of commit 34cb94f), cw at tt gave 6.33 dBm and 74.2% on the extracted core against 6.34 dBm and 77.6% on the schematic; that comparison has not been run again since.
+
+## Timing path layout
+
+nol, dac, drvp and drvn are drawn by their own Magic scripts in layout/ with the kit's device generators, and each block is signed off alone by its own configuration of kind analog, with DRC, LVS, extraction and one row from a short bench at the four corners. The whole-macro benches simulate their extractions (see Netlists and mismatch draws).
+
+| Block | Script | Configuration and bench | Row | Area |
+|---|---|---|---|---|
+| nol | layout/nol.tcl | signoff/nol.toml, benches/nol.sp | P-against-N turn-on path at code 8, at most 8 ps | 7076 um2 |
+| dac | layout/dac.tcl | signoff/dac.toml, benches/dac.sp | idac over iref at code 8 within 5% of 170/32 | 5801 um2 |
+| drvp, drvn | layout/drvp.tcl, layout/drvn.tcl (layout/chain.tcl shared) | signoff/drivers.toml, benches/drivers.sp | drvp's rising against drvn's falling output delay, at most 8 ps | 1227 um2 each |
+
+nol places its P path above the VSS rail and the N path as its mirror image below, slot for slot. The four starving devices sit around the two bias diodes on the axis, each diode beside one of the devices it feeds and across the rail from the other, and the forcing devices and their dummies take the same slots on both paths. Each net has its own Metal4 track, and the bias capacitors sit at the ends of the iref and idac tracks.
+
+The dac's mirror is an array of 0.3 um x 0.3 um unit pairs in four rows of 44, in common-centroid order, so that the centroid of every branch lands on the array's centre (the base, 9 pairs, sits 0.08 um off). Every row ends in dummies, and the IBIAS diode sits in a short row in the middle with the receiver tails on either side. The trim switches share one row with the same wiring for every finger.
+
+drvp and drvn share one floorplan, mirrored about their VSS rail as the core's final drivers are. Every stage's gate bar and output bar lie in one band at the same distance from the axis, and each out port sits at the mirrored place on the edge that faces the core.
+
+![nol layout](doc/nol_layout.png)
+
+![dac layout](doc/dac_layout.png)
+
+![drvp and drvn layout](doc/drivers_layout.png)
+
+BLOCK_RESULTS
+
