@@ -968,7 +968,9 @@ nol's turn-on skew row missed on its schematic
    8 ps, the budget that the architecture gives the whole turn-on path
    from d to the switch gates. nol alone parts by 15.5 ps at ss and 17.4 ps
    at ss_cold on its schematic (1.8 ps at tt, 6.9 ps at ff) and by 31.6 and
-   34.6 ps on its extraction (nol bench, ideal bias currents). The N path
+   34.6 ps on its extraction (nol bench, ideal bias currents), and with
+   the P pull-up of Attempt 5 by 35.8 and 38.7 ps on the extraction
+   (11.0 ps at tt, 5.6 ps at ff). The N path
    turns on through the plain 2 x 1.035 um pull-up on an, which slows at ss
    far more than the starved edge of the P path, and each fF on an costs
    the N path 2.8 ps against 1.75 ps for each fF on ap at tt. The isolated
