@@ -41,37 +41,6 @@ set band_offset 1.3
 set band_half 1.225
 set output_half 0.7
 
-array set generated {}
-proc generated_cell {kind width nf} {
-    global generated
-    if {![info exists generated($kind,$width,$nf)]} {
-        set generated($kind,$width,$nf) [magic::gencell_makecell sg13g2::sg13_lv_$kind \
-            w $width l 0.13 nf $nf guard 1 topc 1 botc 1 \
-            viagate 0 viasrc 0 viadrn 0 doports 0]
-    }
-    return $generated($kind,$width,$nf)
-}
-
-# Places a row with its ring's right edge at x_right and its centre at yc
-proc place_row {parent name kind width nf x_right yc} {
-    global pitch ring_side
-    set half [expr {$nf * $pitch / 2.0}]
-    set xc [grid [expr {$x_right - $half - $ring_side}]]
-    set cell [generated_cell $kind $width $nf]
-    load $parent
-    box 0 0 0 0
-    getcell $cell child 0 0 parent $xc [grid $yc]
-    identify $name
-    return [dict create name $name width $width nf $nf xc $xc yc $yc \
-        first [expr {$xc - $half}] last [expr {$xc + $half}] \
-        ring_left [expr {$xc - $half - $ring_side}] ring_right [expr {$xc + $half + $ring_side}]]
-}
-
-proc strip_x {row k} {
-    global pitch
-    return [expr {[dict get $row first] + $k * $pitch}]
-}
-
 # Straps one row as the core does. Even strips are sources and leave on
 # Metal2, away from the gate bar on side g, into a source plate that taps the
 # guard ring and reaches rail_y. Odd strips are drains, on Metal3 strips that
@@ -163,8 +132,8 @@ proc draw_chain {name side output} {
         set stage [expr {$k + 1}]
         set yn [expr {$side * ($band - $w_n / 2.0 - $band_offset)}]
         set yp [expr {$side * ($band + $w_p / 2.0 + $band_offset)}]
-        set nrow [place_row ${name}_draw xn$stage nmos $w_n $nf_n $right $yn]
-        set prow [place_row ${name}_draw xp$stage pmos $w_p $nf_p $right $yp]
+        set nrow [place_row_right ${name}_draw xn$stage nmos $w_n $nf_n $right $yn]
+        set prow [place_row_right ${name}_draw xp$stage pmos $w_p $nf_p $right $yp]
         lappend columns [list $x $right $nrow $prow]
         set x [expr {$right + $column_gap}]
     }

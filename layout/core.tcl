@@ -33,39 +33,6 @@ set ring_strap_outer 3.5
 set ring_via_inner 3.2
 set ring_via_outer 3.4
 
-# generator cells, one per kind and finger count
-array set generated {}
-proc generated_cell {kind nf} {
-    global generated finger
-    if {![info exists generated($kind,$nf)]} {
-        set generated($kind,$nf) [magic::gencell_makecell sg13g2::sg13_lv_$kind \
-            w $finger l 0.13 nf $nf guard 1 topc 1 botc 1 \
-            viagate 0 viasrc 0 viadrn 0 doports 0]
-    }
-    return $generated($kind,$nf)
-}
-
-# Places a row with its ring's right edge at x_right and its centre at yc.
-# Returns the row's key x positions.
-proc place_row {name kind nf x_right yc} {
-    global pitch ring_side
-    set half [expr {$nf * $pitch / 2.0}]
-    set xc [grid [expr {$x_right - $half - $ring_side}]]
-    set cell [generated_cell $kind $nf]
-    load core_draw
-    box 0 0 0 0
-    getcell $cell child 0 0 parent $xc [grid $yc]
-    identify $name
-    return [dict create name $name kind $kind nf $nf xc $xc yc $yc \
-        first [expr {$xc - $half}] last [expr {$xc + $half}] \
-        ring_left [expr {$xc - $half - $ring_side}] ring_right [expr {$xc + $half + $ring_side}]]
-}
-
-proc strip_x {row k} {
-    global pitch
-    return [expr {[dict get $row first] + $k * $pitch}]
-}
-
 # Straps one row. The generator draws contacts only, and its fingers come
 # unconnected. Even strips are sources and leave the row on Metal2, on the
 # side away from the gate bar, into a source bus that also taps the guard
@@ -145,12 +112,12 @@ set vdd_height 3.0
 load core_draw
 box 0 0 0 0
 
-set sp [place_row xsp pmos 104 [expr {104 * $pitch + 2 * $ring_side}] $switch_y]
-set sn [place_row xsn nmos 33 [expr {33 * $pitch + 2 * $ring_side}] [expr {-$switch_y}]]
-set pdn [place_row xpdn nmos 38 [expr {-$gap}] $driver_n_y]
-set pdp [place_row xpdp pmos 66 [expr {-$gap}] $driver_p_y]
-set ndn [place_row xndn nmos 8 [expr {-$gap}] [expr {-$driver_n_y}]]
-set ndp [place_row xndp pmos 38 [expr {-$gap}] [expr {-$driver_p_y}]]
+set sp [place_row_right core_draw xsp pmos $finger 104 [expr {104 * $pitch + 2 * $ring_side}] $switch_y]
+set sn [place_row_right core_draw xsn nmos $finger 33 [expr {33 * $pitch + 2 * $ring_side}] [expr {-$switch_y}]]
+set pdn [place_row_right core_draw xpdn nmos $finger 38 [expr {-$gap}] $driver_n_y]
+set pdp [place_row_right core_draw xpdp pmos $finger 66 [expr {-$gap}] $driver_p_y]
+set ndn [place_row_right core_draw xndn nmos $finger 8 [expr {-$gap}] [expr {-$driver_n_y}]]
+set ndp [place_row_right core_draw xndp pmos $finger 38 [expr {-$gap}] [expr {-$driver_p_y}]]
 
 flatten core
 load core

@@ -13,17 +13,6 @@ source [file join [file dirname [info script]] draw.tcl]
 # Each gate segment leaves on a Metal2 stub up into the channel above. The
 # tracks run right to one Metal4 spine a net.
 
-array set generated {}
-proc generated_cell {kind w l nf} {
-    global generated
-    if {![info exists generated($kind,$w,$l,$nf)]} {
-        set generated($kind,$w,$l,$nf) [magic::gencell_makecell sg13g2::sg13_lv_$kind \
-            w $w l $l nf $nf guard 1 gtc 0 topc 1 botc 1 \
-            viagate 0 viasrc 0 viadrn 0 doports 0]
-    }
-    return $generated($kind,$w,$l,$nf)
-}
-
 # generator geometry from the cell centre, in um
 set ring_side 0.66
 set ring_height 0.74
@@ -59,7 +48,7 @@ proc place_row {row x_left y_base} {
     set yc [grid [expr {$y_base + $w / 2.0 + $ring_height}]]
     load dac_draw
     box 0 0 0 0
-    getcell [generated_cell $kind $w $l $nf] child 0 0 parent $xc $yc
+    getcell [generated_cell $kind $w $l $nf gtc 0] child 0 0 parent $xc $yc
     identify $name
     return [dict create name $name kind $kind w $w l $l nf $nf pitch $pitch \
         strips $strips gates $gates xc $xc yc $yc \

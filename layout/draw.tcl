@@ -37,3 +37,40 @@ proc label_port {name layer x y index} {
     label $name c $layer
     port make $index
 }
+
+# Generator cells of kit devices, one for each kind, size and option set.
+# Every row gets a guard ring and contacts on both sides of its gates; the
+# script joins the fingers itself.
+array set generated {}
+proc generated_cell {kind width length nf args} {
+    global generated
+    set key [list $kind $width $length $nf {*}$args]
+    if {![info exists generated($key)]} {
+        set generated($key) [magic::gencell_makecell sg13g2::sg13_lv_$kind \
+            w $width l $length nf $nf guard 1 {*}$args topc 1 botc 1 \
+            viagate 0 viasrc 0 viadrn 0 doports 0]
+    }
+    return $generated($key)
+}
+
+# Places a row of l = 0.13 um fingers in cell parent with its ring's right
+# edge at x_right and its centre at yc, and returns its key x positions.
+# The callers set pitch and ring_side.
+proc place_row_right {parent name kind width nf x_right yc} {
+    global pitch ring_side
+    set half [expr {$nf * $pitch / 2.0}]
+    set xc [grid [expr {$x_right - $half - $ring_side}]]
+    set cell [generated_cell $kind $width 0.13 $nf]
+    load $parent
+    box 0 0 0 0
+    getcell $cell child 0 0 parent $xc [grid $yc]
+    identify $name
+    return [dict create name $name kind $kind width $width nf $nf xc $xc yc $yc \
+        first [expr {$xc - $half}] last [expr {$xc + $half}] \
+        ring_left [expr {$xc - $half - $ring_side}] ring_right [expr {$xc + $half + $ring_side}]]
+}
+
+proc strip_x {row k} {
+    global pitch
+    return [expr {[dict get $row first] + $k * $pitch}]
+}

@@ -163,18 +163,6 @@ proc row_width {name} {
     return [expr {$fingers * [pitch_of $length] + 2 * $ring_side}]
 }
 
-array set generated {}
-proc generated_cell {kind width length fingers} {
-    global generated
-    set key $kind,$width,$length,$fingers
-    if {![info exists generated($key)]} {
-        set generated($key) [magic::gencell_makecell sg13g2::sg13_lv_$kind \
-            w $width l $length nf $fingers guard 1 topc 1 botc 1 \
-            viagate 0 viasrc 0 viadrn 0 doports 0]
-    }
-    return $generated($key)
-}
-
 # Places a row with its ring's left edge at x_left and its centre at yc.
 # Gate side g is +1 above the row and -1 below; half names the channel.
 proc place_row {name x_left yc g half} {
