@@ -98,7 +98,7 @@ The model bench (benches/model.tcl) finds the parameters at the corner it runs a
 
 scripts/dsm.tcl is the bitstream generator: a second-order bandpass error-feedback modulator with NTF 1 + z^-2, whose zeros sit at fs/4, STF 1 and a 1-bit quantiser, with a dither of +-0.02 from a seeded generator. The carrier falls on bin N/4 - 3 of an N-bit record, 897.4 MHz for 4096 bits, so that every record holds whole periods. The highest stable amplitude, 1.005 of the output levels, was found by dsm::find_max_amplitude: amplitudes from 0.9 upward in steps of 0.0025, four seeds of 65536 bits each, stable while the quantiser input stays within 2.04 and the carrier tracks the input within 0.01 dB. It first failed at 1.0075. Back-off of 0, 6 or 12 dB is taken from that amplitude, and any other back-off is refused. tests/dsm.test checks the notch of the noise transfer at fs/4, the carrier amplitude against the input, bits of only 0 and 1, the same stream for the same seed, and the refusal. The command line is `tclsh scripts/dsm.tcl -backoff 6 -count 4224 -seed 1 -out FILE`.
 
-The planted fault tests/faults/drvn_pulldown_width.patch draws the pull-down of drvn's last stage at 5 um with one finger in place of 50 um with ten. In the CI runs above, signoff's faults check applied it to a copy and the pulse_width row caught it: the isolated low pulse at SW was 129.6 to 130.6 ps at tt and 178.7 to 181.0 ps at ff over codes 0 and 15, against 222 ps, and gave no value at ss and ss_cold, where it no longer crossed half supply. The other planted fault, tests/faults/nol_steering_drain.patch, was caught by function_typ with 105 bit errors at tt.
+The planted fault tests/faults/drvn_pulldown_width.patch writes and draws the pull-down of drvn's last stage as one 5 um finger in place of three of 16.67 um, in the schematic and the layout alike, and rebuilds drvn's extraction. In the CI runs above, signoff's faults check applied it to a copy and the pulse_width row caught it: the isolated low pulse at SW was 129.6 to 130.6 ps at tt and 178.7 to 181.0 ps at ff over codes 0 and 15, against 222 ps, and gave no value at ss and ss_cold, where it no longer crossed half supply. The other planted fault, tests/faults/nol_steering_drain.patch, was caught by function_typ with 105 bit errors at tt.
 
 ## Use
 
@@ -178,5 +178,13 @@ drvp and drvn share one floorplan, mirrored about their VSS rail as the core's f
 
 ![drvp and drvn layout](doc/drivers_layout.png)
 
-BLOCK_RESULTS
+The block rows from the clean-clone CI run of commit COMMIT:
+
+| Configuration | Row | tt | ss | ss_cold | ff | Verdict |
+|---|---|---|---|---|---|---|
+| nol | P-against-N turn-on path, at most 8 ps | 11.0 | 35.8 | 38.7 | 5.64 | SIGNOFF OPEN, the row on the open list |
+| dac | idac over iref at code 8 against 170/32, at most 5% | 2.51 | 5.68 | 4.41 | 1.78 | SIGNOFF OPEN, the row on the open list |
+| drivers | drvp's rising against drvn's falling output delay, at most 8 ps | 2.65 | 7.81 | 7.24 | 3.19 | SIGNOFF PASS |
+
+DRC, LVS and extraction pass for every drawn block. nol's row holds nol alone to the 8 ps that the architecture gives the whole turn-on path from d to the switch gates, and its schematic misses it too at ss and ss_cold, since the N path's plain pull-up on an slows at ss far more than the P path's starved edge. The dac's ratio is a DC figure, the same on the schematic and the extraction, and runs low at ss because the trim branch's mirror drains sit lower under its 340 uA. The isolated pulse at SW, which pulse_width judges over the whole path, stays within its limits at every corner. signoff's extraction figures are 551 fF for nol, 1373 fF for the dac and 186 and 177 fF for drvp and drvn, counting for nol and the dac the fringe capacitors that the finger merge adds. IBIAS carries 111 fF of wiring in the drawn dac. The planted layout fault tests/faults/dac_unit_open.patch leaves the drain of one bit-3 unit pair unconnected, and LVS in signoff/dac.toml catches it.
 
