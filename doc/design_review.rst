@@ -11,7 +11,9 @@ now covers it and what that run shows. The figures of R1 to R3, L2 to L4,
 V1, V2, V4 and W1 to W5 come from the CI run of commit 8b34787 (the
 README's results table), unless the row names another run. The others come
 from the runs of commit 9241fd8. In both, the core is drawn and extracted
-and every other block is on the schematic.
+and every other block is on the schematic. The figures named as on the
+drawn timing path come from the CI run of commit ce7de28, where nol, dac,
+drvp and drvn are drawn and extracted too.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +199,9 @@ and every other block is on the schematic.
        fingers the layout will draw (doc/failures.rst, Attempt 4).
      - Rows nonoverlap and trim_efficiency, every corner and 8 samples
        (cw bench, CI run of commit 8b34787): 5.26 to 24.01 ps, trim gap 0 to 0.49 point, both met.
+       On the drawn timing path (CI run of commit ce7de28): 4.74 to 23.41 ps,
+       one value of 64 under 5 ps, open after Attempt 5; trim gap 0.04 to
+       0.76 point, met.
        Contributor table and the reach analysis in doc/failures.rst.
    * - W2
      - SW reaches 1.60 to 1.69 V at ff against the 1.6 V that the sg13_lv
@@ -207,7 +212,7 @@ and every other block is on the schematic.
        row at 1.6 V for each. Five changes were tried at ff; none brings
        the dead-time excursion under 0.28 V past a rail.
      - Rows stress, stress_typ, stress_pulse, stress_enable and
-       stress_model (CI run of commit 8b34787): stress met at every corner (1.594 V at ff on cw); at ff stress_typ and stress_model 1.605 V, stress_pulse 1.631 V and stress_enable 1.762 V, met at tt, ss and ss_cold. Open at ff with its cause
+       stress_model (CI run of commit 8b34787): stress met at every corner (1.594 V at ff on cw, 1.608 V and open on the drawn timing path in the CI run of commit ce7de28); at ff stress_typ and stress_model 1.605 V, stress_pulse 1.631 V and stress_enable 1.762 V, met at tt, ss and ss_cold. Open at ff with its cause
        (doc/failures.rst, Switch node beyond the rails at ff).
    * - W3
      - enable_shoot_through counted the charging of the SW-to-VDDPA

@@ -26,55 +26,56 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 
 ## Results
 
-The figures below come from the `signoff run` of commit 8b34787 that `.ci/run` made on a clean clone (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The core (final drivers and switches) is drawn and extracted, and every other block is on the schematic, with the netlists and mismatch draws given in the next section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
+The figures below come from the `signoff run` of commit ce7de28 that `.ci/run` made on a clean clone (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The core, nol, dac, drvp and drvn are drawn and extracted, and rx and d2c are on their schematics, with the netlists and mismatch draws given in the next section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
 | function_typ, bit errors (typ) | 0 at tt | 0 | | | | met |
 | function, bit errors (typ) | 0 | 0 | 0 | 0 | 0 | met |
-| latency, input to SW (typ, printed) | 0 to 1.5 ns window | 557 ps | 816 ps | 810 ps | 413 ps | |
-| pout, output power (cw) | at least 4 dBm | 6.34 | 5.08 | 5.22 | 7.21 | met |
-| drain_efficiency (cw) | at least 55% | 73.1 | 73.1 | 74.7 | 72.3 | met |
-| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | 8.28 to 20.2 | 5.26 to 20.1 | 7.55 to 24.0 | 12.8 to 23.1 | met |
-| nonoverlap after trim, nominal (cw) | 5 to 25 ps | 13.0, 12.1 | 10.2, 10.3 | 12.9, 12.3 | 16.7, 14.9 | |
-| trim_efficiency, 8 samples (cw) | at most 1 point | 0.17 to 0.44 | 0.34 to 0.49 | 0.34 to 0.49 | 0 to 0.17 | met |
-| trimmed code, 8 samples (cw) | | 2 | 3 | 3 | 2 or 3 | |
-| pulse_width, high and low, codes 0 and 15 (pulse) | 222 to 334 ps | 264 to 281 | 236 to 266 | 239 to 275 | 268 to 282 | met |
-| supply_power (cw) | at most 22 mW at tt | 19.5 | | | | met |
-| enable_time (enable) | at most 20 ns | 3.30 | 3.85 | 3.30 | 2.18 | met |
-| enable_shoot_through, project row (enable) | at most 30 mA | 0 | 0.24 | 0 | 0 | met |
-| enable peak VDDPA current (enable, printed) | | 41.1 | 23.1 | 24.5 | 71.2 | |
-| stress, project row, largest terminal-pair voltage of a core device (cw) | at most 1.6 V | 1.39 | 1.30 | 1.30 | 1.594 | met |
-| stress_typ (typ) | at most 1.6 V | 1.42 | 1.23 | 1.31 | 1.605 | open at ff |
-| stress_pulse (pulse) | at most 1.6 V | 1.46 | 1.26 | 1.35 | 1.631 | open at ff |
-| stress_enable (enable) | at most 1.6 V | 1.595 | 1.35 | 1.43 | 1.762 | open at ff |
-| stress_model (transistor CW run of the model bench) | at most 1.6 V | 1.42 | 1.23 | 1.31 | 1.605 | open at ff |
-| model_agreement, model against transistors, CW output power (model) | at most 0.5 dB | 0.009 | 0.016 | 0.019 | 0.013 | met |
-| model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.047 | 0.112 | 0.123 | 0.025 | met |
-| CW drain efficiency, model and transistors at code 8 (model, printed) | | 75.2, 73.4% | 75.1, 73.3 | 77.1, 75.0 | 75.0, 72.4 | |
-| nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 10.0 to 21.6 | 6.94 to 21.8 | 8.91 to 25.4 | 13.2 to 23.4 | stretch, reported |
-| drain_efficiency_typ | at least 70% | 73.1 | | | | met (stretch) |
-| ampm, carrier phase at 12 dB against 0 dB back-off (model) | at most 3 deg | 0.15 | 0.24 | 0.26 | 0.14 | met (stretch) |
+| latency, input to SW (typ, printed) | 0 to 1.5 ns window | 582 ps | 859 ps | 853 ps | 429 ps | |
+| pout, output power (cw) | at least 4 dBm | 6.35 | 5.08 | 5.22 | 7.22 | met |
+| drain_efficiency (cw) | at least 55% | 73.3 | 73.2 | 74.9 | 72.4 | met |
+| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | 12.9 to 22.1 | 4.74 to 20.0 | 8.09 to 23.0 | 15.8 to 23.4 | open at ss, 1 of 64 values outside |
+| nonoverlap after trim, nominal (cw) | 5 to 25 ps | 14.9, 15.4 | 9.41, 11.8 | 13.0, 14.8 | 20.5, 18.9 | |
+| trim_efficiency, 8 samples (cw) | at most 1 point | 0.44 to 0.66 | 0.60 to 0.76 | 0.60 to 0.76 | 0.04 to 0.21 | met |
+| trimmed code, 8 samples (cw) | | 2 or 3 | 3 | 3 | 2 or 3 | |
+| pulse_width, high and low, codes 0 and 15 (pulse) | 222 to 334 ps | 267 to 277 | 245 to 255 | 249 to 268 | 269 to 281 | met |
+| supply_power (cw) | at most 22 mW at tt | 19.4 | | | | met |
+| enable_time (enable) | at most 20 ns | 3.27 | 3.83 | 3.27 | 2.16 | met |
+| enable_shoot_through, project row (enable) | at most 30 mA | 0 | 0.57 | 0 | 0 | met |
+| enable peak VDDPA current (enable, printed) | | 40.9 | 22.6 | 25.0 | 71.9 | |
+| stress, project row, largest terminal-pair voltage of a core device (cw) | at most 1.6 V | 1.41 | 1.31 | 1.31 | 1.608 | open at ff |
+| stress_typ (typ) | at most 1.6 V | 1.44 | 1.23 | 1.32 | 1.604 | open at ff |
+| stress_pulse (pulse) | at most 1.6 V | 1.48 | 1.28 | 1.37 | 1.637 | open at ff |
+| stress_enable (enable) | at most 1.6 V | 1.595 | 1.35 | 1.44 | 1.764 | open at ff |
+| stress_model (transistor CW run of the model bench) | at most 1.6 V | 1.44 | 1.23 | 1.32 | 1.605 | open at ff |
+| model_agreement, model against transistors, CW output power (model) | at most 0.5 dB | 0.014 | 0.024 | 0.029 | 0.019 | met |
+| model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.062 | 0.118 | 0.134 | 0.043 | met |
+| CW drain efficiency, model and transistors at code 8 (model, printed) | | 75.5, 73.7% | 75.2, 73.5 | 77.3, 75.3 | 75.2, 72.7 | |
+| nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 12.7 to 22.0 | 6.01 to 21.0 | 8.94 to 23.7 | 16.9 to 23.1 | met (stretch) |
+| drain_efficiency_typ | at least 70% | 73.3 | | | | met (stretch) |
+| ampm, carrier phase at 12 dB against 0 dB back-off (model) | at most 3 deg | 0.18 | 0.24 | 0.28 | 0.20 | met (stretch) |
 | h3_dbc, third harmonic (cw, printed) | | -21.5 dBc | -21.4 | -21.5 | -21.4 | |
 
-The whole macro works at every corner, and every binding row of the specification is met in every sample. The trim DAC is flat from code 2, so the supply-current search stops at code 2 or 3 and lies within half a point of the best code's efficiency. The non-overlap holds over the 8 samples with little to spare (5.26 ps at ss, 24.0 ps at ss_cold). The two SW edges of one sample part with a sigma of 4.6 ps at tt and 7.4 to 7.9 ps at ss and ss_cold, and the trim cannot take out a sample's offset, so the row is met on its samples but not in yield. doc/failures.rst (Attempt 4) gives the contributors and that analysis.
+The whole macro works at every corner on its drawn timing path, and every binding row of the specification but the non-overlap is met in every sample. The trim DAC is flat from code 2, so the supply-current search stops at code 2 or 3 and lies within 0.76 point of the best code's efficiency. The non-overlap misses in one value of 64, 4.74 ps on the rising edge of ss sample 8. The drawn nol put about 13 fF more wiring on ap and an than the schematic's estimate and 9 fF on sp and sn, which lifted the trim curve by 2 to 7 ps, and nol's P turn-on pull-up was then widened to centre the nominal parts, which now span 9.41 to 20.45 ps over the corners (doc/failures.rst, Non-overlap raised by the drawn nol, and Attempt 5). The samples spread with a sigma of 3.7 to 3.9 ps at ss and ss_cold, and the trim cannot take out a sample's offset, so the row is met on most sets of 8 samples but not in yield, as the analysis of Attempt 4 showed. The extractions also reorder the kit's mismatch draws, so the samples are new parts on every change of the drawn netlists. With nol, dac, drvp and drvn on their schematics (CI run of commit 8b34787) the same rows gave 5.26 to 24.01 ps and trim gaps of 0 to 0.49 point.
 
-The stress rows are the project's own, at the 1.6 V that the kit's sg13_lv cards give every terminal pair. At ff, with 1.32 V on VDDPA, the switch that turns off kicks SW 0.3 to 0.4 V past the rail through its gate-drain capacitance while the coil current flows in the dead time, and four of the five rows miss there (worst 1.762 V, across the P switch just after EN falls). They stay on the open list with the five changes that were tried (doc/failures.rst, Switch node beyond the rails at ff). The enable figure counts current only while both switch gates are on, so the charging of the switch node no longer reads as shoot-through.
+The stress rows are the project's own, at the 1.6 V that the kit's sg13_lv cards give every terminal pair. At ff, with 1.32 V on VDDPA, the switch that turns off kicks SW 0.3 to 0.4 V past the rail through its gate-drain capacitance while the coil current flows in the dead time, and all five rows miss there (worst 1.764 V, across the P switch just after EN falls; the cw bench's figure went from 1.594 V on the schematic path to 1.608 V). They stay on the open list with the five changes that were tried (doc/failures.rst, Switch node beyond the rails at ff). The enable figure counts current only while both switch gates are on, so the charging of the switch node no longer reads as shoot-through.
 
-The model follows the transistors' output power within 0.019 dB at every corner and the change of gain with back-off within 0.123 dB. Its drain efficiency reads 1.8 to 2.6 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
+The model follows the transistors' output power within 0.029 dB at every corner and the change of gain with back-off within 0.134 dB. Its drain efficiency reads 1.7 to 2.4 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
 
-CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit 8b34787 (tcltest, `make layout`, `signoff run` on signoff/core.toml and signoff/wavbolt.toml, then `make datasheet`) took 151.9 CPU-minutes (9073 s user, 38 s system) and 21.6 minutes of wall time on 8 cores, and ended with exit status 0. That is 48 CPU-minutes under the 200 CPU-minute budget. The whole-macro benches took, summed over their runs (wall time of each single-threaded run, on a fully loaded machine):
+CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit ce7de28 (tcltest, `make layout`, `signoff run` on signoff/core.toml, dac.toml, drivers.toml, nol.toml and wavbolt.toml, then `make datasheet`) took 163.0 CPU-minutes (9734 s user, 46 s system) and 22.9 minutes of wall time on 8 cores, and ended with exit status 0. That is 37 CPU-minutes under the 200 CPU-minute budget. The whole-macro benches took, summed over their runs (wall time of each single-threaded run, on a fully loaded machine):
 
 | Bench | Runs | CPU-minutes |
 |---|---|---|
-| cw | 36 | 98.8 |
-| enable | 4 | 21.2 |
-| model | 4 | 12.5 |
-| typ | 4 | 6.4 |
-| pulse | 4 | 6.1 |
-| faults check (typ at tt, pulse at four corners) | 5 | about 5 (107 s of wall time) |
+| cw | 36 | 105.5 |
+| enable | 4 | 20.6 |
+| model | 4 | 12.4 |
+| typ | 4 | 7.0 |
+| pulse | 4 | 6.6 |
+| faults check (typ at tt, pulse at four corners, each after its block's rebuild) | 5 | about 5 (100 s of wall time) |
+| block configurations (core, dac, drivers and nol, each with DRC, LVS, extraction and one bench at four corners) | 4 | 73 s of check time in all (16 to 24 s each) |
 
-The machine also ran other simulations during that run, so each single run took longer than alone: a cw run takes 133 s alone at tt, and took 165 s on average here. The cw bench caps ngspice's time step at 2 ps. Without that cap ngspice steps at most 1 ps, the print step, and a cw run took 250 s (the run of commit ac31992 took 218.7 CPU-minutes, over the budget). In the nominal parts at tt and ff the 2 ps cap reads the non-overlap up to 0.09 ps lower than a 0.5 ps cap does, and the stress up to 5 mV lower (doc/failures.rst, cw bench over the CPU budget). The last lines were SIGNOFF PASS for the core and SIGNOFF OPEN for wavbolt, whose failed items (the four stress rows at ff) are all on the open list, signoff/pending, so nothing is signed off yet. The faults check caught all three planted faults.
+A cw run takes about 176 s on the loaded machine. The cw bench caps ngspice's time step at 2 ps. Without that cap ngspice steps at most 1 ps, the print step, and a cw run on the schematic path took 250 s (the run of commit ac31992 took 218.7 CPU-minutes, over the budget). In the nominal parts at tt and ff the 2 ps cap reads the non-overlap up to 0.09 ps lower than a 0.5 ps cap does, and the stress up to 5 mV lower (doc/failures.rst, cw bench over the CPU budget). The last lines were SIGNOFF PASS for the core and the drivers and SIGNOFF OPEN for dac, nol and wavbolt, whose failed items are all on the open list, signoff/pending, so nothing is signed off yet. The faults check caught all four planted faults.
 
 ## Netlists and mismatch draws
 
@@ -98,7 +99,7 @@ The model bench (benches/model.tcl) finds the parameters at the corner it runs a
 
 scripts/dsm.tcl is the bitstream generator: a second-order bandpass error-feedback modulator with NTF 1 + z^-2, whose zeros sit at fs/4, STF 1 and a 1-bit quantiser, with a dither of +-0.02 from a seeded generator. The carrier falls on bin N/4 - 3 of an N-bit record, 897.4 MHz for 4096 bits, so that every record holds whole periods. The highest stable amplitude, 1.005 of the output levels, was found by dsm::find_max_amplitude: amplitudes from 0.9 upward in steps of 0.0025, four seeds of 65536 bits each, stable while the quantiser input stays within 2.04 and the carrier tracks the input within 0.01 dB. It first failed at 1.0075. Back-off of 0, 6 or 12 dB is taken from that amplitude, and any other back-off is refused. tests/dsm.test checks the notch of the noise transfer at fs/4, the carrier amplitude against the input, bits of only 0 and 1, the same stream for the same seed, and the refusal. The command line is `tclsh scripts/dsm.tcl -backoff 6 -count 4224 -seed 1 -out FILE`.
 
-The planted fault tests/faults/drvn_pulldown_width.patch writes and draws the pull-down of drvn's last stage as one 5 um finger in place of three of 16.67 um, in the schematic and the layout alike, and rebuilds drvn's extraction. In the CI runs above, signoff's faults check applied it to a copy and the pulse_width row caught it: the isolated low pulse at SW was 129.6 to 130.6 ps at tt and 178.7 to 181.0 ps at ff over codes 0 and 15, against 222 ps, and gave no value at ss and ss_cold, where it no longer crossed half supply. The other planted fault, tests/faults/nol_steering_drain.patch, was caught by function_typ with 105 bit errors at tt.
+The planted fault tests/faults/drvn_pulldown_width.patch writes and draws the pull-down of drvn's last stage as one 5 um finger in place of three of 16.67 um, in the schematic and the layout alike, and rebuilds drvn's extraction. In the CI run above, signoff's faults check applied it to a copy and the pulse_width row caught it: the isolated low pulse at SW was 153.8 ps at ss, and 4 of 16 values lay outside 222 to 334 ps. The other planted fault, tests/faults/nol_steering_drain.patch, which the schematic and nol's layout also carry alike, was caught by function_typ with 105 bit errors at tt.
 
 ## Use
 
@@ -178,7 +179,7 @@ drvp and drvn share one floorplan, mirrored about their VSS rail as the core's f
 
 ![drvp and drvn layout](doc/drivers_layout.png)
 
-The block rows from the clean-clone CI run of commit COMMIT:
+The block rows from the clean-clone CI run of commit ce7de28:
 
 | Configuration | Row | tt | ss | ss_cold | ff | Verdict |
 |---|---|---|---|---|---|---|
