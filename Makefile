@@ -50,23 +50,22 @@ $(addsuffix -gds,$(DRAWN)): %-gds:
 	$(MAGIC) layout/$*.tcl < /dev/null > build/$*-magic.log 2>&1 || { cat build/$*-magic.log; exit 1; }
 	@test -s build/gds/$*.gds || { cat build/$*-magic.log; echo "make: layout/$*.tcl wrote no build/gds/$*.gds"; exit 1; }
 
-# Core layout, then its extraction and LVS match, then the extraction with
-# each device's fingers merged, which the benches simulate
+# Magic's extraction of block $(1), one device a finger, then the netlist
+# with its fingers merged (merge_fingers options $(2)), which the benches
+# simulate, matched in the block's own configuration
+define merged_extraction
+	signoff extract layout/extract.toml $(1)
+	mv build/extracted/$(1).spice build/extracted/$(1).fingers.spice
+	tclsh scripts/merge_fingers.tcl $(2) build/extracted/$(1).fingers.spice build/extracted/$(1).merged.spice
+	signoff extract signoff/$(1).toml $(1)
+endef
+
+# Core and dac: every device's fingers merged
 core: core-gds
-	signoff extract layout/extract.toml core
-	mv build/extracted/core.spice build/extracted/core.fingers.spice
-	tclsh scripts/merge_fingers.tcl build/extracted/core.fingers.spice build/extracted/core.merged.spice
-	signoff extract signoff/core.toml core
+	$(call merged_extraction,core)
 
-# Dac layout, its extraction and match, then the merged netlist for the bench
 dac: dac-gds
-	signoff extract layout/extract.toml dac
-	mv build/extracted/dac.spice build/extracted/dac.fingers.spice
-	tclsh scripts/merge_fingers.tcl build/extracted/dac.fingers.spice build/extracted/dac.merged.spice
-	signoff extract signoff/dac.toml dac
-
-dac-png: dac-gds
-	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/dac.gds doc/dac_layout.png
+	$(call merged_extraction,dac)
 
 # Driver chains, simulated one instance a finger as the schematics have them
 drvp: drvp-gds
@@ -75,20 +74,13 @@ drvp: drvp-gds
 drvn: drvn-gds
 	signoff extract signoff/drivers.toml drvn
 
-core-png: core-gds
-	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/core.gds doc/core_layout.png
+core-png dac-png nol-png: %-png: %-gds
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/$*.gds doc/$*_layout.png
 
-# nol layout and its extraction, then the extraction with only the four
-# starving devices merged (the fingers on iref and idac), which the benches
-# simulate
+# nol: only the four starving devices merged (the fingers on iref and idac)
+NOL_MERGE := -gates iref,idac
 nol: nol-gds
-	signoff extract layout/extract.toml nol
-	mv build/extracted/nol.spice build/extracted/nol.fingers.spice
-	tclsh scripts/merge_fingers.tcl -gates iref,idac build/extracted/nol.fingers.spice build/extracted/nol.merged.spice
-	signoff extract signoff/nol.toml nol
-
-nol-png: nol-gds
-	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} layout/render.py build/gds/nol.gds doc/nol_layout.png
+	$(call merged_extraction,nol,$(NOL_MERGE))
 
 drivers-png:
 	@mkdir -p build/gds

@@ -995,3 +995,14 @@ IBIAS wiring in the drawn dac
    gave 170 fF.
    Fix: the mirror rows take their gate contacts on one side only. The
    node stays over its budget (IBIAS node capacitance over its budget).
+
+Planted drvn fault refused by its own build
+   Cause: the faults check of the CI run of commit 1f190b3 failed, because
+   the drvn fault, one 5u finger in place of three of 16.67u, left drvn's
+   layout unmatched to its own patched schematic (8 nets in the layout
+   against 7, with m1 to m3 unmatched), so ``make drvn`` stopped in LVS
+   and the build was no catch. Why layout/chain.tcl draws a one-finger
+   row that way was not traced.
+   Fix: the fault writes and draws three fingers of 5u. In the CI run of
+   commit ce7de28 the pulse_width row caught it with a 153.8 ps low pulse
+   at ss.

@@ -584,7 +584,6 @@ set block_runs [dict create]
 dict for {name block} $blocks {
     dict set block_runs $name [read_run $name signoff/$name.toml]
 }
-set core [dict get $block_runs core]
 set limits [read_toml signoff/wavbolt.limits.toml]
 set corner_entries [entries $limits corner]
 if {![llength $corner_entries]} {

@@ -164,7 +164,7 @@ Every line of signoff/pending, the project's list of items not met or not built 
 | `wavbolt:spec:stress_typ` | project row, open at ff after five recorded attempts (doc/failures.rst, Switch node beyond the rails at ff); best figure 1.604 V against 1.6 V on the drawn timing path (1.605 V with nol, dac, drvp and drvn on their schematics; drain-source of the N switch): in the dead time the turning-off switch's gate-drain charge and the coil current move SW 0.3 to 0.4 V past a rail before the other switch conducts, and at 1.32 V only 0.28 V is left; met at tt, ss and ss_cold |
 | `wavbolt:spec:stress_pulse` | project row, open at ff for the same cause; best figure 1.637 V on the drawn timing path (1.631 V on the schematic path; drain-source of the N switch, code 15) |
 | `wavbolt:spec:stress_model` | project row, open at ff for the same cause; best figure 1.605 V on the drawn timing path and on the schematic path (drain-source of the N switch) |
-| `wavbolt:spec:stress_enable` | project row, open at ff for the same cause and for the 250 ps with both switches off after EN falls (SW to -0.445 V); best figure 1.764 V on the drawn timing path (1.762 V on the schematic path) across the P switch after EN falls, 1.702 V across the N switch in steady switching |
+| `wavbolt:spec:stress_enable` | project row, open at ff for the same cause and for the 250 ps with both switches off after EN falls (SW to -0.445 V); best figure 1.764 V on the drawn timing path (1.762 V on the schematic path) across the P switch after EN falls, 1.718 V across the N switch in steady switching (1.702 V on the schematic path) |
 | `dac:spec:ratio_code8` | project row, open at ss: 5.68 % on the schematic and on the extraction alike (a DC figure, so wiring cannot move it), 4.41 % at ss_cold, 2.51 % at tt; idac runs low at every corner, as the trim branch's mirror drains sit lower than the reference's under the 340 uA through the trim and EN switches; no attempt yet |
 | `nol:spec:turn_on_skew` | block row, open at tt, ss and ss_cold: 10.97, 35.76, 38.68 and 5.64 ps on the extraction (tt, ss, ss_cold, ff), the N path the slower except at ff; nol's schematic alone misses it too (15.5 ps at ss, 17.4 ps at ss_cold with the 1.05u P pull-up), because the row holds nol alone to the 8 ps that the architecture gives the whole turn-on path, while the N path's plain pull-up slows at ss far more than the P path's starved edge (doc/failures.rst, nol's turn-on skew row missed on its schematic) |
 | `wavbolt:spec:nonoverlap` | open at ss after five recorded attempts (doc/failures.rst, Attempt 4 and Attempt 5): on the drawn timing path one value of 64 lies outside, 4.74 ps on the rising edge of ss sample 8 (4.74 to 23.41 ps); the nominal parts span 9.41 to 20.45 ps over the corners and the samples spread with a sigma of 3.7 to 3.9 ps at ss and ss_cold, so the row is met on most sets of 8 samples and not in yield |
