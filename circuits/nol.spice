@@ -37,14 +37,15 @@ xcdac idac vss cap_cmim w=20u l=20u $ same as iref, so both settle alike
 * large starving device dumps no tail charge into the starved node. The
 * steering gate is the stage input through a local inverter of one size.
 *
-* Both turn-on edges are made later than the turn-off edges at every code,
-* which lifts the trim curve so that the supply-current search stops near
-* 14 ps rather than 6 ps. It comes from the small plain pull-ups that turn a
-* switch on (2.26u in P stage 4 and 2.07u in N stage 1) and from the starving
-* devices on iref (55u against 60u on idac). A gate delay grows at
-* low supply while a starved delay shrinks with it, so the two halves drift
-* in opposite directions and partly cancel. The P pull-up is the wider one
-* because the drawn nol's wiring slows the rising SW edge's turn-on more.
+* Drift balance. Each SW edge's non-overlap is the iref-starved turn-on less
+* the idac-starved turn-off. The starved ramp grows with the supply (C V / I
+* from a fixed bench current), while a plain or switch-limited delay shrinks
+* with it, so about 40% of the trimmed non-overlap is kept as plain delay on
+* the turn-on side. It comes from the narrow 0.8u switches of the iref
+* stages, which are as switch-limited at 832 uA as the idac stages are at
+* the trimmed codes, so both edges also drift alike with temperature. The
+* turn-on pull-ups (2.38u in P stage 4, 2.16u in N stage 1) and the 65u
+* iref starving devices then centre the trimmed value.
 
 * P path, stage 1 starved from iref
 xp0n_1 dp d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ steering inverter
@@ -53,13 +54,13 @@ xp0p_1 dp d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd
 xp0p_2 dp d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 xp1p_1 ap d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ small, the starved node carries little else
 xp1p_2 ap d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
-xp1n_1 ap d tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ limits the current at high codes, which flattens the top of the trim curve
-xp1n_2 ap d tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
-xp1n_3 ap d tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xp1x_1 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ same as the switch, so the tail stays put
-xp1x_2 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
-xp1x_3 vdd dp tp1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xp1s tp1 iref vss vss sg13_lv_nmos w=55u l=0.26u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u $ 704 uA at iref, a starved ramp of about 30 ps
+xp1n_1 ap d tp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.152p ps=2.28u pd=1.18u $ narrow, so the iref stage drifts with temperature as the idac stage does
+xp1n_2 ap d tp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.152p ps=1.18u pd=1.18u
+xp1n_3 ap d tp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xp1x_1 vdd dp tp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.152p ps=2.28u pd=1.18u $ same as the switch, so the tail stays put
+xp1x_2 vdd dp tp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.152p ps=1.18u pd=1.18u
+xp1x_3 vdd dp tp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xp1s tp1 iref vss vss sg13_lv_nmos w=65u l=0.26u ng=13 as=13.3p ad=13.3p ps=76.2u pd=76.2u $ 832 uA at iref
 
 * P path, reader and plain stage
 xp2n_1 bp ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ reader cell
@@ -78,8 +79,8 @@ xp5n_1 cpb cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u 
 xp5n_2 cpb cp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp5p_1 cpb cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 xp5p_2 cpb cp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xp4p_1 sp cp vdd vdd sg13_lv_pmos w=1.13u l=0.13u ng=1 as=0.3842p ad=0.2147p ps=2.94u pd=1.51u $ turn-on pull-up
-xp4p_2 sp cp vdd vdd sg13_lv_pmos w=1.13u l=0.13u ng=1 as=0.3842p ad=0.2147p ps=2.94u pd=1.51u
+xp4p_1 sp cp vdd vdd sg13_lv_pmos w=1.19u l=0.13u ng=1 as=0.4046p ad=0.2261p ps=3.06u pd=1.57u $ turn-on pull-up
+xp4p_2 sp cp vdd vdd sg13_lv_pmos w=1.19u l=0.13u ng=1 as=0.4046p ad=0.2261p ps=3.06u pd=1.57u
 xp4n_1 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xp4n_2 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xp4n_3 sp cp tp4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
@@ -93,8 +94,8 @@ xn0n_1 dn d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd
 xn0n_2 dn d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn0p_1 dn d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 xn0p_2 dn d vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
-xn1p_1 an d vdd vdd sg13_lv_pmos w=1.035u l=0.13u ng=1 as=0.3519p ad=0.1966p ps=2.75u pd=1.415u $ turn-on pull-up
-xn1p_2 an d vdd vdd sg13_lv_pmos w=1.035u l=0.13u ng=1 as=0.3519p ad=0.1966p ps=2.75u pd=1.415u
+xn1p_1 an d vdd vdd sg13_lv_pmos w=1.08u l=0.13u ng=1 as=0.3672p ad=0.2052p ps=2.84u pd=1.46u $ turn-on pull-up
+xn1p_2 an d vdd vdd sg13_lv_pmos w=1.08u l=0.13u ng=1 as=0.3672p ad=0.2052p ps=2.84u pd=1.46u
 xn1n_1 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn1n_2 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
 xn1n_3 an d tn1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
@@ -122,13 +123,13 @@ xn5p_1 cnb cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u 
 xn5p_2 cnb cn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 xn4p_1 sn cn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
 xn4p_2 sn cn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
-xn4n_1 sn cn tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
-xn4n_2 sn cn tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
-xn4n_3 sn cn tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xn4x_1 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u
-xn4x_2 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u
-xn4x_3 vdd cnb tn4 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.19p ad=0.34p ps=1.38u pd=2.68u
-xn4s tn4 iref vss vss sg13_lv_nmos w=55u l=0.26u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u $ same as P stage 1
+xn4n_1 sn cn tn4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.152p ps=2.28u pd=1.18u $ as xp1n
+xn4n_2 sn cn tn4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.152p ps=1.18u pd=1.18u
+xn4n_3 sn cn tn4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xn4x_1 vdd cnb tn4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.152p ps=2.28u pd=1.18u
+xn4x_2 vdd cnb tn4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.152p ps=1.18u pd=1.18u
+xn4x_3 vdd cnb tn4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.272p ps=1.18u pd=2.28u
+xn4s tn4 iref vss vss sg13_lv_nmos w=65u l=0.26u ng=13 as=13.3p ad=13.3p ps=76.2u pd=76.2u $ same as P stage 1
 
 * forcing
 * Stage 1 nodes are pulled high and sp, sn low, which is the d = 0 state of both

@@ -39,9 +39,9 @@ array set device {
     xp2n {nmos 1 0.13 2 bp ap vss}
     xp0n {nmos 1 0.13 2 dp d vss}
     xpda {nmos 1 0.13 1 ap vss vss}
-    xp1n {nmos 1 0.13 3 ap d tp1}
-    xp1x {nmos 1 0.13 3 vdd dp tp1}
-    xp1s {nmos 5 0.26 11 tp1 iref vss}
+    xp1n {nmos 0.8 0.13 3 ap d tp1}
+    xp1x {nmos 0.8 0.13 3 vdd dp tp1}
+    xp1s {nmos 5 0.26 13 tp1 iref vss}
     xdref {nmos 5 0.26 1 iref iref vss}
     xp4s {nmos 5 0.26 12 tp4 idac vss}
     xp4x {nmos 1 0.13 3 vdd cpb tp4}
@@ -53,7 +53,7 @@ array set device {
     xp0p {pmos 2 0.13 2 dp d vdd}
     xpfa {pmos 2 0.13 1 ap en_p vdd}
     xp1p {pmos 1 0.13 2 ap d vdd}
-    xp4p {pmos 1.13 0.13 2 sp cp vdd}
+    xp4p {pmos 1.19 0.13 2 sp cp vdd}
     xp5p {pmos 2 0.13 2 cpb cp vdd}
     xpds {pmos 2 0.13 1 sp vdd vdd}
 
@@ -65,16 +65,16 @@ array set device {
     xn1x {nmos 1 0.13 3 vdd dn tn1}
     xn1s {nmos 5 0.26 12 tn1 idac vss}
     xddac {nmos 5 0.26 1 idac idac vss}
-    xn4s {nmos 5 0.26 11 tn4 iref vss}
-    xn4x {nmos 1 0.13 3 vdd cnb tn4}
-    xn4n {nmos 1 0.13 3 sn cn tn4}
+    xn4s {nmos 5 0.26 13 tn4 iref vss}
+    xn4x {nmos 0.8 0.13 3 vdd cnb tn4}
+    xn4n {nmos 0.8 0.13 3 sn cn tn4}
     xn5n {nmos 1 0.13 2 cnb cn vss}
     xnfs {nmos 1 0.13 1 sn dis_n vss}
     xn3p {pmos 4 0.13 4 cn bn vdd}
     xn2p {pmos 2 0.13 2 bn an vdd}
     xn0p {pmos 2 0.13 2 dn d vdd}
     xnfa {pmos 2 0.13 1 an en_n vdd}
-    xn1p {pmos 1.035 0.13 2 an d vdd}
+    xn1p {pmos 1.08 0.13 2 an d vdd}
     xn4p {pmos 1 0.13 2 sn cn vdd}
     xn5p {pmos 2 0.13 2 cnb cn vdd}
     xnds {pmos 2 0.13 1 sn vdd vdd}
