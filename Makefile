@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png dac-png nol-png drivers-png crossings
+.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png dac-png nol-png drivers-png crossings yield
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -32,6 +32,13 @@ BACKOFF ?= 6
 dsm: $(EXTRACTED)
 	BACKOFF=$(BACKOFF) signoff sim signoff/wavbolt.toml dsm --corner $(CORNER) --out build/dsm
 	@cat build/dsm/spec/dsm/$(CORNER)/command.log
+
+# Yield estimate of the trimmed non-overlap, outside CI: the cw bench at the
+# four corners over 32 fixed-seed samples (about 330 CPU-minutes)
+YIELD_JOBS ?= 8
+yield: layout
+	signoff sim signoff/wavbolt.toml cw --corner tt,ss,ss_cold,ff --samples 32 -j $(YIELD_JOBS) --out build/yield
+	tclsh scripts/yield.tcl build/yield 32 | tee build/yield/yield.txt
 
 stimulus:
 	tclsh scripts/stimulus.tcl

@@ -659,3 +659,85 @@ proc measure::through_current {supply_in ground_out gate_p gate_n vddpa vsspa th
         }
     }
 }
+
+# Yield estimate
+
+# Mean and sample sigma (n - 1) of a list of at least two values
+proc measure::mean_sigma {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "measure: a sigma needs at least two values"
+    }
+    set mean [average $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
+# Standard normal distribution function, by the complementary error
+# function of Numerical Recipes (erfcc, fractional error under 1.2e-7)
+proc measure::normal_cdf {x} {
+    set z [expr {abs($x) / sqrt(2.0)}]
+    set t [expr {1.0 / (1.0 + 0.5 * $z)}]
+    set erfc [expr {$t * exp(-$z * $z - 1.26551223 + $t * (1.00002368 + $t * (0.37409196 \
+        + $t * (0.09678418 + $t * (-0.18628806 + $t * (0.27886807 + $t * (-1.13520398 \
+        + $t * (1.48851587 + $t * (-0.82215223 + $t * 0.17087277)))))))))}]
+    set upper [expr {0.5 * $erfc}]
+    return [expr {$x >= 0 ? 1.0 - $upper : $upper}]
+}
+
+# Fraction of a normal distribution outside low to high
+proc measure::normal_outside {mean sigma low high} {
+    if {$sigma <= 0} {
+        error "measure: sigma must be positive"
+    }
+    return [expr {[normal_cdf [expr {($low - $mean) / $sigma}]] \
+        + 1.0 - [normal_cdf [expr {($high - $mean) / $sigma}]]}]
+}
+
+# One-sided upper confidence bound of a sigma estimated from count values:
+# s sqrt((n - 1) / chi2) with chi2 the (1 - confidence) quantile of the
+# chi-square distribution of n - 1 degrees of freedom, by the Wilson-Hilferty
+# approximation (within 0.1% of the tables at 31 degrees)
+proc measure::sigma_upper {sigma count {confidence 0.9}} {
+    if {$count < 2} {
+        error "measure: a sigma bound needs at least two values"
+    }
+    set k [expr {$count - 1.0}]
+    set z [normal_quantile [expr {1.0 - $confidence}]]
+    set chi2 [expr {$k * (1.0 - 2.0 / (9.0 * $k) + $z * sqrt(2.0 / (9.0 * $k))) ** 3}]
+    return [expr {$sigma * sqrt($k / $chi2)}]
+}
+
+# Inverse of normal_cdf by bisection
+proc measure::normal_quantile {p} {
+    if {$p <= 0.0 || $p >= 1.0} {
+        error "measure: a quantile needs 0 < p < 1"
+    }
+    set low -10.0
+    set high 10.0
+    for {set step 0} {$step < 100} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[normal_cdf $middle] < $p} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# Fallout of a part that must hold at every one of several terms (corners
+# and edges), each a fraction outside: 1 - product(1 - p)
+proc measure::combined_fallout {fractions} {
+    if {![llength $fractions]} {
+        error "measure: no fractions to combine"
+    }
+    set good 1.0
+    foreach fraction $fractions {
+        set good [expr {$good * (1.0 - $fraction)}]
+    }
+    return [expr {1.0 - $good}]
+}

@@ -555,3 +555,51 @@ test figures-garbled {a figure that is no number fails} -body {
 } -returnCodes error -match glob -result {*nol_ps = 'abc' is not a number}
 
 cleanupTests
+
+# Yield estimate
+
+test mean-sigma-known {sample sigma of 2, 4, 4, 4, 5, 5, 7, 9 uses n - 1} -body {
+    lassign [measure::mean_sigma {2 4 4 4 5 5 7 9}] mean sigma
+    list $mean [format %.4f $sigma]
+} -result {5.0 2.1381}
+
+test mean-sigma-one-value {one value has no sigma} -body {
+    measure::mean_sigma {3.0}
+} -returnCodes error -match glob -result {*at least two values*}
+
+test normal-cdf-known {the normal distribution at 1 and -2 sigma} -body {
+    list [format %.5f [measure::normal_cdf 1.0]] [format %.5f [measure::normal_cdf -2.0]]
+} -result {0.84134 0.02275}
+
+test normal-outside-window {15 +- 3.8 ps in 5 to 25 ps loses 0.85% on both sides} -body {
+    format %.4f [measure::normal_outside 15.0 3.8 5.0 25.0]
+} -result 0.0085
+
+test normal-outside-sides {a mean near either edge loses the same share} -body {
+    list [format %.4f [measure::normal_outside 8.0 2.0 5.0 25.0]] \
+        [format %.4f [measure::normal_outside 22.0 2.0 5.0 25.0]]
+} -result {0.0668 0.0668}
+
+test normal-outside-no-sigma {a zero sigma is refused} -body {
+    measure::normal_outside 15.0 0.0 5.0 25.0
+} -returnCodes error -match glob -result {*positive*}
+
+test sigma-upper-table {90% upper bound of sigma from 32 values, chi-square 21.434 at 31 degrees} -body {
+    expr {abs([measure::sigma_upper 1.0 32] - 1.2026) < 0.001}
+} -result 1
+
+test sigma-upper-small {8 values: chi-square 2.833 at 7 degrees gives 1.572 times the sigma} -body {
+    format %.2f [measure::sigma_upper 2.0 8]
+} -result 3.14
+
+test combined-fallout-known {three terms of 1, 2 and 3 percent} -body {
+    format %.6f [measure::combined_fallout {0.01 0.02 0.03}]
+} -result 0.058906
+
+test combined-fallout-order {the order of the terms does not matter} -body {
+    expr {[measure::combined_fallout {0.2 0.01}] == [measure::combined_fallout {0.01 0.2}]}
+} -result 1
+
+test combined-fallout-empty {no terms is refused} -body {
+    measure::combined_fallout {}
+} -returnCodes error -match glob -result {*no fractions*}
