@@ -72,7 +72,9 @@ if {[catch {
 }
 
 puts "Trimmed non-overlap at each corner: the nominal part, then $count fixed-seed samples"
-puts "(drift: the corner less the same part at 27 C and 1.2 V with the same code)"
+puts "(drift: the corner less the same part's sweep reading at 27 C and 1.2 V with the same code;"
+puts "at tt the corner is the trim point, so its drift is how far the sweep, read 2 periods after"
+puts "each code step, lies from the steady value)"
 puts ""
 puts [format "%-8s %-5s %5s %9s %9s %9s %9s %10s %9s %8s %8s" corner edge code nominal drift mean sigma "sigma 90%" "drift" outside "p out"]
 puts [format "%-8s %-5s %5s %9s %9s %9s %9s %10s %9s %8s %8s" "" "" "" (ps) (ps) (ps) (ps) (ps) "mean (ps)" "" (%)]
