@@ -963,6 +963,108 @@ Attempt 5 at the nonoverlap row: the drawn path centred
    span of the nominal parts, gives the reach of Attempt 4's analysis: a
    set of 8 samples often lands inside, and the yield does not.
 
+Drift of the trimmed non-overlap over the corners
+   Cause: measured stage by stage before anything was resized. The nol
+   bench now runs each corner and then the trim point (27 C, 1.2 V) of the
+   same process in one session, and a scratch copy of it printed the 50%
+   crossing of every node of both paths after each d edge. On the drawn
+   nol at code 8 the rising edge moved -8.3 ps from the trim point to ss,
+   -5.0 ps to ss_cold and +8.4 ps to ff (falling -4.4, -2.2 and +2.5 ps).
+   Three terms set it. The starved ramps go as C V / I from the fixed
+   bench current, so their difference grows with the supply. The idac
+   stages at the trimmed codes draw about 2 mA through 3 um switches, so
+   they are switch-limited and behave like plain gates, which shrink with
+   the supply and grow with a slow process. The iref stages, at 704 uA,
+   were limited by their current and turned on later at -40 C, which made
+   the non-overlap about 3 ps larger cold than hot at 1.08 V. Both the
+   ramp term and the switch-limited term lower the non-overlap at low
+   supply and raise it at high supply, and on the drawn path the P turn-on
+   pull-up of Attempt 5 (wider than the N turn-off one) added to it. The
+   driver chains add a plain-like term of their own: drvp's rising edge
+   lags drvn's by 10 ps at the trim point of the ss process and 13 ps at
+   ss (drivers bench, 30 ps input ramps), +3.1, +2.5 and -1.4 ps on the
+   rising edge at ss, ss_cold and ff. A whole-macro drift deck (code 3, CW
+   1100, the corner and then the trim point in one session, nol on its
+   schematic with its measured wiring added) took 50 s for four corners
+   and stood in for the cw bench while searching.
+
+   Every knob found falls into one of two kinds. Plain-like delay on the
+   turn-on side (narrower turn-on pull-ups, narrower iref switches, wider
+   idac switches) moved the whole-macro drift by about +0.37, +0.43 and
+   -0.13 ps at ss, ss_cold and ff for each ps it added at tt. Ramp (fewer
+   iref starving fingers) moved it by about -0.1, -0.04 and +0.23 ps for
+   each ps. No positive mix of the two zeros both ss and ff, and with the
+   temperature term left over the best is about +1.3 ps at ss and ff and
+   +2 ps at ss_cold for 15 ps of non-overlap, with about 40% of it plain
+   delay on the turn-on side. Narrower iref switches also cut the
+   temperature term, from 3.2 to 1.8 ps between ss_cold and ss.
+
+Attempt 6 at the nonoverlap row: drift balance
+   Changed in nol's schematic and layout: the switches and steering
+   devices of the two iref stages (xp1n, xp1x, xn4n, xn4x) from 3 x 1u to
+   3 x 0.8u, the iref starving devices (xp1s, xn4s) from 11 to 13 fingers
+   of 5u, and the turn-on pull-ups xp4p and xn1p from 2 x 1.13u and
+   2 x 1.035u to 2 x 1.19u and 2 x 1.08u. Candidates on the whole-macro
+   drift deck (code 3, ps, rise / fall, ss, ss_cold, ff):
+
+   ==========================================  ============  ============  ============
+   nol                                         ss            ss_cold       ff
+   ==========================================  ============  ============  ============
+   drawn path of Attempt 5 (schematic proxy)   -4.6 / -4.3   -1.5 / -1.8   +5.6 / +4.6
+   iref switches 0.8u, 13 starving fingers     +1.8 / +1.4   +3.7 / +3.0   +1.7 / +2.1
+   the same, iref switches 0.7u                +5.5 / +4.3   +7.0 / +5.9   +0.1 / +0.8
+   0.8u, pull-ups 1.3u and 1.2u                -1.4 / -0.8   0.0 / n.a.    +2.8 / +3.7
+   0.8u, pull-ups 1.19u and 1.08u (kept)       +0.6 / +0.1   +2.3 / +1.5   +2.1 / +2.6
+   0.7u, pull-ups 1.305u and 1.139u            +2.3 / +1.3   +3.2 / +2.5   +1.3 / +1.9
+   kept, on its extraction                     0.0 / -0.5    +1.9 / +1.2   +3.1 / +2.8
+   ==========================================  ============  ============  ============
+
+   Result: the cw bench's nominal parts (signoff sim at the four corners,
+   drawn path with the new nol, the old dac) read 13.54 / 12.17 ps at tt,
+   13.02 / 12.66 at ss, 15.00 / 14.40 at ss_cold and 16.45 / 14.34 at ff,
+   all at code 3, against 9.41 to 20.45 ps before. Each sweep reads 1.2 ps
+   under the steady value, because the bias has not settled 2 periods
+   after a code step, so against the trim point the drift is about 0 /
+   -0.5 ps at ss, +2.0 / +1.2 at ss_cold and +3.1 / +2.5 at ff. The trim
+   gaps were 0.52, 0.60 and 0.04 point. The 2 ps budget is met at ss and
+   ss_cold and missed by about 1 ps at ff, where what is left is the ramp
+   term's growth with the supply and the cold part of the temperature
+   term. The samples are judged by make yield.
+
+nol's drift row at code 8
+   Cause: nol alone, at code 8 with ideal bias currents, is the worst case
+   of the switch-limited term, since code 8 puts 4 mA through each idac
+   stage. The row misses at ff on the rising edge in every design tried
+   (nol bench, ps, rise / fall, ss, ss_cold, ff): the drawn nol of Attempt
+   5 -8.3 / -4.4, -5.0 / -2.2, +8.4 / +2.5; idac switches widened to 1.3u,
+   1.6u and 2u (schematic with wiring) +7.7, +6.4 and +5.1 ps at ff on the
+   rising edge; iref switches 0.8u with 13 starving fingers -0.5 / -0.1,
+   +1.2 / +0.4, +6.4 / +2.0; and the kept design on its extraction
+   +1.8 / +1.9, +0.1 / +1.1, +6.6 / +2.4. Widening the idac switches far
+   enough to take the rising edge at ff under 1.5 ps would put the
+   whole-macro drift at ss and ss_cold well over 2 ps (the table of
+   Attempt 6), and the trimmed codes, not code 8, set the part's yield.
+   Fix: none. The row stays open with these figures.
+
+nol's turn-on skew row measured at the reader cells
+   Cause: the row compared d to sp rising with d to sn falling. The P
+   turn-on path then holds the iref-starved edge of ap and the nol reader
+   that reads it, and ends on the plain pull-up of sp, whose reader sits
+   in drvp; the N turn-on path holds the plain pull-up of an and the nol
+   reader that reads it, and ends on the starved edge of sn, whose reader
+   sits in drvn. A reader of a slow pull-up ramp is about 30 ps slower at
+   ss than a reader of a starved ramp, so the row measured that asymmetry
+   (31.9 and 34.6 ps at ss and ss_cold on the kept design), not a
+   mismatch of the two paths. At the outputs of the reader cells of sp
+   and sn (the first stage of drvp and drvn, nol's reader cell), both
+   paths have passed one starved edge, one plain pull-up and a reader of
+   each.
+   Fix: the row takes the turn-on paths to those reader outputs, with the
+   same 8 ps bound. The old figure is still printed, as
+   turn_on_skew_outputs_ps. The kept design reads 2.0, 4.7, 4.9 and 7.5 ps
+   at tt, ss, ss_cold and ff (the drawn nol of Attempt 5 read 2.7, 7.1,
+   7.4 and 10.3 ps there on its schematic).
+
 nol's turn-on skew row missed on its schematic
    Cause: the row bounds the P-against-N turn-on difference of nol alone at
    8 ps, the budget that the architecture gives the whole turn-on path
