@@ -1078,7 +1078,7 @@ nol's turn-on skew row missed on its schematic
    the N path 2.8 ps against 1.75 ps for each fF on ap at tt. The isolated
    pulse at SW, which the pulse_width row judges, takes in the whole path
    with the chains.
-   Fix: none yet. The row stays open with its figures.
+   Fix: see nol's turn-on skew row measured at the reader cells, above.
 
 dac ratio at code 8 low at ss
    Cause: idac over iref at code 8 reads 5.68% under 170/32 at ss, 4.41%
