@@ -25,26 +25,32 @@ xt3p trimb3 trim3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * IBIAS diode
 * Never switched: EN gates the outputs only, so the bias is back within a few ns.
-* The short 0.3u fingers keep the IBIAS node near 120 fF against the 0.15 pF limit.
 xdiode diode ibias vdd vdd sg13_lv_pmos w=1.5u l=0.3u ng=5 $ 5 fingers for 10 uA
-* The EN switches below sit saturated with their gates at 0 V, which holds every
-* mirror drain near 0.7 V. The replica holds the diode drain at the same level, so
-* the mirrors keep their ratio at 1.08 V (iref moved -7% at ss_cold without it).
-xreplica ibias vss diode vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 $ EN switch density at 10 uA
+* The switches below all run in triode, so every mirror drain sits a switch drop
+* above its output, and the unit mirrors are still on their knee there at ss.
+* The replica lifts the diode drain to the reference drain, at the density of
+* the reference EN switch, so iref keeps its ratio to IBIAS.
+xreplica ibias vss diode vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * reference branch, 32 units
+* nol's diodes hold iref about 0.2 V under idac at code 8. The reference takes
+* the trim branch's series path, a bit switch replica at the bits' density, and
+* its EN switch runs at twice the trim EN switch's density to take up that
+* difference, so that refm sits with the bit drains at code 8.
 xref refm ibias vdd vdd sg13_lv_pmos w=9.6u l=0.3u ng=32 $ 64 uA
-xrefen iref enb refm vdd sg13_lv_pmos w=16u l=0.13u ng=8 $ EN switch
+xrefsw refs vss refm vdd sg13_lv_pmos w=11u l=0.13u ng=11 $ always on
+xrefen iref enb refs vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ EN switch
 
 * trim branch
 * The non-overlap goes as the difference of 1/iref and 1/idac, so a base of 18
 * units and binary steps of 15 give large steps through the overlap and a flat
 * top: idac runs from 0.56 to 7.6 times iref.
-xbase dacm ibias vdd vdd sg13_lv_pmos w=5.4u l=0.3u ng=18 $ 36 uA
+xbase basem ibias vdd vdd sg13_lv_pmos w=5.4u l=0.3u ng=18 $ 36 uA
 xbit0 bit0 ibias vdd vdd sg13_lv_pmos w=4.5u l=0.3u ng=15 $ 30 uA
 xbit1 bit1 ibias vdd vdd sg13_lv_pmos w=18u l=0.3u ng=60
 xbit2 bit2 ibias vdd vdd sg13_lv_pmos w=22.8u l=0.3u ng=76
 xbit3 bit3 ibias vdd vdd sg13_lv_pmos w=45.6u l=0.3u ng=152
+xbasesw dacm vss basem vdd sg13_lv_pmos w=6u l=0.13u ng=6 $ always on, so the base drain sits with the bits
 xsw0 dacm trimb0 bit0 vdd sg13_lv_pmos w=5u l=0.13u ng=5 $ 6 uA per um in every switch, so the drops match
 xsw1 dacm trimb1 bit1 vdd sg13_lv_pmos w=20u l=0.13u ng=20
 xsw2 dacm trimb2 bit2 vdd sg13_lv_pmos w=25u l=0.13u ng=25

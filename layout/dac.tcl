@@ -170,14 +170,14 @@ proc strap_row {band row} {
 # counts forbid it, and the pattern was chosen so that the centroid of the
 # reference, the base and every bit falls on the centre. Only the base is
 # 0.08 um off in x, since 9 pairs cannot centre on the pair grid. Codes:
-# r refm, b dacm (base), 0 to 3 the bits.
+# r refm, b basem (base), 0 to 3 the bits.
 set array_rows {
     31r21321231323b332332032r12312r13b3r33033332
     233303b3r3231r21331r013233323332313212b12r13
     31r212b123132333b3332313r1b213r1322r33b33332
     23333033r3231r21b21r323233333032310212312r13
 }
-array set unit_net {r refm b dacm 0 bit0 1 bit1 2 bit2 3 bit3 x rxm y d2cm}
+array set unit_net {r refm b basem 0 bit0 1 bit1 2 bit2 3 bit3 x rxm y d2cm}
 
 proc mirror_row {name pairs} {
     global unit_net
@@ -204,27 +204,15 @@ set diode_row {xdiode pmos 0.3 0.3
 set tails_left [mirror_row xtails_left xyxyx]
 set tails_right [mirror_row xtails_right yxyxy]
 
-# Trim switches in one row, so that every finger of every switch has the
-# same wiring: odd strips on dacm, even strips on the bit. The odd switches
-# take the row ends.
-set trim_strips {}
+# Trim switches and the base branch's replica in one row, so that every
+# finger has the same wiring: odd strips on dacm, even strips on the bit or
+# the base. The odd switches take the row ends.
+set trim_strips {bit0}
 set trim_gates {}
-foreach {bit fingers} {0 5 1 20 3 50 2 25} {
+foreach {source gate fingers} {bit0 trimb0 5 bit1 trimb1 20 basem vss 6 bit3 trimb3 50 bit2 trimb2 25} {
     for {set k 0} {$k < $fingers} {incr k} {
-        lappend trim_gates trimb$bit
-    }
-}
-for {set k 0} {$k <= 100} {incr k} {
-    if {$k % 2} {
-        lappend trim_strips dacm
-    } elseif {$k < 5} {
-        lappend trim_strips bit0
-    } elseif {$k < 25} {
-        lappend trim_strips bit1
-    } elseif {$k < 75} {
-        lappend trim_strips bit3
-    } else {
-        lappend trim_strips bit2
+        lappend trim_gates $gate
+        lappend trim_strips [expr {[llength $trim_strips] % 2 ? "dacm" : $source}]
     }
 }
 
@@ -244,8 +232,9 @@ set bands [list \
     [list [mirror_row xarray2 [lindex $array_rows 2]]] \
     [list [mirror_row xarray3 [lindex $array_rows 3]]] \
     [list [list xsw pmos 1 0.13 $trim_strips $trim_gates] \
-        {xreplica pmos 2.5 0.13 {diode ibias} {vss}}] \
-    [list [switch_row xrefen 2 8 refm iref enb] [switch_row xdacen 2 20 dacm idac enb] \
+        {xreplica pmos 0.6 0.13 {diode ibias} {vss}}] \
+    [list [switch_row xrefsw 1 11 refm refs vss] [switch_row xrefen 2 2 refs iref enb] \
+        [switch_row xdacen 2 20 dacm idac enb] \
         [switch_row xrxen 2 1 rxm irx enb] [switch_row xd2cen 2 1 d2cm id2c enb]] \
     [list {xenp pmos 1 0.13 {vdd enb} {en}} {xt0p pmos 1 0.13 {vdd trimb0} {trim0}} \
         {xt1p pmos 1 0.13 {vdd trimb1} {trim1}} {xt2p pmos 1 0.13 {vdd trimb2} {trim2}} \
@@ -256,7 +245,7 @@ set bands [list \
 set array_bands 5
 
 # Spines, left to right. IBIAS comes first to keep its tracks short.
-set spine_order {ibias refm dacm bit0 bit1 bit2 bit3 rxm d2cm diode iref idac irx id2c
+set spine_order {ibias refm refs dacm basem bit0 bit1 bit2 bit3 rxm d2cm diode iref idac irx id2c
     enb trimb0 trimb1 trimb2 trimb3 en trim0 trim1 trim2 trim3 vdd vss}
 proc track_width {net} {
     return [expr {$net in {vdd vss} ? 0.5 : 0.26}]
@@ -363,7 +352,7 @@ foreach entry $placed {
     }
 }
 set y_centre [dict get [lindex $placed 3 1] yc]
-foreach net {refm dacm bit0 bit1 bit2 bit3 rxm d2cm diode} {
+foreach net {refm basem bit0 bit1 bit2 bit3 rxm d2cm diode} {
     set sum_x 0.0
     set sum_y 0.0
     foreach {x y} $centroid($net) {
