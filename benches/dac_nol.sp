@@ -41,8 +41,8 @@ xi1p db din vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2
 xi2n d db 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 xi2p d db vddb vddb sg13_lv_pmos w=16u l=0.13u ng=8
 
-xdac ibias en trim0 trim1 trim2 trim3 iref idac irx id2c vdda 0 dac
-xnol d en iref idac sp sn vddn 0 nol
+xdac ibias bias_on trim0 trim1 trim2 trim3 iref idac irx id2c vdda 0 dac
+xnol d en iref idac sp sn bias_on vddn 0 nol
 
 * receiver tails into NMOS diodes
 xrxd irx irx 0 0 sg13_lv_nmos w=4u l=0.3u ng=4
@@ -74,7 +74,7 @@ xfnp vddb tn vddb vddb sg13_lv_pmos w=120u l=0.13u ng=24
 set num_threads=1
 save v(half) v(d) v(sp) v(sn) v(rp) v(rn) v(qp) v(qn) v(iref) v(xnol.ap) v(xnol.an)
 + v(xnol.cp) v(xnol.cn)
-+ v(xnol.dis_p) v(xnol.dis_n) i(vdac) i(vnol)
++ v(xnol.forced) v(xnol.pass) v(xnol.late) i(vdac) i(vnol)
 tran 1p 28n
 
 * meas prints its own lines; they go to /dev/null so that only the figures below are read
@@ -159,24 +159,22 @@ echo "dac_mw = $&dac_mw"
 echo "nol_mw = $&nol_mw"
 echo "supply_mw = $&supply_mw"
 
-* enable sequencing at the forcing gates, release times from the EN edge
+* enable order: static forcing and data release after EN rises, backstop and
+* static forcing after EN falls
 let en_rise = 0.525e-9
-meas tran n_release when v(xnol.dis_n)=$&h fall=1 td=0.5n > /dev/null
-meas tran p_release when v(xnol.dis_p)=$&h fall=1 td=0.5n > /dev/null
-meas tran p_force when v(xnol.dis_p)=$&h rise=1 td=25n > /dev/null
-meas tran n_force when v(xnol.dis_n)=$&h rise=1 td=25n > /dev/null
-let n_release_ns = (n_release - en_rise)*1e9
-let p_release_ns = (p_release - en_rise)*1e9
-let p_force_ns = p_force*1e9
-let n_force_ns = n_force*1e9
-let release_gap_ps = (p_release - n_release)*1e12
-let force_gap_ps = (n_force - p_force)*1e12
-echo "n_release_ns = $&n_release_ns"
-echo "p_release_ns = $&p_release_ns"
-echo "release_gap_ps = $&release_gap_ps"
-echo "p_force_ns = $&p_force_ns"
-echo "n_force_ns = $&n_force_ns"
-echo "force_gap_ps = $&force_gap_ps"
+let en_fall = 25.025e-9
+meas tran force_off when v(xnol.forced)=$&h fall=1 td=0.5n > /dev/null
+meas tran data_on when v(xnol.pass)=$&h rise=1 td=0.5n > /dev/null
+meas tran backstop when v(xnol.late)=$&h fall=1 td=25n > /dev/null
+meas tran force_on when v(xnol.forced)=$&h rise=1 td=25n > /dev/null
+let force_release_ns = (force_off - en_rise)*1e9
+let data_release_ns = (data_on - en_rise)*1e9
+let backstop_ns = (backstop - en_fall)*1e9
+let force_ns = (force_on - en_fall)*1e9
+echo "force_release_ns = $&force_release_ns"
+echo "data_release_ns = $&data_release_ns"
+echo "backstop_ns = $&backstop_ns"
+echo "force_ns = $&force_ns"
 
 * bias settled to 1% after EN rise
 meas tran iref_final find v(iref) at=14n > /dev/null

@@ -124,8 +124,8 @@ xpb1n pathb pathin 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
 xpb1p pathb pathin vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 xpb2n pathd pathb 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 xpb2p pathd pathb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xpdac ibias2 en2 trim0 trim1 trim2 trim3 iref2 idac2 irx2 id2c2 vdd 0 dac
-xpnol pathd en2 iref2 idac2 sp2 sn2 vdd 0 nol
+xpdac ibias2 bias_on2 trim0 trim1 trim2 trim3 iref2 idac2 irx2 id2c2 vdd 0 dac
+xpnol pathd en2 iref2 idac2 sp2 sn2 bias_on2 vdd 0 nol
 xpdrvp sp2 pdrive2 vdd 0 drvp
 xpdrvn sn2 ndrive2 vdd 0 drvn
 xpcore pdrive2 ndrive2 sw2 vddpab 0 vdd 0 core

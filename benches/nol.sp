@@ -17,7 +17,7 @@ xi1p db din vddb vddb sg13_lv_pmos w=4u l=0.13u ng=2
 xi2n d db 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 xi2p d db vddb vddb sg13_lv_pmos w=16u l=0.13u ng=8
 
-xnol d en iref idac sp sn vdd 0 nol
+xnol d en iref idac sp sn bias_on vdd 0 nol
 
 * sp and sn loaded by their chains and the top-level wire estimate; the
 * chain outputs carry 20 fF in place of the final drivers

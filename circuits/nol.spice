@@ -1,5 +1,5 @@
 * Non-overlap generator with enable forcing
-.subckt nol d en iref idac sp sn vdd vss
+.subckt nol data en iref idac sp sn bias_on vdd vss
 
 * Each device is written as the fingers the layout will draw, one kit instance
 * a finger with Magic's shared diffusions, because the kit draws its 2 nm
@@ -134,25 +134,26 @@ xn4s tn4 iref vss vss sg13_lv_nmos w=55u l=0.26u ng=11 as=11.2p ad=11.2p ps=64.4
 * Stage 1 nodes are pulled high and sp, sn low, which is the d = 0 state of both
 * paths. Every starved node carries one forcing device and one off dummy of the
 * other type, so stage 1 and stage 4 see the same load.
-xpfa ap en_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ beats the starved pull-down
+xpfa ap bias_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ beats the starved pull-down
 xpda ap vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dummy, matches xpfs
-xpfs sp dis_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds sp low once cp is high
+xpfs sp forced vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds sp low once cp is high
 xpds sp vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dummy, matches xpfa
-xnfa an en_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xpfa
+xnfa an bias_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xpfa
 xnda an vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dummy, matches xnfs
-xnfs sn dis_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xpfs
+xnfs sn forced vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xpfs
 xnds sn vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dummy, matches xnfa
 
 * EN buffer
 xe1n enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on the 1 kohm pin
 xe1p enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xe2n ena enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives the P force gate directly
+xe2n ena enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xe2p ena enb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bias-good delay
 * About 4 ns after EN rises. iref is within 1% only at about 7 ns (dac_nol at
 * tt), but from code 2 up idac settles first, so the early edges only gain
-* non-overlap.
+* non-overlap. After EN falls the same delay keeps the bias on until the last
+* data edge has passed both paths.
 xr1 ena rc1 vss rppd w=0.5u l=48u $ about 24 kohm
 xc1 rc1 vss cap_cmim w=10u l=10u $ about 150 fF
 xd1n rc1b rc1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small, the slow input costs little crowbar
@@ -168,28 +169,83 @@ xg2p goodb endl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xg3n good goodb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xg3p good goodb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* P/N separation delay, about 0.5 ns
+* backstop delay, about 1 ns
 xr2 good rc2 vss rppd w=0.5u l=19u $ about 10 kohm
-xc2 rc2 vss cap_cmim w=5u l=5u $ about 40 fF
+xc2 rc2 vss cap_cmim w=8u l=8u $ about 100 fF
 xl1n rc2b rc2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl1p rc2b rc2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xl2n late rc2b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xl2p late rc2b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* P released by ena and late, forced by ena alone
-xa1n dis_p ena am vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa2n am late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa1p dis_p ena vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa2p dis_p late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa3n en_p dis_p vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xa3p en_p dis_p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* hold = not (good and late), rises with good and falls with late
+xh1n hold good hm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh2n hm late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh1p hold good vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh2p hold late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* N released by good, forced once late has fallen too
-xo1n dis_n good vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xo2n dis_n late vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xo1p om good vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xo2p dis_n late om vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xo3n en_n dis_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xo3p en_n dis_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias on, static forcing off
+* bias_on = ena or endl: on at once when EN rises, off with endl after EN falls
+xs1n forced ena vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2n forced endl vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1p sm ena vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs2p forced endl sm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xs3n bias_on forced vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ also the dac's EN
+xs3p bias_on forced vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* data delay, tapered up to the gate
+xw1n dw1 data vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw1p dw1 data vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xw2n dw2 dw1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xw2p dw2 dw1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xw3n dw3 dw2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xw3p dw3 dw2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xw4n dd dw3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xw4p_1 dd dw3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xw4p_2 dd dw3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
+
+* latch clock
+* open = not (data or dd). The latch closes as data rises, four stages before
+* dd reaches the gate, and opens only once dd has fallen, so the latch output
+* never moves while the gate passes a 1 and no 1 is cut into a runt.
+xk1n open data vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk2n open dd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk1p km data vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xk2p open dd km vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xk3n shut open vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk3p shut open vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* release latch, pass = not hold while open
+xq1p qp hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq2p pass shut qp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq2n pass open qn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq1n qn hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq3n passb pass vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq3p passb pass vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xq4p lp passb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeper
+xq5p pass open lp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq5n pass shut ln vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xq4n ln passb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* data gate, d = dd and pass and late
+* late forces a 1 that has lasted about 1 ns to end, as a normal edge.
+xm1n gb dd m1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm2n m1 pass m2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm3n m2 late vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm1p gb dd vdd vdd sg13_lv_pmos w=3.9u l=0.13u ng=1 as=1.326p ad=1.326p ps=8.48u pd=8.48u
+xm2p gb pass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm3p gb late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* d driver
+xv1n ga gb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xv1p ga gb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xv2n gc ga vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xv2p_1 gc ga vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xv2p_2 gc ga vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xyn_1 d gc vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xyn_2 d gc vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xyp_1 d gc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
+xyp_2 d gc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xyp_3 d gc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u
+xyp_4 d gc vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 .ends
 

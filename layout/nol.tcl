@@ -47,11 +47,11 @@ array set device {
     xp4x {nmos 1 0.13 3 vdd cpb tp4}
     xp4n {nmos 1 0.13 3 sp cp tp4}
     xp5n {nmos 1 0.13 2 cpb cp vss}
-    xpfs {nmos 1 0.13 1 sp dis_p vss}
+    xpfs {nmos 1 0.13 1 sp forced vss}
     xp3p {pmos 4 0.13 4 cp bp vdd}
     xp2p {pmos 2 0.13 2 bp ap vdd}
     xp0p {pmos 2 0.13 2 dp d vdd}
-    xpfa {pmos 2 0.13 1 ap en_p vdd}
+    xpfa {pmos 2 0.13 1 ap bias_on vdd}
     xp1p {pmos 1 0.13 2 ap d vdd}
     xp4p {pmos 1.13 0.13 2 sp cp vdd}
     xp5p {pmos 2 0.13 2 cpb cp vdd}
@@ -69,11 +69,11 @@ array set device {
     xn4x {nmos 1 0.13 3 vdd cnb tn4}
     xn4n {nmos 1 0.13 3 sn cn tn4}
     xn5n {nmos 1 0.13 2 cnb cn vss}
-    xnfs {nmos 1 0.13 1 sn dis_n vss}
+    xnfs {nmos 1 0.13 1 sn forced vss}
     xn3p {pmos 4 0.13 4 cn bn vdd}
     xn2p {pmos 2 0.13 2 bn an vdd}
     xn0p {pmos 2 0.13 2 dn d vdd}
-    xnfa {pmos 2 0.13 1 an en_n vdd}
+    xnfa {pmos 2 0.13 1 an bias_on vdd}
     xn1p {pmos 1.035 0.13 2 an d vdd}
     xn4p {pmos 1 0.13 2 sn cn vdd}
     xn5p {pmos 2 0.13 2 cnb cn vdd}
@@ -81,14 +81,33 @@ array set device {
 
     xe1n {nmos 1 0.13 1 enb en vss}
     xe2n {nmos 1 0.13 1 ena enb vss}
-    xa1n {nmos 1 0.13 1 dis_p ena am}
-    xa2n {nmos 1 0.13 1 am late vss}
-    xa3n {nmos 1 0.13 1 en_p dis_p vss}
     xe1p {pmos 2 0.13 1 enb en vdd}
     xe2p {pmos 2 0.13 1 ena enb vdd}
-    xa1p {pmos 1 0.13 1 dis_p ena vdd}
-    xa2p {pmos 1 0.13 1 dis_p late vdd}
-    xa3p {pmos 2 0.13 1 en_p dis_p vdd}
+
+    xw1n {nmos 1 0.13 1 dw1 data vss}
+    xw2n {nmos 1 0.13 1 dw2 dw1 vss}
+    xw3n {nmos 2 0.13 1 dw3 dw2 vss}
+    xw4n {nmos 4 0.13 1 dd dw3 vss}
+    xk1n {nmos 1 0.13 1 open data vss}
+    xk2n {nmos 1 0.13 1 open dd vss}
+    xk3n {nmos 1 0.13 1 shut open vss}
+    xq1n {nmos 1 0.13 1 qn hold vss}
+    xq2n {nmos 1 0.13 1 pass open qn}
+    xq3n {nmos 1 0.13 1 passb pass vss}
+    xq4n {nmos 1 0.13 1 ln passb vss}
+    xq5n {nmos 1 0.13 1 pass shut ln}
+    xw1p {pmos 2 0.13 1 dw1 data vdd}
+    xw2p {pmos 2 0.13 1 dw2 dw1 vdd}
+    xw3p {pmos 4 0.13 1 dw3 dw2 vdd}
+    xw4p {pmos 4 0.13 2 dd dw3 vdd}
+    xk1p {pmos 2 0.13 1 km data vdd}
+    xk2p {pmos 2 0.13 1 open dd km}
+    xk3p {pmos 2 0.13 1 shut open vdd}
+    xq1p {pmos 1 0.13 1 qp hold vdd}
+    xq2p {pmos 1 0.13 1 pass shut qp}
+    xq3p {pmos 2 0.13 1 passb pass vdd}
+    xq4p {pmos 1 0.13 1 lp passb vdd}
+    xq5p {pmos 1 0.13 1 pass open lp}
 
     xd1n {nmos 0.5 0.13 1 rc1b rc1 vss}
     xd2n {nmos 0.5 0.13 1 endl rc1b vss}
@@ -97,9 +116,17 @@ array set device {
     xg3n {nmos 0.5 0.13 1 good goodb vss}
     xl1n {nmos 0.5 0.13 1 rc2b rc2 vss}
     xl2n {nmos 0.5 0.13 1 late rc2b vss}
-    xo1n {nmos 1 0.13 1 dis_n good vss}
-    xo2n {nmos 1 0.13 1 dis_n late vss}
-    xo3n {nmos 1 0.13 1 en_n dis_n vss}
+    xh1n {nmos 1 0.13 1 hold good hm}
+    xh2n {nmos 1 0.13 1 hm late vss}
+    xs1n {nmos 1 0.13 1 forced ena vss}
+    xs2n {nmos 1 0.13 1 forced endl vss}
+    xs3n {nmos 1 0.13 1 bias_on forced vss}
+    xm3n {nmos 4 0.13 1 m2 late vss}
+    xm2n {nmos 4 0.13 1 m1 pass m2}
+    xm1n {nmos 4 0.13 1 gb dd m1}
+    xv1n {nmos 2 0.13 1 ga gb vss}
+    xv2n {nmos 4 0.13 1 gc ga vss}
+    xyn {nmos 4 0.13 2 dout gc vss}
     xd1p {pmos 1 0.13 1 rc1b rc1 vdd}
     xd2p {pmos 1 0.13 1 endl rc1b vdd}
     xg1p {pmos 1 0.13 1 goodb ena vdd}
@@ -107,9 +134,17 @@ array set device {
     xg3p {pmos 1 0.13 1 good goodb vdd}
     xl1p {pmos 1 0.13 1 rc2b rc2 vdd}
     xl2p {pmos 1 0.13 1 late rc2b vdd}
-    xo1p {pmos 2 0.13 1 om good vdd}
-    xo2p {pmos 2 0.13 1 dis_n late om}
-    xo3p {pmos 2 0.13 1 en_n dis_n vdd}
+    xh1p {pmos 1 0.13 1 hold good vdd}
+    xh2p {pmos 1 0.13 1 hold late vdd}
+    xs1p {pmos 2 0.13 1 sm ena vdd}
+    xs2p {pmos 2 0.13 1 forced endl sm}
+    xs3p {pmos 2 0.13 1 bias_on forced vdd}
+    xm3p {pmos 2 0.13 1 gb late vdd}
+    xm2p {pmos 1 0.13 1 gb pass vdd}
+    xm1p {pmos 3.9 0.13 1 gb dd vdd}
+    xv1p {pmos 4 0.13 1 ga gb vdd}
+    xv2p {pmos 4 0.13 2 gc ga vdd}
+    xyp {pmos 4 0.13 4 dout gc vdd}
 }
 
 # Slots from left to right: P NMOS, N NMOS, P PMOS, N PMOS ("-" for none)
@@ -129,26 +164,36 @@ set slots {
     {xpfs xnfs xpds xnds}
     {xe1n xd1n xe1p xd1p}
     {xe2n xd2n xe2p xd2p}
-    {xa1n xg1n xa1p xg1p}
-    {xa2n xg2n xa2p xg2p}
-    {xa3n xg3n xa3p xg3p}
-    {- xl1n - xl1p}
-    {- xl2n - xl2p}
-    {- xo1n - xo1p}
-    {- xo2n - xo2p}
-    {- xo3n - xo3p}
+    {xw1n xg1n xw1p xg1p}
+    {xw2n xg2n xw2p xg2p}
+    {xw3n xg3n xw3p xg3p}
+    {xw4n xl1n xw4p xl1p}
+    {xk1n xl2n xk1p xl2p}
+    {xk2n xh1n xk2p xh1p}
+    {xk3n xh2n xk3p xh2p}
+    {xq1n xs1n xq1p xs1p}
+    {xq2n xs2n xq2p xs2p}
+    {xq3n xs3n xq3p xs3p}
+    {xq4n xm3n xq4p xm3p}
+    {xq5n xm2n - xm2p}
+    {- xm1n xq5p xm1p}
+    {- xv1n - xv1p}
+    {- xv2n - xv2p}
+    {- xyn - xyp}
 }
 
 # Track of each net, counted from the NMOS tier. Nets of the paths and of the
 # enable logic share tracks where their spans do not overlap.
 array set track {
-    p,tp1 0 p,en 0 p,tp4 1 p,enb 1 p,iref 2 p,idac 3 p,vdd 4 p,am 4
-    p,d 5 p,ena 5 p,dp 6 p,late 6 p,ap 7 p,bp 8 p,cp 9 p,cpb 10 p,sp 11
-    p,dis_p 12 p,en_p 13
-    n,tn1 0 n,rc1 0 n,tn4 1 n,rc1b 1 n,iref 2 n,idac 3 n,vdd 4 n,gm 4
-    n,d 5 n,endl 5 n,dn 6 n,goodb 6 n,an 7 n,good 7 n,bn 8 n,rc2 8
-    n,cn 9 n,rc2b 9 n,cnb 10 n,late 10 n,sn 11 n,ena 11
-    n,dis_n 12 n,om 13 n,en_n 14
+    p,tp1 0 p,en 0 p,dw1 0 p,hold 0 p,tp4 1 p,enb 1 p,dw2 1 p,qn 1
+    p,iref 2 p,dw3 2 p,qp 2 p,idac 3 p,dd 3 p,vdd 4 p,passb 4
+    p,d 5 p,ena 5 p,dp 6 p,data 6 p,ap 7 p,open 7 p,bp 8 p,km 8 p,shut 8
+    p,cp 9 p,pass 9 p,cpb 10 p,ln 10 p,sp 11 p,lp 11 p,forced 12 p,bias_on 13
+    n,tn1 0 n,rc1 0 n,tn4 1 n,rc1b 1 n,late 1 n,ga 1 n,iref 2 n,endl 2 n,gc 2
+    n,idac 3 n,ena 3 n,vdd 4 n,gm 4 n,hm 4 n,m2 4 n,d 5 n,dout 5
+    n,dn 6 n,goodb 6 n,rc2b 6 n,hold 6 n,m1 6 n,an 7 n,good 7 n,bn 8 n,rc2 8
+    n,cn 9 n,cnb 10 n,gb 10 n,sn 11 n,pass 11 n,forced 12 n,sm 13 n,dd 13
+    n,bias_on 14
 }
 
 # Generator geometry
@@ -356,10 +401,10 @@ identify xcdac
 set c1_x [expr {[lindex $slot_left 18] + 5.6}]
 set c1_y -6.8
 set c2_x [expr {[lindex $slot_left 15] + 2.0}]
-set c2_y -4.3
+set c2_y -5.8
 getcell [magic::gencell_makecell sg13g2::cap_cmim w 10 l 10 doports 0] child 0 0 parent $c1_x $c1_y
 identify xc1
-getcell [magic::gencell_makecell sg13g2::cap_cmim w 5 l 5 doports 0] child 0 0 parent $c2_x $c2_y
+getcell [magic::gencell_makecell sg13g2::cap_cmim w 8 l 8 doports 0] child 0 0 parent $c2_x $c2_y
 identify xc2
 
 flatten nol
@@ -400,7 +445,30 @@ riser d [slot_gap 2]
 riser idac [slot_gap 7]
 riser iref [slot_gap 8]
 riser ena [slot_gap 15]
-riser late [slot_gap 18]
+riser hold [slot_gap 22]
+riser forced [slot_gap 24]
+riser bias_on [slot_gap 25]
+riser pass [slot_gap 26]
+riser dd [slot_gap 27]
+
+# The gated d runs from its driver at the right end to stage 1 on Metal5 just
+# above the rail. On a Metal4 track across the paths it loaded the N path's
+# stage 3 and 4 nodes alone and moved the falling edge's non-overlap by 0.3 ps.
+# The driver's routing name dout keeps that track out of the path region.
+set d_y 1.1
+set d_from [slot_gap 2]
+set d_to [slot_gap [lsearch -index 1 $slots xyn]]
+rect metal5 [expr {$d_from - 0.25}] [expr {$d_y - 0.25}] [expr {$d_to + 0.25}] [expr {$d_y + 0.25}]
+foreach x [list $d_from $d_to] {
+    rect metal4 [expr {$x - 0.2}] [expr {$d_y - 0.2}] [expr {$x + 0.2}] [expr {$d_y + 0.2}]
+    rect via3 [expr {$x - 0.1}] [expr {$d_y - 0.1}] [expr {$x + 0.1}] [expr {$d_y + 0.1}]
+    rect via4 [expr {$x - 0.1}] [expr {$d_y - 0.1}] [expr {$x + 0.1}] [expr {$d_y + 0.1}]
+}
+set y [track_y n dout]
+rect metal3 [expr {$d_to - 0.13}] [expr {$y - 0.15}] [expr {$d_to + 0.13}] [expr {$d_y + 0.15}]
+rect via3 [expr {$d_to - 0.1}] [expr {$y - 0.1}] [expr {$d_to + 0.1}] [expr {$y + 0.1}]
+lappend stubs [list dout $d_to [expr {$y - 0.15}] [expr {$d_y + 0.15}]]
+note_span n dout $d_to
 
 # Resistors. Their terminals sit 0.24 um past the body's ends, and the rings
 # are tied to the VSS rail, xr1's directly and xr2's on a Metal1 strip.
@@ -454,7 +522,7 @@ top_plate n idac $cref_x [expr {$cref_x + $plate + 2.6}]
 
 # xc1 and xc2 hang from the rail over the enable logic
 set plate1 5.6
-set plate2 3.1
+set plate2 4.6
 rect metal5 [expr {$c1_x - 1.0}] [expr {$c1_y + $plate1}] [expr {$c1_x + 1.0}] $rail_half
 rail_stack [expr {$c1_x - 1.0}] [expr {$c1_x + 1.0}]
 top_plate n rc1 $c1_x [expr {$c1_x + $plate1 + 2.6}]
@@ -505,14 +573,15 @@ if {$errors} {
 }
 
 # Ports
-label_port d metal4 [lindex $span(p,d) 0] [track_y p d] 1
+label_port data metal4 [lindex $span(p,data) 0] [track_y p data] 1
 label_port en metal4 [lindex $span(p,en) 0] [track_y p en] 2
 label_port iref metal4 [lindex $span(p,iref) 0] [track_y p iref] 3
 label_port idac metal4 [lindex $span(n,idac) 0] [track_y n idac] 4
 label_port sp metal4 [lindex $span(p,sp) 1] [track_y p sp] 5
 label_port sn metal4 [lindex $span(n,sn) 1] [track_y n sn] 6
-label_port vdd metal2 [expr {$rows_right / 2.0}] [expr {($vdd_rail_inner + $vdd_rail_outer) / 2.0}] 7
-label_port vss metal2 [expr {$rows_right / 2.0}] 0 8
+label_port bias_on metal4 [lindex $span(n,bias_on) 1] [track_y n bias_on] 7
+label_port vdd metal2 [expr {$rows_right / 2.0}] [expr {($vdd_rail_inner + $vdd_rail_outer) / 2.0}] 8
+label_port vss metal2 [expr {$rows_right / 2.0}] 0 9
 
 select top cell
 file mkdir [file dirname $output]
