@@ -1,9 +1,12 @@
-* wavbolt enable: PRBS7 throughout, EN up at 5 ns and down at 45 ns, code 8
+* wavbolt enable: PRBS7 throughout, EN up at 2 ns and down at en_fall, code 8
 .include fixture.inc
 .include stimulus/enable.inc
 .param vdd=1.2
 .param trim_code=8
-ven en_source 0 pwl(0 0 4.978n 0 5.022n {vdd} 44.978n {vdd} 45.022n 0)
+* EN falls 20 ps after the rising d edge at 25.43 ns at ff, the worst phase of
+* the EN-phase sweep; the post script prints the phase at each corner.
+.param en_fall=25.45n
+ven en_source 0 pwl(0 0 1.978n 0 2.022n {vdd} {en_fall-22p} {vdd} {en_fall+22p} 0)
 
 .control
 set num_threads=1
@@ -12,7 +15,7 @@ save v(inp) v(inn) v(en) v(xdut.d) i(vvddpa) i(vvsspa)
 save v(sw) v(xdut.xcore.pgate) v(xdut.xcore.ngate) v(xdut.pdrive) v(xdut.ndrive) v(vddpa) v(vsspa) v(vdd)
 * A 0.5 ps step limit: with 1 ps ngspice stalled at an input edge at 9.94 ns
 * (timestep too small on the VSSPA source branch) at ss.
-tran 1p 50n 0 0.5p
+tran 1p 30.5n 0 0.5p
 let vin = v(inp) - v(inn)
 let ven = v(en)
 let vd = v(xdut.d)

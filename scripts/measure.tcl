@@ -659,3 +659,49 @@ proc measure::through_current {supply_in ground_out gate_p gate_n vddpa vsspa th
         }
     }
 }
+
+# Both switches off
+
+# The longest time with both switches off, as {seconds start}: both gates
+# within their threshold of the off level (the P gate near VDDPA, the N gate
+# near VSSPA), the complement of the test in through_current. Only spells
+# that start inside one of the windows count, and a spell still running at
+# the end of the run ends there. Returns {0.0 ""} where no spell starts in
+# a window.
+proc measure::both_off {times gate_p gate_n vddpa vsspa threshold_p threshold_n windows} {
+    set lengths [lsort -unique [lmap list [list $times $gate_p $gate_n $vddpa $vsspa] {llength $list}]]
+    if {[llength $lengths] != 1 || $lengths < 2} {
+        error "measure: the times and gate voltages differ in length or hold under two samples"
+    }
+    if {![llength $windows] || [llength $windows] % 2} {
+        error "measure: windows come in start and stop pairs"
+    }
+    # at or below zero while both switches are off
+    set margin [lmap p $gate_p n $gate_n high $vddpa low $vsspa {
+        expr {max($high - $p - $threshold_p, $n - $low - $threshold_n)}
+    }]
+    set spells {}
+    set start [expr {[lindex $margin 0] < 0 ? [lindex $times 0] : ""}]
+    foreach crossing [crossings $times $margin 0.0] {
+        lassign $crossing at direction
+        if {$direction < 0} {
+            set start $at
+        } elseif {$start ne ""} {
+            lappend spells [list $start $at]
+            set start ""
+        }
+    }
+    if {$start ne ""} {
+        lappend spells [list $start [lindex $times end]]
+    }
+    set longest [list 0.0 ""]
+    foreach spell $spells {
+        lassign $spell from to
+        foreach {window_start window_stop} $windows {
+            if {$from >= $window_start && $from <= $window_stop && $to - $from > [lindex $longest 0]} {
+                set longest [list [expr {$to - $from}] $from]
+            }
+        }
+    }
+    return $longest
+}
