@@ -509,6 +509,61 @@ test through-lengths {currents and gates of different lengths fail} -body {
     measure::through_current {0.01 0.02} {0.01} {0 0} {1.2 1.2} {1.2 1.2} {0 0} 0.4 0.4
 } -returnCodes error -match glob -result {*differ in length*}
 
+# Both switches off
+
+# 1.2 V supplies, thresholds of 0.2 V, times in units of 1. The N gate
+# falls from 0 to 1 and the P gate from 2 to 3, so both are off from 0.8333
+# to 2.1667. The second spell starts at 5.8333 and runs to the end at 6.
+proc off_gates {} {
+    return [list {0 1 2 3 4 5 6} {1.2 1.2 1.2 0 0 1.2 1.2} {1.2 0 0 0 1.2 1.2 0}]
+}
+
+proc both_off {times gate_p gate_n windows} {
+    set count [llength $times]
+    set spell [measure::both_off $times $gate_p $gate_n [lrepeat $count 1.2] [lrepeat $count 0.0] 0.2 0.2 $windows]
+    lmap value $spell {
+        if {$value eq ""} {
+            string cat none
+        } else {
+            format %.4f $value
+        }
+    }
+}
+
+test both-off-known {both gates within 0.2 V of their off level from 0.8333 to 2.1667} -body {
+    lassign [off_gates] times gate_p gate_n
+    both_off $times $gate_p $gate_n {0 6}
+} -result {1.3333 0.8333}
+
+test both-off-windows {a spell counts where it starts, and one at the end of the run ends there} -body {
+    lassign [off_gates] times gate_p gate_n
+    both_off $times $gate_p $gate_n {5 6}
+} -result {0.1667 5.8333}
+
+test both-off-order-a {the longer of two spells, the longer one first} -body {
+    both_off {0 1 2 3 4 5 6 7} {1.2 1.2 1.2 0 0 1.2 1.2 0} {1.2 0 0 0 1.2 1.2 0 0} {0 7}
+} -result {1.3333 0.8333}
+
+test both-off-order-b {the longer of two spells, the longer one last} -body {
+    both_off {0 1 2 3 4 5 6 7} {1.2 1.2 0 0 1.2 1.2 1.2 0} {1.2 0 0 1.2 1.2 0 0 0} {0 7}
+} -result {1.3333 4.8333}
+
+test both-off-none {with one switch on throughout there is no spell} -body {
+    both_off {0 1 2} {1.2 1.2 1.2} {1.2 1.2 1.2} {0 2}
+} -result {0.0000 none}
+
+test both-off-lengths {gates of different lengths fail} -body {
+    measure::both_off {0 1} {1.2 1.2} {0} {1.2 1.2} {0 0} 0.2 0.2 {0 1}
+} -returnCodes error -match glob -result {*differ in length*}
+
+test both-off-windows-odd {windows without a stop fail} -body {
+    measure::both_off {0 1} {1.2 1.2} {0 0} {1.2 1.2} {0 0} 0.2 0.2 {0}
+} -returnCodes error -match glob -result {*start and stop pairs*}
+
+test both-off-garbled {a gate voltage that is no number fails} -body {
+    measure::both_off {0 1} {1.2 abc} {0 0} {1.2 1.2} {0 0} 0.2 0.2 {0 1}
+} -returnCodes error -match glob -result {*non-numeric*}
+
 # Table input
 
 test table-good {a table is read by column} -body {
