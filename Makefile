@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png dac-png nol-png drivers-png crossings
+.PHONY: typ test unit signoff stimulus cw pulse enable en-phase model trim dsm datasheet layout core-png dac-png nol-png drivers-png crossings
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -32,6 +32,12 @@ BACKOFF ?= 6
 dsm: $(EXTRACTED)
 	BACKOFF=$(BACKOFF) signoff sim signoff/wavbolt.toml dsm --corner $(CORNER) --out build/dsm
 	@cat build/dsm/spec/dsm/$(CORNER)/command.log
+
+# EN falling 0 to 60 ps after a rising d edge at ff and ss_cold, codes 8
+# and 15, outside CI
+en-phase: $(EXTRACTED)
+	signoff sim signoff/wavbolt.toml en_phase --corner ff,ss_cold -j 2 --out build/en-phase
+	@cat build/en-phase/spec/en_phase/ff/command.log build/en-phase/spec/en_phase/ss_cold/command.log
 
 stimulus:
 	tclsh scripts/stimulus.tcl

@@ -3,9 +3,10 @@
 .include stimulus/enable.inc
 .param vdd=1.2
 .param trim_code=8
-* EN falls 20 ps after the rising d edge at 25.43 ns at ff, the worst phase of
-* the EN-phase sweep; the post script prints the phase at each corner.
-.param en_fall=25.45n
+* EN falls at the pin 60 ps after the rising d edge at 25.052 ns at ff, the
+* worst phase of the EN-phase sweep (43 ps at ss_cold, where d rises 17 ps
+* later). The post script prints the phase at each corner.
+.param en_fall=25.105n
 ven en_source 0 pwl(0 0 1.978n 0 2.022n {vdd} {en_fall-22p} {vdd} {en_fall+22p} 0)
 
 .control

@@ -193,6 +193,8 @@ xs3n bias_on forced vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xs3p bias_on forced vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * data delay, tapered up to the gate
+* The data gate and its driver add about 320 ps at tt and 510 ps at ss_cold
+* to both paths alike, with rising and falling d within 2.2 ps of each other.
 xw1n dw1 data vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw1p dw1 data vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xw2n dw2 dw1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -231,11 +233,13 @@ xq4n ln passb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 xm1n gb dd m1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm2n m1 pass m2 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm3n m2 late vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm1p gb dd vdd vdd sg13_lv_pmos w=3.9u l=0.13u ng=1 as=1.326p ad=1.326p ps=8.48u pd=8.48u
+xm1p gb dd vdd vdd sg13_lv_pmos w=3.9u l=0.13u ng=1 as=1.326p ad=1.326p ps=8.48u pd=8.48u $ sets the gate's rise against fall, 6 ps a 0.5 um
 xm2p gb pass vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm3p gb late vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * d driver
+* The output stage is the nol block bench's 8u/16u d driver, so stage 1 sees
+* the edges it was trimmed with (20 to 80% in 30 and 28 ps at tt).
 xv1n ga gb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xv1p ga gb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xv2n gc ga vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
