@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png dac-png nol-png drivers-png crossings yield
+.PHONY: typ test unit signoff stimulus cw pulse enable en-phase model trim dsm datasheet layout core-png dac-png nol-png drivers-png crossings yield
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -39,6 +39,12 @@ YIELD_JOBS ?= 8
 yield: layout
 	signoff sim signoff/wavbolt.toml cw --corner tt,ss,ss_cold,ff --samples 32 -j $(YIELD_JOBS) --out build/yield
 	tclsh scripts/yield.tcl build/yield 32 | tee build/yield/yield.txt
+
+# EN falling 0 to 60 ps after a rising d edge at ff and ss_cold, codes 8
+# and 15, outside CI
+en-phase: $(EXTRACTED)
+	signoff sim signoff/wavbolt.toml en_phase --corner ff,ss_cold -j 2 --out build/en-phase
+	@cat build/en-phase/spec/en_phase/ff/command.log build/en-phase/spec/en_phase/ss_cold/command.log
 
 stimulus:
 	tclsh scripts/stimulus.tcl
