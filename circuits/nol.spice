@@ -42,10 +42,11 @@ xcdac idac vss cap_cmim w=20u l=20u $ same as iref, so both settle alike
 * from a fixed bench current), while a plain or switch-limited delay shrinks
 * with it, so about 40% of the trimmed non-overlap is kept as plain delay on
 * the turn-on side. It comes from the narrow 0.8u switches of the iref
-* stages, which are as switch-limited at 832 uA as the idac stages are at
+* stages, which are as switch-limited at 0.9 mA as the idac stages are at
 * the trimmed codes, so both edges also drift alike with temperature. The
-* turn-on pull-ups (2.38u in P stage 4, 2.16u in N stage 1) and the 65u
-* iref starving devices then centre the trimmed value.
+* turn-on pull-ups (2.38u in P stage 4, 2.16u in N stage 1) and the iref
+* starving devices then centre the trimmed value. The P one is a finger
+* wider than the N one, which balances the P and N turn-on paths at ff.
 
 * P path, stage 1 starved from iref
 xp0n_1 dp d vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ steering inverter
@@ -60,7 +61,7 @@ xp1n_3 ap d tp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.272p ps=1.18
 xp1x_1 vdd dp tp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.152p ps=2.28u pd=1.18u $ same as the switch, so the tail stays put
 xp1x_2 vdd dp tp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.152p ps=1.18u pd=1.18u
 xp1x_3 vdd dp tp1 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.272p ps=1.18u pd=2.28u
-xp1s tp1 iref vss vss sg13_lv_nmos w=65u l=0.26u ng=13 as=13.3p ad=13.3p ps=76.2u pd=76.2u $ 832 uA at iref
+xp1s tp1 iref vss vss sg13_lv_nmos w=70u l=0.26u ng=14 as=14.3p ad=14.3p ps=82.1u pd=82.1u $ 896 uA at iref
 
 * P path, reader and plain stage
 xp2n_1 bp ap vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.19p ps=2.68u pd=1.38u $ reader cell
@@ -129,7 +130,7 @@ xn4n_3 sn cn tn4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.272p ps=1.1
 xn4x_1 vdd cnb tn4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.152p ps=2.28u pd=1.18u
 xn4x_2 vdd cnb tn4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.152p ps=1.18u pd=1.18u
 xn4x_3 vdd cnb tn4 vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.152p ad=0.272p ps=1.18u pd=2.28u
-xn4s tn4 iref vss vss sg13_lv_nmos w=65u l=0.26u ng=13 as=13.3p ad=13.3p ps=76.2u pd=76.2u $ same as P stage 1
+xn4s tn4 iref vss vss sg13_lv_nmos w=65u l=0.26u ng=13 as=13.3p ad=13.3p ps=76.2u pd=76.2u $ 832 uA at iref
 
 * forcing
 * Stage 1 nodes are pulled high and sp, sn low, which is the d = 0 state of both

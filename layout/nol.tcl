@@ -41,7 +41,7 @@ array set device {
     xpda {nmos 1 0.13 1 ap vss vss}
     xp1n {nmos 0.8 0.13 3 ap d tp1}
     xp1x {nmos 0.8 0.13 3 vdd dp tp1}
-    xp1s {nmos 5 0.26 13 tp1 iref vss}
+    xp1s {nmos 5 0.26 14 tp1 iref vss}
     xdref {nmos 5 0.26 1 iref iref vss}
     xp4s {nmos 5 0.26 12 tp4 idac vss}
     xp4x {nmos 1 0.13 3 vdd cpb tp4}
