@@ -14,7 +14,8 @@ ibias ibias 0 10u
 rbias ibias 0 1meg
 
 * EN low until 0.5 ns, high until 25 ns. The bias lines take about 7 ns to
-* settle after EN rises, so the first measured word starts at 10.25 ns.
+* settle after EN rises, so the first measured word starts at 10.25 ns. The
+* run ends 5 ns after EN falls, once the static forcing is on.
 ven enpin 0 pwl(0 0 0.5n 0 0.55n {vdd} 25n {vdd} 25.05n 0)
 ren enpin en 1k
 
@@ -72,10 +73,10 @@ xfnp vddb tn vddb vddb sg13_lv_pmos w=120u l=0.13u ng=24
 
 .control
 set num_threads=1
-save v(half) v(d) v(sp) v(sn) v(rp) v(rn) v(qp) v(qn) v(iref) v(xnol.ap) v(xnol.an)
+save v(half) v(d) v(xnol.d) v(sp) v(sn) v(rp) v(rn) v(qp) v(qn) v(iref) v(xnol.ap) v(xnol.an)
 + v(xnol.cp) v(xnol.cn)
 + v(xnol.forced) v(xnol.pass) v(xnol.late) i(vdac) i(vnol)
-tran 1p 28n
+tran 1p 30n
 
 * meas prints its own lines; they go to /dev/null so that only the figures below are read
 
@@ -84,21 +85,28 @@ let vsupply = 2*h
 let tbit = 277.78e-12
 let h90 = 1.8*h
 
+* The path figures are taken from stage 1's input, the gated d inside nol,
+* whose data gate lags the bench's d by about 320 ps at tt. Every window
+* below moves by that lag.
+meas tran d_first when v(d)=$&h rise=1 td=10n > /dev/null
+meas tran gated_first when v(xnol.d)=$&h rise=1 td=$&d_first > /dev/null
+let lag = gated_first - d_first
+
 * non-overlap and isolated pulses, word k holds code 0, 8, 15
 * Widths are taken after the 8u/16u stages, where the slow reads of both paths have
 * passed the same kind of stage.
 let k = 2
 foreach code 0 8 15
   let w = 0.25e-9 + 5.00004e-9*k
-  let a1 = w + 3*tbit - 60e-12
-  let a2 = w + 4*tbit - 60e-12
-  let a3 = w + 8*tbit - 60e-12
-  let a4 = w + 9*tbit - 60e-12
+  let a1 = w + 3*tbit - 60e-12 + lag
+  let a2 = w + 4*tbit - 60e-12 + lag
+  let a3 = w + 8*tbit - 60e-12 + lag
+  let a4 = w + 9*tbit - 60e-12 + lag
 
-  meas tran d_r1 when v(d)=$&h rise=1 td=$&a1 > /dev/null
-  meas tran d_f1 when v(d)=$&h fall=1 td=$&a2 > /dev/null
-  meas tran d_f0 when v(d)=$&h fall=1 td=$&a3 > /dev/null
-  meas tran d_r0 when v(d)=$&h rise=1 td=$&a4 > /dev/null
+  meas tran d_r1 when v(xnol.d)=$&h rise=1 td=$&a1 > /dev/null
+  meas tran d_f1 when v(xnol.d)=$&h fall=1 td=$&a2 > /dev/null
+  meas tran d_f0 when v(xnol.d)=$&h fall=1 td=$&a3 > /dev/null
+  meas tran d_r0 when v(xnol.d)=$&h rise=1 td=$&a4 > /dev/null
   meas tran p_on1 when v(rp)=$&h fall=1 td=$&a1 > /dev/null
   meas tran n_off1 when v(rn)=$&h fall=1 td=$&a1 > /dev/null
   meas tran p_off1 when v(rp)=$&h rise=1 td=$&a2 > /dev/null
@@ -119,8 +127,8 @@ foreach code 0 8 15
 
   * Level of each starved node as its input starts the opposite edge; near 0 V
   * means the starved ramp reached its rail within the isolated bit.
-  meas tran ap_floor find v(xnol.ap) when v(d)=$&h90 fall=1 td=$&a2 > /dev/null
-  meas tran an_floor find v(xnol.an) when v(d)=$&h90 fall=1 td=$&a2 > /dev/null
+  meas tran ap_floor find v(xnol.ap) when v(xnol.d)=$&h90 fall=1 td=$&a2 > /dev/null
+  meas tran an_floor find v(xnol.an) when v(xnol.d)=$&h90 fall=1 td=$&a2 > /dev/null
   meas tran sp_floor find v(sp) when v(xnol.cp)=$&h90 fall=1 td=$&a4 > /dev/null
   meas tran sn_floor find v(sn) when v(xnol.cn)=$&h90 fall=1 td=$&a4 > /dev/null
   echo "ap_floor_v_code$code = $&ap_floor"
@@ -131,17 +139,17 @@ foreach code 0 8 15
 end
 
 * starved stage 1 of the P path at I_ref
-let a1 = 0.25e-9 + 2*5.00004e-9 + 3*tbit - 60e-12
-meas tran d_r1 when v(d)=$&h rise=1 td=$&a1 > /dev/null
+let a1 = 0.25e-9 + 2*5.00004e-9 + 3*tbit - 60e-12 + lag
+meas tran d_r1 when v(xnol.d)=$&h rise=1 td=$&a1 > /dev/null
 meas tran ap_fall when v(xnol.ap)=$&h fall=1 td=$&a1 > /dev/null
 let starved = (ap_fall - d_r1)*1e12
 echo "starved_delay_ps = $&starved"
 
 * d to sp and sn, turn-on edges at code 8
-let a1 = 0.25e-9 + 3*5.00004e-9 + 3*tbit - 60e-12
+let a1 = 0.25e-9 + 3*5.00004e-9 + 3*tbit - 60e-12 + lag
 let a2 = a1 + tbit
-meas tran d_r1 when v(d)=$&h rise=1 td=$&a1 > /dev/null
-meas tran d_f1 when v(d)=$&h fall=1 td=$&a2 > /dev/null
+meas tran d_r1 when v(xnol.d)=$&h rise=1 td=$&a1 > /dev/null
+meas tran d_f1 when v(xnol.d)=$&h fall=1 td=$&a2 > /dev/null
 meas tran sp_r1 when v(sp)=$&h rise=1 td=$&a1 > /dev/null
 meas tran sn_f1 when v(sn)=$&h fall=1 td=$&a2 > /dev/null
 let delay_p = (sp_r1 - d_r1)*1e12
