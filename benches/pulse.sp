@@ -17,7 +17,9 @@ set wr_singlescale
 foreach code 0 15
   alterparam trim_code=$code
   reset
-  tran 1p 17.2n
+  * The isolated low bit leaves the input at 15.72 ns and SW up to 1.4 ns
+  * later at ss, so the run goes on to 17.8 ns.
+  tran 1p 17.8n
   * The crossings are cleared first so that a measure which finds nothing
   * leaves no old value behind and the widths below fail instead.
   unlet high_start high_end low_start low_end
