@@ -15,6 +15,13 @@ bench::require_env cw {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SI
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
+# VDDPA follows VDD unless the run sets vddpa (the supply rating sweeps them
+# apart). The trim search runs both at 1.2 V.
+set vddpa $vdd
+if {[info exists env(SIGNOFF_VDDPA)]} {
+    set vddpa $env(SIGNOFF_VDDPA)
+}
+
 # Schedule
 
 set bit_time $stimulus::bit_time
@@ -76,10 +83,10 @@ set deck "* wavbolt cw bench
 .include $env(SIGNOFF_NETLIST)
 [bench::macro_top $root]
 .include [file join $root circuits resonator.spice]
-.param sweep=1 chosen0=0 chosen1=0 chosen2=0 chosen3=0
+.param sweep=1 chosen0=0 chosen1=0 chosen2=0 chosen3=0 vddpa=$trim_vdd
 
 vvdd vdd 0 {vdd}
-vvddpa vddpa 0 {vdd}
+vvddpa vddpa 0 {vddpa}
 iibias ibias 0 10u
 ribias ibias 0 1meg
 venable enable_source 0 {vdd}
@@ -115,7 +122,7 @@ set saves "save v(out) i(vvdd) i(vvddpa) v(xdut.xcore.pgate) v(xdut.xcore.ngate)
 # Both runs also keep the core nets for the device stress. VSSPA and VSS
 # are ground in this bench.
 lassign [bench::stress_probes] stress_columns stress_saves stress_vectors
-bench::send [list "alterparam vdd=$trim_vdd" reset "option temp=$trim_temp" $saves "save $stress_saves" \
+bench::send [list "alterparam vdd=$trim_vdd" "alterparam vddpa=$trim_vdd" reset "option temp=$trim_temp" $saves "save $stress_saves" \
     "tran 1p [format %.6e [expr {$sweep_stop + 20e-12}]] 0 $max_step" {*}$vectors {*}$stress_vectors \
     "wrdata [file join $folder sweep.dat] vout ivdd ivddpa gate_p gate_n $stress_columns"] "@@sweep-done"
 
@@ -175,7 +182,7 @@ set commands [list "alterparam sweep=0"]
 for {set bit 0} {$bit < 4} {incr bit} {
     lappend commands "alterparam chosen$bit=[code_bit $chosen $bit]"
 }
-lappend commands "alterparam vdd=$vdd" reset "option temp=$env(SIGNOFF_TEMP)" $saves "save $stress_saves" \
+lappend commands "alterparam vdd=$vdd" "alterparam vddpa=$vddpa" reset "option temp=$env(SIGNOFF_TEMP)" $saves "save $stress_saves" \
     "tran 1p [format %.6e [expr {$corner_stop + 20e-12}]] 0 $max_step" {*}$vectors {*}$stress_vectors \
     "wrdata [file join $folder corner.dat] vout ivdd ivddpa gate_p gate_n $stress_columns"
 bench::send $commands "@@corner-done"
@@ -188,7 +195,7 @@ set start [expr {$corner_switch - 2 * $period}]
 set stop $corner_switch
 set fundamental [lindex [measure::dft $time $vout 900e6 $start $stop] 0]
 set third [lindex [measure::dft $time $vout 2.7e9 $start $stop] 0]
-set final_stage [expr {$vdd * [measure::mean $time $ivddpa $start $stop]}]
+set final_stage [expr {$vddpa * [measure::mean $time $ivddpa $start $stop]}]
 set drivers [expr {$vdd * [measure::mean $time $ivdd $start $stop]}]
 set power [expr {$fundamental * $fundamental / 100.0}]
 lassign [measure::nonoverlap $time $gate_p $gate_n $half $start $stop] rise fall

@@ -4,8 +4,10 @@
 .include ../circuits/resonator.spice
 
 * supplies
+* VDDPA follows vdd unless a run sets vddpa (the supply rating sweeps them apart)
+.param vddpa={vdd}
 vvdd vdd 0 {vdd}
-vvddpa vddpa 0 {vdd}
+vvddpa vddpa 0 {vddpa}
 vvsspa vsspa 0 0
 
 * 10 uA drawn out of IBIAS, with 1 Mohm across the source
