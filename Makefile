@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png dac-png nol-png drivers-png crossings
+.PHONY: typ test unit signoff stimulus cw pulse enable model trim dsm datasheet layout core-png dac-png nol-png drivers-png crossings rating
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -95,6 +95,23 @@ crossings: core
 		--corner $(CROSSINGS) -j 3 --out build/crossings
 	tclsh scripts/crossings.tcl build/crossings > build/crossings/tables.rst
 	cat build/crossings/tables.rst
+
+# Supply rating outside CI: the largest supply at which every device stress
+# row holds at the ff process and -40 C. The switching benches run with VDD
+# and VDDPA together, then each supply moved with the other at 1.32 V.
+# A missed stress row makes signoff sim exit non-zero, which is expected
+# here, so only the table's own reading of the logs can fail the target.
+RATING_BENCHES := typ pulse cw enable
+RATING_SUPPLY ?= 1.22,1.24,1.26,1.28,1.30,1.32
+RATING_APART ?= 1.20,1.26
+RATING_SIM := signoff sim signoff/wavbolt.toml $(RATING_BENCHES) --corner ff -j 2
+rating: layout
+	rm -rf build/rating
+	-$(RATING_SIM) --at vdd=$(RATING_SUPPLY) --out build/rating/both
+	-$(RATING_SIM) --at vdd=1.32 --at vddpa=$(RATING_APART) --out build/rating/vddpa
+	-$(RATING_SIM) --at vdd=$(RATING_APART) --at vddpa=1.32 --out build/rating/vdd
+	tclsh scripts/rating.tcl 1.6 1.32 build/rating $(RATING_BENCHES) > build/rating/table.md
+	@cat build/rating/table.md
 
 unit:
 	tclsh tests/all.tcl

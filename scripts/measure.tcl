@@ -659,3 +659,82 @@ proc measure::through_current {supply_in ground_out gate_p gate_n vddpa vsspa th
         }
     }
 }
+
+# Supply rating
+
+# The stress figures of a run log, as {volts device} for each stress_v line
+# with the device named on the line after it
+proc measure::logged_stress {path} {
+    set found {}
+    set volts ""
+    set number 0
+    foreach line [split [read_text $path] \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^stress_v = (\S+)$} $line -> value]} {
+            # string is double takes nan and inf, which no run may print
+            if {![regexp {^[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $value]} {
+                error "measure: $path line $number: stress_v = '$value' is not a voltage"
+            }
+            if {$volts ne ""} {
+                error "measure: $path line $number: stress_v with no device line before it"
+            }
+            set volts $value
+        } elseif {[regexp {^stress of (\S+):} $line -> device]} {
+            if {$volts eq ""} {
+                error "measure: $path line $number: device line with no stress_v before it"
+            }
+            lappend found [list $volts $device]
+            set volts ""
+        }
+    }
+    if {$volts ne ""} {
+        error "measure: $path ends after a stress_v with no device line"
+    }
+    if {![llength $found]} {
+        error "measure: $path holds no stress figure"
+    }
+    return $found
+}
+
+# The largest stress of a run log, as {volts device}, the first where they tie
+proc measure::worst_logged_stress {path} {
+    set worst ""
+    foreach entry [logged_stress $path] {
+        if {$worst eq "" || [lindex $entry 0] > [lindex $worst 0]} {
+            set worst $entry
+        }
+    }
+    return $worst
+}
+
+# The supplies of a signoff sim run folder named CORNER_vdd_V or
+# CORNER_vdd_V_vddpa_W, as {vdd vddpa}; VDDPA follows VDD where not named
+proc measure::run_supplies {name} {
+    if {![regexp {^\w+?_vdd_([0-9.]+)(?:_vddpa_([0-9.]+))?$} $name -> vdd vddpa]
+            || ![string is double -strict $vdd]
+            || ($vddpa ne "" && ![string is double -strict $vddpa])} {
+        error "measure: run folder $name names no supply"
+    }
+    if {$vddpa eq ""} {
+        set vddpa $vdd
+    }
+    return [list [expr {double($vdd)}] [expr {double($vddpa)}]]
+}
+
+# The largest supply up to which every point holds, from a list of
+# {supply worst} pairs; "" where the lowest supply already fails
+proc measure::largest_held {points limit} {
+    if {![llength $points]} {
+        error "measure: no supply points"
+    }
+    set held ""
+    foreach point [lsort -real -index 0 $points] {
+        lassign $point supply worst
+        if {$worst > $limit} {
+            break
+        }
+        set held $supply
+    }
+    return $held
+}

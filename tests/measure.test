@@ -554,4 +554,74 @@ test figures-garbled {a figure that is no number fails} -body {
     measure::read_figures [file join $cases figures_garbled.txt]
 } -returnCodes error -match glob -result {*nol_ps = 'abc' is not a number}
 
+# Supply rating
+
+test logged-stress {each stress_v is paired with its device, other figures passed over} -body {
+    measure::logged_stress [file join $cases stress_log.txt]
+} -result {{1.377 xpdn} {1.637 xsn} {1.599 xsp}}
+
+test worst-logged-stress {the largest stress of a log, with its device} -body {
+    measure::worst_logged_stress [file join $cases stress_log.txt]
+} -result {1.637 xsn}
+
+test logged-stress-missing {a missing run log fails} -body {
+    measure::worst_logged_stress [file join $cases absent.log]
+} -returnCodes error -match glob -result {measure: no such file*}
+
+test logged-stress-none {a log with no stress figure fails} -body {
+    measure::worst_logged_stress [file join $cases figures.txt]
+} -returnCodes error -match glob -result {*holds no stress figure}
+
+test logged-stress-garbled {a stress that is no number fails} -body {
+    measure::worst_logged_stress [file join $cases stress_log_garbled.txt]
+} -returnCodes error -match glob -result {*line 3: stress_v = 'nan' is not a voltage}
+
+test logged-stress-unpaired {two stress figures without a device line between them fail} -body {
+    measure::worst_logged_stress [file join $cases stress_log_unpaired.txt]
+} -returnCodes error -match glob -result {*line 2: stress_v with no device line before it}
+
+test logged-stress-cut {a log cut after a stress figure fails} -body {
+    measure::worst_logged_stress [file join $cases stress_log_cut.txt]
+} -returnCodes error -match glob -result {*ends after a stress_v*}
+
+test run-supplies-tied {a run folder with vdd alone sets both supplies} -body {
+    measure::run_supplies ff_vdd_1.26
+} -result {1.26 1.26}
+
+test run-supplies-apart {a run folder with both supplies} -body {
+    measure::run_supplies ff_vdd_1.32_vddpa_1.2
+} -result {1.32 1.2}
+
+test run-supplies-same {the same supply written two ways gives one point} -body {
+    expr {[measure::run_supplies ff_vdd_1.20] eq [measure::run_supplies ff_vdd_1.2_vddpa_1.200]}
+} -result 1
+
+test run-supplies-none {a run folder without a supply fails} -body {
+    measure::run_supplies ff
+} -returnCodes error -match glob -result {*run folder ff names no supply}
+
+test run-supplies-garbled {a run folder with a supply that is no number fails} -body {
+    measure::run_supplies ff_vdd_1.2.6
+} -returnCodes error -match glob -result {*names no supply}
+
+test largest-held {the last supply before the first miss, in supply order} -body {
+    measure::largest_held {{1.30 1.61} {1.26 1.57} {1.28 1.59} {1.32 1.64}} 1.6
+} -result 1.28
+
+test largest-held-gap {a point that holds above a miss does not count} -body {
+    measure::largest_held {{1.26 1.57} {1.28 1.62} {1.30 1.59}} 1.6
+} -result 1.26
+
+test largest-held-at-limit {a figure equal to the limit holds} -body {
+    measure::largest_held {{1.26 1.57} {1.28 1.6}} 1.6
+} -result 1.28
+
+test largest-held-none {where the lowest supply misses, no supply holds} -body {
+    measure::largest_held {{1.26 1.65} {1.28 1.66}} 1.6
+} -result {}
+
+test largest-held-empty {no points fail} -body {
+    measure::largest_held {} 1.6
+} -returnCodes error -match glob -result {*no supply points}
+
 cleanupTests
