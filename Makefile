@@ -99,12 +99,13 @@ crossings: core
 # Supply rating outside CI: the largest supply at which every device stress
 # row holds at the ff process and -40 C. The switching benches run with VDD
 # and VDDPA together, then each supply moved with the other at 1.32 V.
-# A missed stress row makes signoff sim exit non-zero, which is expected
-# here, so only the table's own reading of the logs can fail the target.
+# The nominal part alone: cw would otherwise run its 8 mismatch samples. A
+# missed stress row makes signoff sim exit non-zero, which is expected here,
+# so only the table's own reading of the logs can fail the target.
 RATING_BENCHES := typ pulse cw enable
-RATING_SUPPLY ?= 1.22,1.24,1.26,1.28,1.30,1.32
+RATING_SUPPLY ?= 1.14,1.18,1.22,1.24,1.26,1.28,1.30,1.32
 RATING_APART ?= 1.20,1.26
-RATING_SIM := signoff sim signoff/wavbolt.toml $(RATING_BENCHES) --corner ff -j 2
+RATING_SIM := signoff sim signoff/wavbolt.toml $(RATING_BENCHES) --corner ff --samples 0 -j 2
 rating: layout
 	rm -rf build/rating
 	-$(RATING_SIM) --at vdd=$(RATING_SUPPLY) --out build/rating/both

@@ -11,9 +11,10 @@ if {![string is double -strict $limit] || ![string is double -strict $fixed] || 
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-# Worst stress of every run, keyed by bench and supply pair. Every sweep
-# folder under FOLDER holds one signoff sim output; deck benches print
+# Worst stress of every run, keyed by bench and supply pair. Every folder
+# under FOLDER holds the output of one signoff sim; deck benches print
 # their stress from the post script, command benches in their own log.
+# Every bench must have run at every supply pair found.
 set worst [dict create]
 set points {}
 if {[catch {
@@ -22,11 +23,10 @@ if {[catch {
         error "rating: no runs under $folder"
     }
     foreach sweep $sweeps {
+        set count 0
         foreach bench $benches {
             set runs [glob -nocomplain -directory [file join $sweep spec $bench] -type d *]
-            if {![llength $runs]} {
-                error "rating: no $bench runs under $sweep"
-            }
+            incr count [llength $runs]
             foreach run $runs {
                 set supplies [measure::run_supplies [file tail $run]]
                 set log [file join $run post.log]
@@ -36,6 +36,9 @@ if {[catch {
                 dict set worst $bench $supplies [measure::worst_logged_stress $log]
                 lappend points $supplies
             }
+        }
+        if {!$count} {
+            error "rating: no runs of [join $benches {, }] under $sweep"
         }
     }
     set points [lsort -unique $points]
