@@ -735,6 +735,78 @@ Switch node beyond the rails at ff
    drain-source of a switch, and every figure at tt, ss and ss_cold was
    1.596 V or less. The four missed rows stay open at ff with this cause.
 
+Switch node beyond the rails at ff: the term found, attempts 6 to 8
+   Cause, measured on copies of the pulse and enable benches at ff with 0 V
+   ammeters at the switch drains and the coil current saved (a copy on
+   the plain extracted core reproduced the bench to the mV). A ramp on the
+   core alone with both switches off gives 0.60 to 0.67 pF at SW. Each
+   turn-off alone, into a floating SW with no coil, moves SW by 0.18 pC
+   (P, to 1.591 V) and 0.08 pC (N, to -0.137 V). On the pulse bench's
+   worst edge (code 15, falling SW at 16.156 ns after a 6.7 ns high run)
+   SW climbs from 1.32 to 1.637 V, 0.216 pC, while the coil carries 0 to
+   0.38 mA (about 1 mV of it) and 0.59 pC flows back into VDDPA through the
+   P channel as its gate rises: the gate charge alone, P's turn-off and
+   0.036 pC of the N gate rising before N conducts. On PRBS7 (enable
+   bench, code 8) the worst edges also carry an opposing coil current of
+   4.4 to 4.7 mA, which adds 0.10 to 0.15 pC in the dead time, and SW
+   sits at a drain junction's clamp (-0.444 V). Attempts, each on a copy
+   at ff (stress on typ, pulse and cw in V; output power and efficiency at
+   ff and ss from the cw bench):
+
+   =======================================  ===================  ==============  ==============
+   change                                   typ / pulse / cw     pout ff / ss    eff. ff / ss
+   =======================================  ===================  ==============  ==============
+   none (drawn path of Attempt 5)           1.604/1.637/1.608    7.22 / 5.08     72.4 / 73.2
+   6a: cap_cmim 14.1u (about 0.3 pF) at SW  1.546/1.574/1.550    7.22 / 5.08     68.1 / 68.4
+   6b: cap_cmim 20u (about 0.6 pF) at SW    1.507/1.533/1.511    7.21 / 5.07     64.4 / 64.2
+   7: P and N turn-off drivers 200u, 25u    1.587/1.612/1.576    7.21 / 5.08     72.6 / 70.6
+   8: P switch 400u (520u)                  1.591/1.630/1.600    7.16 / 4.95     73.1 / 73.1
+   =======================================  ===================  ==============  ==============
+
+   6b left the enable bench at 1.608 V in steady switching and 1.714 V
+   after EN fell (old EN order), and costs about 1.4 points of efficiency
+   a 0.1 pF, so the tt stretch row (70%) would be lost. 7 gains 25 to 49
+   mV, mostly from less dead time, and pushes the ss rising edge into
+   overlap (-31.5 ps). 8 gains 7 mV, because C_SW shrinks with P's charge.
+   Fix: none kept. The capacitance is the only lever that moves every
+   steady figure, and none reaches the PRBS7 figure. What is left is given
+   as a rating (make rating, the datasheet).
+
+EN edges leaving both switches off
+   Cause: when EN fell, P was forced off at once and N about 250 ps later,
+   so the coil took SW to -0.445 V (1.764 V across P at ff).
+   Fix: EN now reaches the data at nol's input through a release latch
+   that is transparent only while the data is low, with a backstop 1 ns
+   after EN that ends a long 1 as a normal edge; the static forcing and
+   the dac's outputs (bias_on, nol's new output) go off only after the
+   backstop, and come on at once when EN rises, with the data held at 0
+   until the bias-good delay. The data gate and its driver add about
+   320 ps at tt and 510 ps at ss_cold to both paths alike, which puts the
+   latency at ss at 1.36 ns within the 1.5 ns window (typ bench). The
+   EN-phase sweep (make en-phase) and the enable bench at its worst phase
+   show the longest both-off time over the EN edges at the normal dead time
+   (2.8 ps against 2.7 ps at ff). The gate's pull-up width sets its rise
+   against its fall and so the P-against-N turn-on skew; 3.4u in place of
+   3.9u moved it by -7 ps at tt and -11 ps at ss, and 3.9u was kept.
+
+Trim steps outlast the search's settling time
+   Cause: measured on the dac_nol bench at ss_cold and on scratch decks of
+   the dac and nol with each code held 4 or 8 data words. Turning a bit
+   mirror on or off kicks IBIAS by 2 to 25 mV, which recovers with C/gm of
+   the IBIAS node (420 fF / 96.8 uS, 4.3 ns at ss_cold, about 4.7 ns at tt
+   and at the ss trim point), and idac starts to move only about 0.85 ns
+   after the TRIM pin edge, because the 0.5u / 1u pin inverters drive the
+   5u to 50u switch gates. One-code steps leave idac up to 18% off and the
+   ratio up to 20% off in the window that the cw bench measures (2.2 to
+   4.4 ns after the step); with IBIAS held by an ideal source, iref
+   settles in 3.4 to 5.0 ns. The data input held still changes this by
+   under 0.5%. The cw sweep reads each code's non-overlap about 1.2 ps
+   under its steady value, and the points after the 7 to 8 and 11 to 12
+   steps read high in efficiency. The dac_nol bench's code-8 word is also
+   taken 0.8 to 2.4 ns after its code step, before idac has moved.
+   Fix: none yet. The levers are steered bit currents, larger TRIM pin
+   buffers and more settling time per code in the sweep.
+
 Enable peak current set by normal switching
    Cause: charging the 0.58 pF switch node through the PMOS switch draws 44
    to 49 mA from VDDPA at tt on every rising SW edge, so the VDDPA peak over
@@ -1083,11 +1155,24 @@ nol's turn-on skew row missed on its schematic
 dac ratio at code 8 low at ss
    Cause: idac over iref at code 8 reads 5.68% under 170/32 at ss, 4.41%
    at ss_cold, 2.51% at tt and 1.78% at ff, on the schematic and on the
-   extraction alike (dac bench, a DC figure). The trim branch carries 340
-   uA through its bit and EN switches against 64 uA in the reference, so
-   its mirror drains sit lower. At the 1/I law of the non-overlap, 5% of
-   ratio moves the untrimmed code 8 by about 0.3 ps.
-   Fix: none yet. The row stays open with its figures.
+   extraction alike (dac bench, a DC figure). An operating point at code 8
+   showed why. Every series switch runs in triode, not saturated, so each
+   mirror drain follows its output, and nol's two equal input diodes hold
+   idac 0.18 to 0.24 V above iref at code 8, while the unit mirrors are
+   still on their knee there (at ss a unit gives 3.8% less current with
+   0.30 V across it than with 0.46 V). The trim path's two switches drop
+   0.09 V and the reference path's one switch 0.136 V, so the switch drops
+   alone do not explain it. A cascode has no room at ss (0.35 V left for
+   mirror and cascode at idac's 0.734 V).
+   Fix, three attempts (schematic, error at ss / ss_cold / tt / ff): the
+   reference branch through an always-on copy of a bit switch and an EN
+   switch at the trim branch's density, the base through its own copy,
+   3.69 / 2.04 / 1.14 / 0.64%; the reference EN switch at 2 x 2u, which
+   takes up the output voltage difference, 2.02 / 0.36 / 0.32 / 0.03%;
+   and, kept, the same with the IBIAS diode's drain copy at 0.6u so that
+   the diode drain sits with the reference mirror's, 2.25 / 0.44 / 0.34 /
+   0.03% (the same on the extraction, dac bench). iref moved from 68.3 to
+   67.8 uA at tt and idac by up to +1.5% at tt and +2.4% at ss.
 
 IBIAS wiring in the drawn dac
    Cause: the gate line of the mirror array carries 111 fF of wiring in
