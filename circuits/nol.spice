@@ -194,7 +194,12 @@ xs3p bias_on forced vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=
 
 * data delay, tapered up to the gate
 * The data gate and its driver add about 320 ps at tt and 510 ps at ss_cold
-* to both paths alike, with rising and falling d within 2.2 ps of each other.
+* to both paths alike, with rising and falling d within 2.2 ps of each other
+* on sharp input edges. d2c's slower rising edge (54 against 41 ps, 20 to 80%,
+* at ff) shortens an isolated 1 through the gate by about 8 ps. A stronger
+* pull-down in the first stage evens that out in the macro but parts the
+* turn-on delays of the nol block bench by 7 ps at tt, so we keep the gate
+* balanced for sharp edges.
 xw1n dw1 data vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xw1p dw1 data vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xw2n dw2 dw1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
