@@ -38,7 +38,9 @@ dsm: $(EXTRACTED)
 YIELD_JOBS ?= 8
 yield: layout
 	signoff sim signoff/wavbolt.toml cw --corner tt,ss,ss_cold,ff --samples 32 -j $(YIELD_JOBS) --out build/yield
-	tclsh scripts/yield.tcl build/yield 32 | tee build/yield/yield.txt
+	tclsh scripts/yield.tcl build/yield 32 > build/yield/yield.txt
+	{ echo "<!-- Written by make yield (scripts/yield.tcl) on commit $$(git rev-parse --short HEAD); do not edit. -->"; echo; echo '```'; cat build/yield/yield.txt; echo '```'; } > doc/yield.md
+	@cat build/yield/yield.txt
 
 # EN falling 0 to 60 ps after a rising d edge at ff and ss_cold, codes 8
 # and 15, outside CI
@@ -125,6 +127,7 @@ rating: layout
 	-$(RATING_SIM) --at vdd=1.32 --at vddpa=$(RATING_APART) --out build/rating/vddpa
 	-$(RATING_SIM) --at vdd=$(RATING_APART) --at vddpa=1.32 --out build/rating/vdd
 	tclsh scripts/rating.tcl 1.6 1.32 build/rating $(RATING_BENCHES) > build/rating/table.md
+	{ echo "<!-- Written by make rating (scripts/rating.tcl) on commit $$(git rev-parse --short HEAD); do not edit. -->"; cat build/rating/table.md; } > doc/rating.md
 	@cat build/rating/table.md
 
 unit:

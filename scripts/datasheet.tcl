@@ -895,6 +895,16 @@ Output spectrum of the 12 dB back-off stream from the model at tt (model). The d
 
 Isolated high and low pulses at SW from the pulse bench at tt and code 15 ($macro_netlist), each drawn from its leading half-supply crossing. The pulse width is measured at half supply, the dotted line.
 
+## Device stress rating
+
+The kit's sg13_lv cards bound every terminal pair at 1.6 V. At the ff process and -40 C the stress rows miss at 1.32 V (the results above), because the turning-off switch's gate charge moves SW past a rail while both switches are off. The table below, written by `make rating` (schematic rx and d2c, the drawn blocks extracted, nominal part), gives the worst terminal pair of the core's devices on each bench as the supplies are lowered, and the largest supply at which every row holds.
+
+[read_text doc/rating.md {the rating table (make rating)}]
+
+## Yield of the non-overlap
+
+[read_text doc/yield.md {the yield estimate (make yield)}]
+
 ## Layout
 
 Each wiring figure is signoff's pex figure for the netlist that the benches simulate, so for the core, nol and dac it includes the gate fringe capacitors that scripts/merge_fingers.tcl adds to the devices it merges.
