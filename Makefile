@@ -38,9 +38,7 @@ dsm: $(EXTRACTED)
 YIELD_JOBS ?= 8
 yield: layout
 	signoff sim signoff/wavbolt.toml cw --corner tt,ss,ss_cold,ff --samples 32 -j $(YIELD_JOBS) --out build/yield
-	tclsh scripts/yield.tcl build/yield 32 > build/yield/yield.txt
-	{ echo "<!-- Written by make yield (scripts/yield.tcl) on commit $$(git rev-parse --short HEAD); do not edit. -->"; echo; echo '```'; cat build/yield/yield.txt; echo '```'; } > doc/yield.md
-	@cat build/yield/yield.txt
+	tclsh scripts/yield.tcl build/yield 32 | tee build/yield/yield.txt
 
 # EN falling 0 to 60 ps after a rising d edge at ff and ss_cold, codes 8
 # and 15, outside CI

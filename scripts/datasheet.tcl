@@ -901,10 +901,6 @@ The kit's sg13_lv cards bound every terminal pair at 1.6 V. At the ff process an
 
 [read_text doc/rating.md {the rating table (make rating)}]
 
-## Yield of the non-overlap
-
-[read_text doc/yield.md {the yield estimate (make yield)}]
-
 ## Layout
 
 Each wiring figure is signoff's pex figure for the netlist that the benches simulate, so for the core, nol and dac it includes the gate fringe capacitors that scripts/merge_fingers.tcl adds to the devices it merges.
