@@ -240,3 +240,114 @@ drvp and drvn are drawn and extracted too.
      - None. The receiver did not change, so the entry stays as written in
        doc/crossings.rst.
      - Crossing runs of doc/crossings.rst (not rerun).
+
+Review of the drawn timing path
+-------------------------------
+
+A review of commit 9f766b8, with the whole CI rerun on a clean clone, gave
+T1 to T5, and a reading of the revised plan gave U1 to U5. Their figures
+come from the CI run of commit CIRUN on the drawn path (core, nol, dac,
+drvp and drvn extracted), from make yield before (commit 9f766b8) and
+after (commit ab37993), and from the runs that each row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Run or test, status now
+   * - T1
+     - The trimmed non-overlap drifted 11 ps over the corners (9.41 / 11.75
+       ps at ss against 20.5 / 18.9 ps at ff), so about one part in five
+       of the ss process would miss 5 to 25 ps.
+     - blocker
+     - Measured stage by stage (doc/failures.rst, Drift of the trimmed
+       non-overlap over the corners): the starved ramps grow with the
+       supply while the switch-limited idac stages shrink with it. Attempt
+       6 keeps about 40% of the non-overlap as plain delay on the turn-on
+       side (narrow iref-stage switches, retuned pull-ups and iref
+       starving devices), which also cuts the temperature term.
+     - make yield before and after (README, Yield of the non-overlap):
+       YIELDLINE. Row nonoverlap: NOLLINE. The 2 ps drift budget is
+       missed by about 1 ps at ff, and the sample sigma, not the drift,
+       now sets the fallout.
+   * - T2
+     - nol's turn-on skew row read 35.8 and 38.7 ps at ss and ss_cold.
+     - serious
+     - The row compared a path ending on a starved edge with one ending on
+       a plain pull-up, whose readers sit in the chains; it now takes both
+       turn-on paths to the reader cells of sp and sn (doc/failures.rst,
+       nol's turn-on skew row measured at the reader cells), and the P
+       iref starving device went to 14 fingers to balance them at ff.
+     - nol configuration: turn_on_skew SKEWLINE, met; the old figure is
+       still printed (turn_on_skew_outputs_ps).
+   * - T3
+     - The DAC's code-8 ratio was 5.68% low at ss.
+     - serious
+     - The reference branch passes a copy of a bit switch and a 2 x 2u EN
+       switch, the base its own bit-switch copy, and the IBIAS diode's
+       drain copy is 0.6u (doc/failures.rst, dac ratio at code 8 low at
+       ss).
+     - dac configuration: ratio_code8 DACLINE, met.
+   * - T4
+     - EN falling left both switches off for 250 ps (1.764 V across P at
+       ff), and the steady stress at ff had no cause or rating.
+     - serious
+     - The EN order of the plan: a release latch and a 1 ns backstop on
+       the data, the forcing and the dac outputs off after the backstop.
+       The stress term was read on the pulse and enable benches and the
+       levers tried (attempts 6 to 8); what is left is rated.
+     - make en-phase (no phase leaves both switches off longer than the
+       normal dead time); enable bench ENLINE; rows stress_typ,
+       stress_pulse, stress_model and stress_enable open at ff
+       (signoff/pending); make rating in the datasheet.
+   * - T5
+     - IBIAS carries 0.46 pF against its old 0.15 pF budget.
+     - minor
+     - Budget 0.6 pF provided that a code step settles within the trim
+       search's time per code. It does not: one-code steps leave idac up
+       to 18% off 2.2 ns after the step at ss_cold (doc/failures.rst, Trim
+       steps outlast the search's settling time).
+     - enable_time ENTIME, met; the settling is open (trim_settling in
+       signoff/pending).
+   * - U1
+     - Forcing the data at nol's input cuts a 1 into a runt when EN falls
+       7 to 28 ps after a rising d edge.
+     - serious
+     - The release latch passes EN to the data gate only while the data is
+       low; the backstop ends a 1 that has lasted 1 ns.
+     - make en-phase at ff and ss_cold, codes 8 and 15, EN 0 to 60 ps
+       after a rising d edge; the enable bench at the worst phase.
+   * - U2
+     - The stress model explained none of the steady excursions.
+     - serious
+     - Read on the waveforms: the turning-off switch's gate charge (0.18
+       pC for P, 0.08 pC for N) sets the typ and pulse figures, and an
+       opposing coil current of about 4.5 mA adds 0.10 to 0.15 pC on
+       PRBS7 (doc/failures.rst, Switch node beyond the rails at ff: the
+       term found).
+     - Copies of the pulse and enable benches at ff; make rating gives VDD
+       and VDDPA apart.
+   * - U3
+     - The yield arithmetic took a product across processes.
+     - serious
+     - make yield gives each process's fallout over its own corners and
+       both edges, with the 90% upper bound of every sigma.
+     - tcltest cases of the yield procedures in tests/measure.test;
+       make yield before and after.
+   * - U4
+     - An 8 ps skew row cannot guard a 2 ps drift budget.
+     - serious
+     - nol's drift row, each edge at code 8 from 27 C and 1.2 V to the
+       corner, at most 1.5 ps.
+     - nol configuration: drift DRIFTLINE, open (signoff/pending, after
+       three recorded attempts).
+   * - U5
+     - Detuning costs power as the square of the cosine.
+     - minor
+     - The plan says so. No detuning was tried, since the waveforms show
+       the coil current zero or aiding on the typ and pulse patterns.
+     - None needed.
