@@ -109,11 +109,16 @@ make test               # Tcl tests, make layout, signoff run on every configura
 make trim CORNER=ss     # trim search over the 8 mismatch samples of a process corner at 27 C and 1.2 V
 make dsm BACKOFF=6      # a 6 dB back-off bitstream through the model at tt (CORNER= picks another corner)
 make datasheet          # doc/datasheet.md and doc/plots from the last signoff runs
+make yield              # cw at four corners over 32 samples, each process's estimated fallout (outside CI)
+make rating             # device stress at ff over the supply, written to doc/rating.md (outside CI)
+make en-phase           # EN falling 0 to 60 ps after a rising d edge at ff and ss_cold (outside CI)
 ```
 
 `make trim` prints, for each sample, the code the search stopped at, both non-overlaps, the drain efficiency and its gap to the best code of the full sweep, then the worst of each. It runs the cw bench's own search and stops after it. `make dsm` prints the model's parameters at that corner, the carrier power, the signal-to-noise ratio over 20.2 MHz about the carrier, and the gain and phase against 0 dB back-off. In the clone of commit 73235f8 that CI ran, `make dsm BACKOFF=6` gave -2.825 dBm, 49.52 dB, -6.031 dB and 0.033 deg at tt, and `make trim CORNER=ss` stopped at codes 2 and 3 with non-overlaps of 7.60 to 23.81 ps, drain efficiencies of 75.20 to 76.95% and gaps of 0.777 to 1.124 points. `make model` runs the model bench at one corner.
 
 `make cw`, `make pulse` and `make enable` run one whole-macro bench at one corner (`CORNER=ss`, for example), over the 8 mismatch samples too where a row asks for them, and `make stimulus` rewrites the generated input files under benches/stimulus. `make layout` draws and extracts every drawn block under build/ (the whole-macro benches need it, and `make test` runs it first; `make core`, `make nol`, `make dac`, `make drvp` and `make drvn` do one block each), and `make crossings` runs the block benches at the crossings of doc/crossings.rst, outside CI.
+
+`make yield` runs the cw bench at the four corners over 32 fixed-seed samples (about 330 CPU-minutes, `YIELD_JOBS=8` by default) and prints, for each corner and edge, the nominal part, its drift from the same part's sweep at 27 C and 1.2 V, the mean, the sample sigma with its 90% upper confidence bound, and the share outside 5 to 25 ps under a normal approximation. Each process's fallout is then estimated as 1 - product(1 - p) over its corners and both edges (tt alone, ss with ss_cold, ff alone). `make rating` runs typ, pulse, cw and enable at the ff process and -40 C over a sweep of the supplies, together and apart (`--at vddpa=` moves VDDPA alone through the benches' vddpa parameter), and writes the table of the worst terminal-pair voltage and the largest supply where every stress row holds to doc/rating.md, which the datasheet includes. `make en-phase` places the EN falling edge 0 to 60 ps after a rising d edge in 5 ps steps at ff and ss_cold, codes 8 and 15, and prints the longest time with both switches off and the stress for each phase.
 
 The project needs `signoff`, the sign-off command installed on these machines, together with ngspice 45, Magic 8.3, Icarus Verilog 13, Tcl 8.6 and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run` installs Tcl, tcllib (for the datasheet's JSON) and gnuplot-nox (for its plots) from Debian's packages when they are missing, and stops if any of the others is not on the machine. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items, signoff/pending, which CI prints. `make test` stops on SIGNOFF FAIL or SIGNOFF ERROR.
 
