@@ -789,6 +789,30 @@ EN edges leaving both switches off
    against its fall and so the P-against-N turn-on skew; 3.4u in place of
    3.9u moved it by -7 ps at tt and -11 ps at ss, and 3.9u was kept.
 
+Data gate routed across the paths
+   Cause: the first layout ran the gated d on a Metal4 track of the N half
+   over the path devices, which put 1.1 fF from d onto cn and moved the
+   falling edge's non-overlap by +0.33 ps at tt (nol bench).
+   Fix: d runs on Metal5 just above the VSS rail. The shift is -0.07 ps.
+
+Slow data gate
+   Cause: the first gate drove the 8u / 16u d driver straight from its
+   NAND3, which added 254 ps and moved its rise against its fall by 20 ps
+   a PMOS finger.
+   Fix: a small NAND3, then a 2u / 4u and a 4u / 8u stage before the
+   driver. The gate adds 322 ps at tt with 0.07 ps between its rising and
+   falling delays on sharp edges. d2c's rising edge is slower than its
+   falling one (54 against 41 ps, 20 to 80%, at ff), so an isolated 1 loses
+   about 8 ps through the gate at ff. A stronger first pull-down evened
+   that out in the macro (1.2u: -5 to +8 ps over the corners) but parted
+   the block bench's turn-on delays by 7 ps at tt, so the gate stays
+   balanced for sharp edges and every pulse width stays within its row.
+
+Pulse bench ending before the low pulse
+   Cause: the data gate delays SW by up to 0.5 ns, and the isolated low bit
+   at SW ended after the bench's 17.2 ns at ss and ss_cold.
+   Fix: the pulse bench runs to 17.8 ns.
+
 Trim steps outlast the search's settling time
    Cause: measured on the dac_nol bench at ss_cold and on scratch decks of
    the dac and nol with each code held 4 or 8 data words. Turning a bit
