@@ -17,8 +17,8 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 |---|---|---|
 | rx | circuits/rx.spice | 100 ohm termination, NMOS pair with rppd loads, tail mirrored from `irx` |
 | d2c | circuits/d2c.spice | differential to CMOS `d` through a push-pull mirror output |
-| dac | circuits/dac.spice | PMOS diode on IBIAS, reference branch of 32 units, trim branch of 18 units plus 15, 60, 76 and 152 units, receiver bias; EN gates the outputs |
-| nol | circuits/nol.spice | P and N paths of starved, plain, plain, starved inverters whose starving currents are steered, not switched; enable forcing and sequencing |
+| dac | circuits/dac.spice | PMOS diode on IBIAS, reference branch of 32 units, trim branch of 18 units plus 15, 60, 76 and 152 units, receiver bias; the reference and base branches pass copies of the bit switches, so every mirror drain sits alike; nol's bias_on gates the outputs |
+| nol | circuits/nol.spice | data gate with a release latch and a 1 ns backstop for the EN order, then P and N paths of starved, plain, plain, starved inverters whose starving currents are steered, not switched; enable forcing and the dac's bias_on |
 | drvp, drvn | circuits/drvp.spice, circuits/drvn.spice | four-stage tapered chains, the first stage the same reader cell as in nol |
 | core | circuits/core.spice | final drivers, 520 um PMOS and 165 um NMOS switches |
 | wavbolt | circuits/wavbolt.spice | top level with estimated wire loads |
@@ -76,6 +76,39 @@ CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a
 | block configurations (core, dac, drivers and nol, each with DRC, LVS, extraction and one bench at four corners) | 4 | 73 s of check time in all (16 to 24 s each) |
 
 A cw run takes about 176 s on the loaded machine. The cw bench caps ngspice's time step at 2 ps. Without that cap ngspice steps at most 1 ps, the print step, and a cw run on the schematic path took 250 s (the run of commit ac31992 took 218.7 CPU-minutes, over the budget). In the nominal parts at tt and ff the 2 ps cap reads the non-overlap up to 0.09 ps lower than a 0.5 ps cap does, and the stress up to 5 mV lower (doc/failures.rst, cw bench over the CPU budget). The last lines were SIGNOFF PASS for the core and the drivers and SIGNOFF OPEN for dac, nol and wavbolt, whose failed items are all on the open list, signoff/pending, so nothing is signed off yet. The faults check caught all four planted faults.
+
+## Enable order
+
+When EN falls, nol forces its data input to 0 through a data gate, so the last edge passes both paths with the normal trimmed non-overlap and the macro ends with the P switch off and the N switch on. EN reaches the gate through a release latch that is transparent only while the data is low, so a 1 that has started is never cut into a runt, and a copy of EN delayed by about 1 ns ends a longer 1 as a normal edge. Only after that copy are the static forcing devices switched on and the dac's outputs turned off (nol's bias_on output, about 3 ns after EN at tt). When EN rises, bias_on comes on at once with the data still held at 0, which is the state the forcing holds, and the data is released through the same latch after the bias-good delay (5.7 ns at tt). The gate adds about 320 ps at tt and 510 ps at ss_cold to both paths alike, which puts the latency at ss at 1.36 ns, inside the 1.5 ns window.
+
+`make en-phase` places the EN falling edge 0 to 60 ps after a rising d edge in 5 ps steps, at ff and ss_cold, codes 8 and 15. On the design of the EN order (the branch merged in commit 3ae1e5a, nol before Attempt 6's last step) it gave 13.0 ps with both switches off at ff and code 8 against 12.5 ps on the same run's normal edges, and 14.8 to 14.9 ps against 14.2 ps at code 15, flat over the phase, with 1.49 V of stress after the EN edge; at ss_cold the gates never both sit off. The enable bench takes EN at the sweep's worst phase and prints the longest time with both switches off over the EN edges beside that of the normal edges.
+
+## Yield of the non-overlap
+
+The non-overlap row holds 8 fixed samples, but a part is good only if both edges stay in 5 to 25 ps at every corner of its process. `make yield` estimates that from 32 samples a corner (see Use). Before Attempt 6 (commit 9f766b8, the drawn path of Attempt 5) it printed:
+
+| Corner | Edge | Nominal (ps) | Drift (ps) | Mean (ps) | Sigma (ps) | Sigma, 90% bound (ps) | Outside | p out (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | rise | 14.90 | 1.90 | 13.79 | 3.97 | 4.77 | 1/32 | 1.57 |
+| tt | fall | 15.40 | 2.22 | 16.01 | 3.65 | 4.39 | 1/32 | 0.82 |
+| ss | rise | 9.41 | -3.61 | 5.91 | 7.37 | 8.86 | 12/32 | 45.58 |
+| ss | fall | 11.75 | -3.17 | 11.67 | 6.09 | 7.32 | 7/32 | 15.08 |
+| ss_cold | rise | 12.97 | -0.05 | 9.52 | 8.22 | 9.88 | 8/32 | 32.10 |
+| ss_cold | fall | 14.76 | -0.16 | 14.58 | 6.08 | 7.31 | 2/32 | 10.08 |
+| ff | rise | 20.45 | 6.90 | 19.48 | 2.92 | 3.51 | 0/32 | 2.94 |
+| ff | fall | 18.91 | 5.33 | 18.93 | 2.42 | 2.90 | 0/32 | 0.60 |
+Estimated fallout: tt 2.37%, ss 71.79%, ff 3.52%.
+
+The drift column is the nominal part at the corner less its own sweep reading at 27 C and 1.2 V and the same code. At tt the corner is the trim point, so that column shows how far the sweep, read 2.2 ns after each code step, lies under the steady value (doc/failures.rst, Trim steps outlast the search's settling time). Against that offset the ss process drifted by about -5.5 ps at ss and the ff process by +3 to +5 ps at ff. The sample sigma at the ss process is twice what the first 8 samples showed (3.7 to 3.9 ps): samples 9 to 32 spread far more than samples 1 to 8 at every corner, which the design attempts, all judged on samples 1 to 8, never saw.
+
+After Attempt 6, the dac's series path and the EN order (commit ab37993):
+
+| Corner | Edge | Nominal (ps) | Drift (ps) | Mean (ps) | Sigma (ps) | Sigma, 90% bound (ps) | Outside | p out (%) |
+|---|---|---|---|---|---|---|---|---|
+YIELD_AFTER
+Estimated fallout: YIELD_AFTER_FALLOUT.
+
+YIELD_AFTER_WORDS
 
 ## Netlists and mismatch draws
 
