@@ -117,8 +117,8 @@ The kit's mismatch model draws a threshold and a mobility error that shrink with
 | Block | Netlist | Instances | Length draws a device |
 |---|---|---|---|
 | rx, d2c | schematic, one instance a device with its ng fingers | 4 and 12 MOS | one |
-| dac | Magic's extraction, each branch's unit fingers merged, with their fringe added | 31 MOS, 3 of them shorted dummies | one a branch (the drawn array has one a unit) |
-| nol | Magic's extraction, one device a finger, except the four starving devices, whose fingers are merged with their fringe added | 118 MOS | one a finger; the starving devices one each |
+| dac | Magic's extraction, each branch's unit fingers merged, with their fringe added | 33 MOS, 3 of them shorted dummies | one a branch (the drawn array has one a unit) |
+| nol | Magic's extraction, one device a finger, except the four starving devices, whose fingers are merged with their fringe added | 152 MOS | one a finger; the starving devices one each |
 | drvp, drvn | Magic's extraction, one device a finger | 33 and 31 MOS | one a finger |
 | core | Magic's extraction, each device's fingers merged, with their fringe added | 6 MOS | one (the layout has 8 to 104 fingers a device) |
 
