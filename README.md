@@ -201,13 +201,13 @@ nol, dac, drvp and drvn are drawn by their own Magic scripts in layout/ with the
 
 | Block | Script | Configuration and bench | Row | Area |
 |---|---|---|---|---|
-| nol | layout/nol.tcl | signoff/nol.toml, benches/nol.sp | P-against-N turn-on path at code 8, at most 8 ps | 7076 um2 |
-| dac | layout/dac.tcl | signoff/dac.toml, benches/dac.sp | idac over iref at code 8 within 5% of 170/32 | 5801 um2 |
+| nol | layout/nol.tcl | signoff/nol.toml, benches/nol.sp | P-against-N turn-on path at code 8 to the reader cells of sp and sn, at most 8 ps; drift of the output non-overlap at code 8 from 27 C and 1.2 V to the corner, each edge, at most 1.5 ps | 8762 um2 |
+| dac | layout/dac.tcl | signoff/dac.toml, benches/dac.sp | idac over iref at code 8 within 5% of 170/32 | 5907 um2 |
 | drvp, drvn | layout/drvp.tcl, layout/drvn.tcl (layout/chain.tcl shared) | signoff/drivers.toml, benches/drivers.sp | drvp's rising against drvn's falling output delay, at most 8 ps | 1227 um2 each |
 
-nol places its P path above the VSS rail and the N path as its mirror image below, slot for slot. The four starving devices sit around the two bias diodes on the axis, each diode beside one of the devices it feeds and across the rail from the other, and the forcing devices and their dummies take the same slots on both paths. Each net has its own Metal4 track, and the bias capacitors sit at the ends of the iref and idac tracks.
+nol places its P path above the VSS rail and the N path as its mirror image below, slot for slot. The four starving devices sit around the two bias diodes on the axis, each diode beside one of the devices it feeds and across the rail from the other, and the forcing devices and their dummies take the same slots on both paths. Each net has its own Metal4 track, and the bias capacitors sit at the ends of the iref and idac tracks. The enable logic and the data gate sit at the right end, and the gated d runs back to both first stages on Metal5 just above the VSS rail, where it couples to neither path.
 
-The dac's mirror is an array of 0.3 um x 0.3 um unit pairs in four rows of 44, in common-centroid order, so that the centroid of every branch lands on the array's centre (the base, 9 pairs, sits 0.08 um off). Every row ends in dummies, and the IBIAS diode sits in a short row in the middle with the receiver tails on either side. The trim switches share one row with the same wiring for every finger.
+The dac's mirror is an array of 0.3 um x 0.3 um unit pairs in four rows of 44, in common-centroid order, so that the centroid of every branch lands on the array's centre (the base, 9 pairs, sits 0.08 um off). Every row ends in dummies, and the IBIAS diode sits in a short row in the middle with the receiver tails on either side. The trim switches and the base branch's copy of a bit switch share one row with the same wiring for every finger, and the reference branch's copy has its own row beside its EN switch.
 
 drvp and drvn share one floorplan, mirrored about their VSS rail as the core's final drivers are. Every stage's gate bar and output bar lie in one band at the same distance from the axis, and each out port sits at the mirrored place on the edge that faces the core.
 
