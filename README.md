@@ -174,7 +174,7 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 | circuits | one block a file, hand-written SPICE |
 | benches | plain ngspice decks, the Tcl command benches cw and model, Tcl post-processing, the shared bench fixture and generated inputs |
 | model | the real-number SystemVerilog model of the output stage, one module a file |
-| scripts | measure.tcl (DFT, crossings, widths, bit comparison, valid time, non-overlap, device stress, shoot-through), stimulus.tcl (input generator), dsm.tcl and spectrum.tcl (bitstream generator and its spectra), model.tcl (runs the model), bench.tcl (shared ngspice session of the Tcl benches), trim_table.tcl, datasheet.tcl, merge_fingers.tcl and crossings.tcl |
+| scripts | measure.tcl (DFT, crossings, widths, bit comparison, valid time, non-overlap, device stress, shoot-through), stimulus.tcl (input generator), dsm.tcl and spectrum.tcl (bitstream generator and its spectra), model.tcl (runs the model), bench.tcl (shared ngspice session of the Tcl benches), trim_table.tcl, datasheet.tcl, merge_fingers.tcl, crossings.tcl, yield.tcl (make yield's estimate) and rating.tcl (make rating's table) |
 | tests | tcltest cases of the measurement code, the bitstream generator and the model; inputs written by the project are in tests/cases, planted faults in tests/faults |
 | signoff | the configurations (wavbolt.toml for the whole macro, core.toml, nol.toml, dac.toml and drivers.toml for the drawn blocks alone), the locked limits and the list of open items |
 | layout | the Magic scripts of the drawn blocks (core.tcl, nol.tcl, dac.tcl, drvp.tcl and drvn.tcl, with draw.tcl and chain.tcl shared), the extraction configuration of the merged blocks, the picture scripts and layout/merge_check.toml, which runs the cw and output benches on the merged or the per-finger core outside CI |
