@@ -246,7 +246,7 @@ Review of the drawn timing path
 
 A review of commit 9f766b8, with the whole CI rerun on a clean clone, gave
 T1 to T5, and a reading of the revised plan gave U1 to U5. Their figures
-come from the CI run of commit CIRUN on the drawn path (core, nol, dac,
+come from the CI run of commit 41f7433 on the drawn path (core, nol, dac,
 drvp and drvn extracted), from make yield before (commit 9f766b8) and
 after (commit ab37993), and from the runs that each row names.
 
@@ -282,7 +282,7 @@ after (commit ab37993), and from the runs that each row names.
        turn-on paths to the reader cells of sp and sn (doc/failures.rst,
        nol's turn-on skew row measured at the reader cells), and the P
        iref starving device went to 14 fingers to balance them at ff.
-     - nol configuration: turn_on_skew SKEWLINE, met; the old figure is
+     - nol configuration: turn_on_skew 0.27, 5.12, 4.83 and 6.67 ps at tt, ss, ss_cold and ff, met; the old figure is
        still printed (turn_on_skew_outputs_ps).
    * - T3
      - The DAC's code-8 ratio was 5.68% low at ss.
@@ -291,7 +291,7 @@ after (commit ab37993), and from the runs that each row names.
        switch, the base its own bit-switch copy, and the IBIAS diode's
        drain copy is 0.6u (doc/failures.rst, dac ratio at code 8 low at
        ss).
-     - dac configuration: ratio_code8 DACLINE, met.
+     - dac configuration: ratio_code8 0.34, 2.25, 0.44 and 0.03% at tt, ss, ss_cold and ff, met, and the configuration signs PASS.
    * - T4
      - EN falling left both switches off for 250 ps (1.764 V across P at
        ff), and the steady stress at ff had no cause or rating.
@@ -343,7 +343,7 @@ after (commit ab37993), and from the runs that each row names.
      - serious
      - nol's drift row, each edge at code 8 from 27 C and 1.2 V to the
        corner, at most 1.5 ps.
-     - nol configuration: drift DRIFTLINE, open (signoff/pending, after
+     - nol configuration: drift 1.21 / 1.89 ps at ss, 0.54 / 1.07 at ss_cold and 6.03 / 2.46 at ff (rise / fall), open (signoff/pending, after
        three recorded attempts).
    * - U5
      - Detuning costs power as the square of the cosine.

@@ -201,7 +201,7 @@ nol, dac, drvp and drvn are drawn by their own Magic scripts in layout/ with the
 
 | Block | Script | Configuration and bench | Row | Area |
 |---|---|---|---|---|
-| nol | layout/nol.tcl | signoff/nol.toml, benches/nol.sp | P-against-N turn-on path at code 8 to the reader cells of sp and sn, at most 8 ps; drift of the output non-overlap at code 8 from 27 C and 1.2 V to the corner, each edge, at most 1.5 ps | 8762 um2 |
+| nol | layout/nol.tcl | signoff/nol.toml, benches/nol.sp | P-against-N turn-on path at code 8 to the reader cells of sp and sn, at most 8 ps; drift of the output non-overlap at code 8 from 27 C and 1.2 V to the corner, each edge, at most 1.5 ps | 8860 um2 |
 | dac | layout/dac.tcl | signoff/dac.toml, benches/dac.sp | idac over iref at code 8 within 5% of 170/32 | 5907 um2 |
 | drvp, drvn | layout/drvp.tcl, layout/drvn.tcl (layout/chain.tcl shared) | signoff/drivers.toml, benches/drivers.sp | drvp's rising against drvn's falling output delay, at most 8 ps | 1227 um2 each |
 
