@@ -36,9 +36,12 @@ dsm: $(EXTRACTED)
 # Yield estimate of the trimmed non-overlap, outside CI: the cw bench at the
 # four corners over 32 fixed-seed samples (about 330 CPU-minutes)
 YIELD_JOBS ?= 8
+# signoff sim exits non-zero when a sample misses a row, which is what the
+# estimate is for, so only the script's own reading of the logs can fail
 yield: layout
-	signoff sim signoff/wavbolt.toml cw --corner tt,ss,ss_cold,ff --samples 32 -j $(YIELD_JOBS) --out build/yield
-	tclsh scripts/yield.tcl build/yield 32 | tee build/yield/yield.txt
+	-signoff sim signoff/wavbolt.toml cw --corner tt,ss,ss_cold,ff --samples 32 -j $(YIELD_JOBS) --out build/yield
+	tclsh scripts/yield.tcl build/yield 32 > build/yield/yield.txt
+	@cat build/yield/yield.txt
 
 # EN falling 0 to 60 ps after a rising d edge at ff and ss_cold, codes 8
 # and 15, outside CI
