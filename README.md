@@ -115,7 +115,7 @@ After Attempt 6, the dac's series path and the EN order (commit ab37993):
 | ff | fall | 14.86 | 4.03 | 14.57 | 2.96 | 3.55 | 0/32 | 0.08 |
 Estimated fallout: tt 5.72%, ss 47.54%, ff 0.31%.
 
-Against the sweep's offset at tt (1.2 ps), Attempt 6 brought the drift of the nominal parts to about -1.1 / -0.4 ps at ss, +1.6 / +1.4 ps at ss_cold and +4.6 / +2.8 ps at ff (rise / fall), against about -5.5, -1.9 and +5 ps before. The ss process's fallout fell from 72% to 48% and the ff process's from 3.5% to 0.3%, while tt rose from 2.4% to 5.7%, because the trimmed values now sit near 12 ps at tt rather than 15. Neither the 5% target nor the 3.2 ps sigma budget is met: the sample sigma at the ss process is 6 to 7 ps on each edge (its 90% upper bound 7.2 to 8.3 ps), and with the means held within 2 ps of 15 ps a sigma of 6.4 ps alone would still lose about 25% of that process. The drift budget is met at ss and ss_cold and missed at ff. The trim search cannot take a sample's offset out, since it stops on the flat top of the trim curve whatever the offset (doc/failures.rst, Attempt 4), so what is left is the mismatch of the devices that set the two starved edges, whose share at the slow process was last measured on 8 samples (doc/failures.rst, Attempt 4) and not yet on the 32 that show this spread.
+Against the sweep's offset at tt (1.2 ps), Attempt 6 brought the drift of the nominal parts to about -1.1 / -0.4 ps at ss, +1.6 / +1.4 ps at ss_cold and +4.6 / +2.8 ps at ff (rise / fall), against about -5.5, -1.9 and +5 ps before. The ss process's fallout fell from 72% to 48% and the ff process's from 3.5% to 0.3%, while tt rose from 2.4% to 5.7%, because the trimmed values now sit near 12 ps at tt rather than 15. Neither the 5% target nor the 3.2 ps sigma budget is met: the sample sigma at the ss process is 6 to 7 ps on each edge (its 90% upper bound 7.2 to 8.3 ps), and with all four means at 15 ps a sigma of 6.4 ps alone would still lose about 39% of that process. The drift budget is met at ss and ss_cold and missed at ff. The trim search cannot take a sample's offset out, since it stops on the flat top of the trim curve whatever the offset (doc/failures.rst, Attempt 4), so what is left is the mismatch of the devices that set the two starved edges, whose share at the slow process was last measured on 8 samples (doc/failures.rst, Attempt 4) and not yet on the 32 that show this spread.
 
 ## Netlists and mismatch draws
 
