@@ -1125,7 +1125,19 @@ Attempt 6 at the nonoverlap row: drift balance
    gaps were 0.52, 0.60 and 0.04 point. The 2 ps budget is met at ss and
    ss_cold and missed by about 1 ps at ff, where what is left is the ramp
    term's growth with the supply and the cold part of the temperature
-   term. The samples are judged by make yield.
+   term. make yield on commit ab37993 (with the dac's series path and the
+   EN order merged, and the P iref starving device at 14 fingers, which
+   lowered the rising edge by about 2.5 ps) read the nominal parts at
+   12.07 / 12.57 ps at tt, 10.14 / 13.26 at ss, 12.86 / 15.03 at ss_cold
+   and 16.83 / 14.86 at ff, a drift of about -1.1 / -0.4, +1.6 / +1.4 and
+   +4.6 / +2.8 ps against the sweep's offset at tt. Over 32 samples the
+   sigma is 3.7 / 3.9 ps at tt, 6.4 / 6.0 at ss, 6.9 / 6.3 at ss_cold and
+   2.8 / 3.0 at ff, and the estimated fallout 5.7% at tt, 48% at ss and
+   0.3% at ff (72% at ss before). Samples 9 to 32 spread about twice as
+   far as samples 1 to 8, on the old design and the new alike, so the
+   earlier sigmas from 8 samples were low. The sigma, not the drift, now
+   sets the fallout, and its contributors at the ss process have not been
+   measured on these 32 samples.
 
 nol's drift row at code 8
    Cause: nol alone, at code 8 with ideal bias currents, is the worst case
