@@ -271,7 +271,9 @@ after (commit ab37993), and from the runs that each row names.
        side (narrow iref-stage switches, retuned pull-ups and iref
        starving devices), which also cuts the temperature term.
      - make yield before and after (README, Yield of the non-overlap):
-       YIELDLINE. Row nonoverlap: NOLLINE. The 2 ps drift budget is
+       estimated fallout of the ss process 72% before and 48% after, ff 3.5%
+       and 0.3%, tt 2.4% and 5.7%, with a sample sigma of 6.0 to 6.9 ps
+       at the ss process. Row nonoverlap: NOLLINE. The 2 ps drift budget is
        missed by about 1 ps at ff, and the sample sigma, not the drift,
        now sets the fallout.
    * - T2
