@@ -274,7 +274,7 @@ after (commit ab37993), and from the runs that each row names.
        estimated fallout of the ss process 72% before and 48% after, ff 3.5%
        and 0.3%, tt 2.4% and 5.7%, with a sample sigma of 6.0 to 6.9 ps
        at the ss process. Row nonoverlap: NOLLINE. The 2 ps drift budget is
-       missed by about 1 ps at ff, and the sample sigma, not the drift,
+       missed by about 2.6 ps at ff, and the sample sigma, not the drift,
        now sets the fallout.
    * - T2
      - nol's turn-on skew row read 35.8 and 38.7 ps at ss and ss_cold.
