@@ -26,56 +26,57 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 
 ## Results
 
-The figures below come from the `signoff run` of commit ce7de28 that `.ci/run` made on a clean clone (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The core, nol, dac, drvp and drvn are drawn and extracted, and rx and d2c are on their schematics, with the netlists and mismatch draws given in the next section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
+The figures below come from the `signoff run` of commit 41f7433 that `.ci/run` made on a clean clone with an empty HOME (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The commits after 41f7433 change only README.md, doc/ and signoff/pending's reasons, and were not rerun through CI. The core, nol, dac, drvp and drvn are drawn and extracted, and rx and d2c are on their schematics, with the netlists and mismatch draws given in a later section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
 | function_typ, bit errors (typ) | 0 at tt | 0 | | | | met |
 | function, bit errors (typ) | 0 | 0 | 0 | 0 | 0 | met |
-| latency, input to SW (typ, printed) | 0 to 1.5 ns window | 582 ps | 859 ps | 853 ps | 429 ps | |
-| pout, output power (cw) | at least 4 dBm | 6.35 | 5.08 | 5.22 | 7.22 | met |
-| drain_efficiency (cw) | at least 55% | 73.3 | 73.2 | 74.9 | 72.4 | met |
-| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | 12.9 to 22.1 | 4.74 to 20.0 | 8.09 to 23.0 | 15.8 to 23.4 | open at ss, 1 of 64 values outside |
-| nonoverlap after trim, nominal (cw) | 5 to 25 ps | 14.9, 15.4 | 9.41, 11.8 | 13.0, 14.8 | 20.5, 18.9 | |
-| trim_efficiency, 8 samples (cw) | at most 1 point | 0.44 to 0.66 | 0.60 to 0.76 | 0.60 to 0.76 | 0.04 to 0.21 | met |
-| trimmed code, 8 samples (cw) | | 2 or 3 | 3 | 3 | 2 or 3 | |
-| pulse_width, high and low, codes 0 and 15 (pulse) | 222 to 334 ps | 267 to 277 | 245 to 255 | 249 to 268 | 269 to 281 | met |
-| supply_power (cw) | at most 22 mW at tt | 19.4 | | | | met |
-| enable_time (enable) | at most 20 ns | 3.27 | 3.83 | 3.27 | 2.16 | met |
-| enable_shoot_through, project row (enable) | at most 30 mA | 0 | 0.57 | 0 | 0 | met |
-| enable peak VDDPA current (enable, printed) | | 40.9 | 22.6 | 25.0 | 71.9 | |
-| stress, project row, largest terminal-pair voltage of a core device (cw) | at most 1.6 V | 1.41 | 1.31 | 1.31 | 1.608 | open at ff |
-| stress_typ (typ) | at most 1.6 V | 1.44 | 1.23 | 1.32 | 1.604 | open at ff |
-| stress_pulse (pulse) | at most 1.6 V | 1.48 | 1.28 | 1.37 | 1.637 | open at ff |
-| stress_enable (enable) | at most 1.6 V | 1.595 | 1.35 | 1.44 | 1.764 | open at ff |
-| stress_model (transistor CW run of the model bench) | at most 1.6 V | 1.44 | 1.23 | 1.32 | 1.605 | open at ff |
-| model_agreement, model against transistors, CW output power (model) | at most 0.5 dB | 0.014 | 0.024 | 0.029 | 0.019 | met |
-| model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.062 | 0.118 | 0.134 | 0.043 | met |
-| CW drain efficiency, model and transistors at code 8 (model, printed) | | 75.5, 73.7% | 75.2, 73.5 | 77.3, 75.3 | 75.2, 72.7 | |
-| nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 12.7 to 22.0 | 6.01 to 21.0 | 8.94 to 23.7 | 16.9 to 23.1 | met (stretch) |
-| drain_efficiency_typ | at least 70% | 73.3 | | | | met (stretch) |
-| ampm, carrier phase at 12 dB against 0 dB back-off (model) | at most 3 deg | 0.18 | 0.24 | 0.28 | 0.20 | met (stretch) |
+| latency, input to SW (typ, printed) | 0 to 1.5 ns window | 882 ps | 1356 ps | 1345 ps | 621 ps | |
+| pout, output power (cw) | at least 4 dBm | 6.34 | 5.08 | 5.22 | 7.21 | met |
+| drain_efficiency (cw) | at least 55% | 73.1 | 73.3 | 74.9 | 72.3 | met |
+| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | 5.82 to 18.8 | -1.61 to 22.6 | 1.30 to 23.1 | 10.6 to 20.2 | open at ss and ss_cold, 2 of 64 values outside |
+| nonoverlap after trim, nominal, rise and fall (cw) | 5 to 25 ps | 12.1, 12.6 | 10.1, 13.3 | 12.9, 15.0 | 16.8, 14.9 | |
+| trim_efficiency, 8 samples (cw) | at most 1 point | 0.19 to 0.42 | 0.47 to 0.66 | 0.47 to 0.66 | 0 to 0.05 | met |
+| trimmed code, nominal and 8 samples (cw) | | 3 | 3 | 3 | 3 | |
+| pulse_width, high and low, codes 0 and 15 (pulse) | 222 to 334 ps | 265 to 282 | 245 to 269 | 246 to 277 | 264 to 286 | met |
+| supply_power (cw) | at most 22 mW at tt | 20.0 | | | | met |
+| enable_time (enable) | at most 20 ns | 3.52 | 4.35 | 4.07 | 1.85 | met |
+| enable_shoot_through, project row (enable) | at most 30 mA | 0 | 0 | 0 | 0 | met |
+| both switches off over the EN edges, against the normal edges (enable, printed) | | 0, 0 ps | 0, 0 | 0, 0 | 2.8, 2.7 | |
+| enable peak VDDPA current (enable, printed) | | 41.3 | 15.4 | 17.0 | 71.8 | |
+| stress, project row, largest terminal-pair voltage of a core device (cw) | at most 1.6 V | 1.39 | 1.31 | 1.31 | 1.595 | met |
+| stress_typ (typ) | at most 1.6 V | 1.42 | 1.23 | 1.32 | 1.604 | open at ff |
+| stress_pulse (pulse) | at most 1.6 V | 1.46 | 1.29 | 1.37 | 1.633 | open at ff |
+| stress_enable (enable) | at most 1.6 V | 1.51 | 1.33 | 1.43 | 1.697 | open at ff |
+| stress_model (transistor CW run of the model bench) | at most 1.6 V | 1.41 | 1.23 | 1.32 | 1.604 | open at ff |
+| model_agreement, model against transistors, CW output power (model) | at most 0.5 dB | 0.009 | 0.020 | 0.022 | 0.009 | met |
+| model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.048 | 0.122 | 0.133 | 0.026 | met |
+| CW drain efficiency, model and transistors at code 8 (model, printed) | | 75.0, 73.3% | 75.2, 73.6 | 77.2, 75.2 | 75.0, 72.4 | |
+| nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 6.61 to 20.1 | 0.46 to 24.9 | 3.19 to 25.2 | 10.9 to 20.0 | missed (stretch) |
+| drain_efficiency_typ | at least 70% | 73.1 | | | | met (stretch) |
+| ampm, carrier phase at 12 dB against 0 dB back-off (model) | at most 3 deg | 0.13 | 0.25 | 0.27 | 0.11 | met (stretch) |
 | h3_dbc, third harmonic (cw, printed) | | -21.5 dBc | -21.4 | -21.5 | -21.4 | |
 
-The whole macro works at every corner on its drawn timing path, and every binding row of the specification but the non-overlap is met in every sample. The trim DAC is flat from code 2, so the supply-current search stops at code 2 or 3 and lies within 0.76 point of the best code's efficiency. The non-overlap misses in one value of 64, 4.74 ps on the rising edge of ss sample 8. The drawn nol put about 13 fF more wiring on ap and an than the schematic's estimate and 9 fF on sp and sn, which lifted the trim curve by 2 to 7 ps, and nol's P turn-on pull-up was then widened to centre the nominal parts, which now span 9.41 to 20.45 ps over the corners (doc/failures.rst, Non-overlap raised by the drawn nol, and Attempt 5). The samples spread with a sigma of 3.7 to 3.9 ps at ss and ss_cold, and the trim cannot take out a sample's offset, so the row is met on most sets of 8 samples but not in yield, as the analysis of Attempt 4 showed. The extractions also reorder the kit's mismatch draws, so the samples are new parts on every change of the drawn netlists. With nol, dac, drvp and drvn on their schematics (CI run of commit 8b34787) the same rows gave 5.26 to 24.01 ps and trim gaps of 0 to 0.49 point.
+The whole macro works at every corner on its drawn timing path, and every binding row of the specification but the non-overlap is met in every sample. The trim DAC is flat from code 2, so the supply-current search stops at code 3 and lies within 0.66 point of the best code's efficiency. Attempt 6 of nol (doc/failures.rst) moved the nominal parts from 9.41 to 20.45 ps over the corners to 10.1 to 16.8 ps, with the drift from the trim point now about -1.1 / -0.4 ps at ss, +1.6 / +1.4 ps at ss_cold and +4.6 / +2.8 ps at ff. The non-overlap misses in two values of 64, -1.61 and 1.30 ps on the rising edge of sample 8 at ss and ss_cold, which was already the lowest sample before Attempt 6 (4.74 ps). The yield over 32 samples is in the section after next, and it shows that the sample sigma at the ss process (6 to 7 ps), not the drift, now sets the fallout. The extractions also reorder the kit's mismatch draws, so the samples are new parts on every change of the drawn netlists.
 
-The stress rows are the project's own, at the 1.6 V that the kit's sg13_lv cards give every terminal pair. At ff, with 1.32 V on VDDPA, the switch that turns off kicks SW 0.3 to 0.4 V past the rail through its gate-drain capacitance while the coil current flows in the dead time, and all five rows miss there (worst 1.764 V, across the P switch just after EN falls; the cw bench's figure went from 1.594 V on the schematic path to 1.608 V). They stay on the open list with the five changes that were tried (doc/failures.rst, Switch node beyond the rails at ff). The enable figure counts current only while both switch gates are on, so the charging of the switch node no longer reads as shoot-through.
+The stress rows are the project's own, at the 1.6 V that the kit's sg13_lv cards give every terminal pair. At ff, with 1.32 V on both supplies, the turning-off switch's gate charge (0.18 pC for P, 0.08 pC for N) moves SW past a rail while both switches are off, and on PRBS7 an opposing coil current adds to it, so four rows miss there (worst 1.697 V on the enable bench, in steady PRBS7 switching; the cw row is met at 1.595 V now that the dead time at ff is shorter). Three more levers were tried (doc/failures.rst, Switch node beyond the rails at ff: the term found). `make rating` gives the supplies at which every row holds, in doc/rating.md and the datasheet: at the ff process and -40 C every stress row holds up to 1.24 V on VDD and VDDPA together, typ and cw up to 1.30 V and pulse up to 1.28 V. The EN edges no longer leave both switches off longer than a normal edge.
 
-The model follows the transistors' output power within 0.029 dB at every corner and the change of gain with back-off within 0.134 dB. Its drain efficiency reads 1.7 to 2.4 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
+The model follows the transistors' output power within 0.022 dB at every corner and the change of gain with back-off within 0.133 dB. Its drain efficiency reads 1.7 to 2.6 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
 
-CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit ce7de28 (tcltest, `make layout`, `signoff run` on signoff/core.toml, dac.toml, drivers.toml, nol.toml and wavbolt.toml, then `make datasheet`) took 163.0 CPU-minutes (9734 s user, 46 s system) and 22.9 minutes of wall time on 8 cores, and ended with exit status 0. That is 37 CPU-minutes under the 200 CPU-minute budget. The whole-macro benches took, summed over their runs (wall time of each single-threaded run, on a fully loaded machine):
+CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit 41f7433 (tcltest, `make layout`, `signoff run` on signoff/core.toml, dac.toml, drivers.toml, nol.toml and wavbolt.toml, then `make datasheet`) took 184.1 CPU-minutes (11001 s user, 45 s system), 16 CPU-minutes under the 200 CPU-minute budget, and ended with exit status 0. It ran while `make yield` used all 8 cores of the machine, so its 39.7 minutes of wall time are not the time of an idle machine, and the wall times of the single-threaded runs below overstate each bench's CPU time by the same contention (their sum is 274 minutes against the 184 CPU-minutes that the whole run took). Summed over their runs:
 
-| Bench | Runs | CPU-minutes |
+| Bench | Runs | Wall time of its runs, loaded (minutes) |
 |---|---|---|
-| cw | 36 | 105.5 |
-| enable | 4 | 20.6 |
-| model | 4 | 12.4 |
-| typ | 4 | 7.0 |
-| pulse | 4 | 6.6 |
-| faults check (typ at tt, pulse at four corners, each after its block's rebuild) | 5 | about 5 (100 s of wall time) |
-| block configurations (core, dac, drivers and nol, each with DRC, LVS, extraction and one bench at four corners) | 4 | 73 s of check time in all (16 to 24 s each) |
+| cw | 36 | 220.3 |
+| typ | 4 | 17.7 |
+| enable | 4 | 14.8 |
+| model | 4 | 13.0 |
+| pulse | 4 | 8.4 |
+| faults check (typ at tt, pulse at four corners, each after its block's rebuild) | 5 | 137 s of check time |
+| block configurations (core, dac, drivers and nol, each with DRC, LVS, extraction and its benches at four corners) | 4 | 15 to 67 s of check time each |
 
-A cw run takes about 176 s on the loaded machine. The cw bench caps ngspice's time step at 2 ps. Without that cap ngspice steps at most 1 ps, the print step, and a cw run on the schematic path took 250 s (the run of commit ac31992 took 218.7 CPU-minutes, over the budget). In the nominal parts at tt and ff the 2 ps cap reads the non-overlap up to 0.09 ps lower than a 0.5 ps cap does, and the stress up to 5 mV lower (doc/failures.rst, cw bench over the CPU budget). The last lines were SIGNOFF PASS for the core and the drivers and SIGNOFF OPEN for dac, nol and wavbolt, whose failed items are all on the open list, signoff/pending, so nothing is signed off yet. The faults check caught all four planted faults.
+The cw bench caps ngspice's time step at 2 ps (doc/failures.rst, cw bench over the CPU budget). The enable bench now runs 30.5 ns rather than 50 ns. The last lines were SIGNOFF PASS for the core, the dac and the drivers and SIGNOFF OPEN for nol and wavbolt, whose failed items are all on the open list, signoff/pending, so the macro is not signed off yet. The faults check caught all four planted faults.
 
 ## Enable order
 
@@ -224,13 +225,14 @@ drvp and drvn share one floorplan, mirrored about their VSS rail as the core's f
 
 ![drvp and drvn layout](doc/drivers_layout.png)
 
-The block rows from the clean-clone CI run of commit ce7de28:
+The block rows from the clean-clone CI run of commit 41f7433:
 
 | Configuration | Row | tt | ss | ss_cold | ff | Verdict |
 |---|---|---|---|---|---|---|
-| nol | P-against-N turn-on path, at most 8 ps | 11.0 | 35.8 | 38.7 | 5.64 | SIGNOFF OPEN, the row on the open list |
-| dac | idac over iref at code 8 against 170/32, at most 5% | 2.51 | 5.68 | 4.41 | 1.78 | SIGNOFF OPEN, the row on the open list |
+| nol | P-against-N turn-on path to the reader cells, at most 8 ps | 0.27 | 5.12 | 4.83 | 6.67 | SIGNOFF OPEN, the drift row on the open list |
+| nol | drift of the output non-overlap at code 8, rise and fall, at most 1.5 ps | 0, 0 | 1.21, 1.89 | 0.54, 1.07 | 6.03, 2.46 | missed at ss and ff |
+| dac | idac over iref at code 8 against 170/32, at most 5% | 0.34 | 2.25 | 0.44 | 0.03 | SIGNOFF PASS |
 | drivers | drvp's rising against drvn's falling output delay, at most 8 ps | 2.65 | 7.81 | 7.24 | 3.19 | SIGNOFF PASS |
 
-DRC, LVS and extraction pass for every drawn block. nol's row holds nol alone to the 8 ps that the architecture gives the whole turn-on path from d to the switch gates, and its schematic misses it too at ss and ss_cold, since the N path's plain pull-up on an slows at ss far more than the P path's starved edge. The dac's ratio is a DC figure, the same on the schematic and the extraction, and runs low at ss because the trim branch's mirror drains sit lower under its 340 uA. The isolated pulse at SW, which pulse_width judges over the whole path, stays within its limits at every corner. signoff's extraction figures are 551 fF for nol, 1373 fF for the dac and 186 and 177 fF for drvp and drvn, counting for nol and the dac the fringe capacitors that the finger merge adds. IBIAS carries 111 fF of wiring in the drawn dac. The planted layout fault tests/faults/dac_unit_open.patch leaves the drain of one bit-3 unit pair unconnected, and LVS in signoff/dac.toml catches it.
+DRC, LVS and extraction pass for every drawn block. nol's turn-on skew is taken to the reader cells of sp and sn (the first stage of drvp and drvn, nol's reader cell), where both paths have passed one starved edge, one plain pull-up and a reader of each. At sp and sn themselves the P path has read its starved edge and the N path only its plain one, which at ss is about 30 ps slower to read, and that figure is still printed (turn_on_skew_outputs_ps, 15.1, 32.3, 34.4 and 0.08 ps at tt, ss, ss_cold and ff; doc/failures.rst, nol's turn-on skew row measured at the reader cells). The drift row holds nol alone at code 8, where each idac stage carries 4 mA and is switch-limited, and misses at ff by 4.5 ps on the rising edge (doc/failures.rst, nol's drift row at code 8). The dac's ratio is a DC figure, the same on the schematic and the extraction. signoff's extraction figures are 773 fF for nol, 1422 fF for the dac and 186 and 177 fF for drvp and drvn, counting for nol and the dac the fringe capacitors that the finger merge adds. IBIAS carries 109 fF of wiring in the drawn dac and 350 fF of devices (an AC run of the dac at 1 GHz, tt, code 2), against the 0.6 pF budget; the budget's condition, that a code step settles within the trim search's time per code, does not hold (doc/failures.rst, Trim steps outlast the search's settling time, and the open item trim_settling). The planted layout fault tests/faults/dac_unit_open.patch leaves the drain of one bit-3 unit pair unconnected, and LVS in signoff/dac.toml catches it.
 
