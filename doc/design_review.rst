@@ -273,7 +273,8 @@ after (commit ab37993), and from the runs that each row names.
      - make yield before and after (README, Yield of the non-overlap):
        estimated fallout of the ss process 72% before and 48% after, ff 3.5%
        and 0.3%, tt 2.4% and 5.7%, with a sample sigma of 6.0 to 6.9 ps
-       at the ss process. Row nonoverlap: NOLLINE. The 2 ps drift budget is
+       at the ss process. Row nonoverlap: 2 of 64 values outside (-1.61 and
+       1.30 ps, sample 8 at ss and ss_cold), open. The 2 ps drift budget is
        missed by about 2.6 ps at ff, and the sample sigma, not the drift,
        now sets the fallout.
    * - T2
@@ -303,7 +304,7 @@ after (commit ab37993), and from the runs that each row names.
        The stress term was read on the pulse and enable benches and the
        levers tried (attempts 6 to 8); what is left is rated.
      - make en-phase (no phase leaves both switches off longer than the
-       normal dead time); enable bench ENLINE; rows stress_typ,
+       normal dead time); enable bench at ff 2.8 ps with both switches off against 2.7 ps on normal edges; rows stress_typ,
        stress_pulse, stress_model and stress_enable open at ff
        (signoff/pending); make rating in the datasheet.
    * - T5
@@ -313,7 +314,7 @@ after (commit ab37993), and from the runs that each row names.
        search's time per code. It does not: one-code steps leave idac up
        to 18% off 2.2 ns after the step at ss_cold (doc/failures.rst, Trim
        steps outlast the search's settling time).
-     - enable_time ENTIME, met; the settling is open (trim_settling in
+     - enable_time 1.85 to 4.35 ns, met; the settling is open (trim_settling in
        signoff/pending).
    * - U1
      - Forcing the data at nol's input cuts a 1 into a runt when EN falls

@@ -1162,16 +1162,20 @@ nol's turn-on skew row measured at the reader cells
    reader that reads it, and ends on the starved edge of sn, whose reader
    sits in drvn. A reader of a slow pull-up ramp is about 30 ps slower at
    ss than a reader of a starved ramp, so the row measured that asymmetry
-   (31.9 and 34.6 ps at ss and ss_cold on the kept design), not a
+   (32.3 and 34.4 ps at ss and ss_cold on the kept design), not a
    mismatch of the two paths. At the outputs of the reader cells of sp
    and sn (the first stage of drvp and drvn, nol's reader cell), both
    paths have passed one starved edge, one plain pull-up and a reader of
    each.
    Fix: the row takes the turn-on paths to those reader outputs, with the
    same 8 ps bound. The old figure is still printed, as
-   turn_on_skew_outputs_ps. The kept design reads 2.0, 4.7, 4.9 and 7.5 ps
-   at tt, ss, ss_cold and ff (the drawn nol of Attempt 5 read 2.7, 7.1,
-   7.4 and 10.3 ps there on its schematic).
+   turn_on_skew_outputs_ps. Attempt 6 read 2.0, 4.7, 4.9 and 7.5 ps at
+   tt, ss, ss_cold and ff (the drawn nol of Attempt 5 read 2.7, 7.1, 7.4
+   and 10.3 ps there on its schematic). With the data gate of the EN order
+   in front of both paths the ff figure rose to 9.8 ps, and the P iref
+   starving device went from 13 to 14 fingers, which speeds the P turn-on
+   at ff most: 0.27, 5.12, 4.83 and 6.67 ps in the CI run of commit
+   41f7433.
 
 nol's turn-on skew row missed on its schematic
    Cause: the row bounds the P-against-N turn-on difference of nol alone at
