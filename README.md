@@ -76,6 +76,8 @@ CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a
 | faults check (typ at tt, pulse at four corners, each after its block's rebuild) | 5 | 137 s of check time |
 | block configurations (core, dac, drivers and nol, each with DRC, LVS, extraction and its benches at four corners) | 4 | 15 to 67 s of check time each |
 
+A second run of `.ci/run` on commit 4e22cb4 (the docs after 41f7433), made in the working checkout rather than a clean clone, on an otherwise idle machine, ended with exit status 0 and the same figures and verdicts. It took 197.0 CPU-minutes (11774 s user, 48 s system) and 27.6 minutes of wall time, only 3 CPU-minutes under the budget, with the runs of cw taking 128.4 minutes, enable 16.3, model 14.6, typ 11.4 and pulse 8.4. The two measurements of the same benches differ by 13 CPU-minutes, so the budget has no room for the high-power variant until the benches are made shorter.
+
 The cw bench caps ngspice's time step at 2 ps (doc/failures.rst, cw bench over the CPU budget). The enable bench now runs 30.5 ns rather than 50 ns. The last lines were SIGNOFF PASS for the core, the dac and the drivers and SIGNOFF OPEN for nol and wavbolt, whose failed items are all on the open list, signoff/pending, so the macro is not signed off yet. The faults check caught all four planted faults.
 
 ## Enable order
