@@ -65,6 +65,18 @@ proc measure::read_figures {path} {
     return $figures
 }
 
+# read_figures, failing unless each name in counts (name count ...) was
+# printed exactly count times
+proc measure::read_counted_figures {path counts} {
+    set figures [read_figures $path]
+    foreach {name count} $counts {
+        if {![dict exists $figures $name] || [llength [dict get $figures $name]] != $count} {
+            error "measure: $path does not hold $count value(s) of $name"
+        }
+    }
+    return $figures
+}
+
 proc measure::column {table name} {
     if {![dict exists $table $name]} {
         error "measure: no vector $name in the table (it has [dict keys $table])"

@@ -10,17 +10,6 @@ if {$folder eq "" || $corner eq ""} {
 
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-# Figures printed by the cw bench in its trim mode
-proc read_figures {path} {
-    set figures [measure::read_figures $path]
-    foreach {name count} {code 1 nol_ps 2 drain_eff_pct 1 trim_gap_pts 1} {
-        if {![dict exists $figures $name] || [llength [dict get $figures $name]] != $count} {
-            error "trim_table: $path does not hold $count value(s) of $name"
-        }
-    }
-    return $figures
-}
-
 set runs [lsort -dictionary [glob -nocomplain -directory [file join $folder spec trim] -type d ${corner}_sample_*]]
 if {[llength $runs] != 8} {
     puts stderr "trim_table: [llength $runs] sample runs under [file join $folder spec trim], not 8"
@@ -31,7 +20,7 @@ set rows {}
 if {[catch {
     foreach run $runs {
         regexp {_sample_(\d+)$} $run -> sample
-        set figures [read_figures [file join $run command.log]]
+        set figures [measure::read_counted_figures [file join $run command.log] {code 1 nol_ps 2 drain_eff_pct 1 trim_gap_pts 1}]
         lassign [dict get $figures nol_ps] rise fall
         lappend rows [list $sample [dict get $figures code] $rise $fall \
             [dict get $figures drain_eff_pct] [dict get $figures trim_gap_pts]]

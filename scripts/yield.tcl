@@ -20,12 +20,7 @@ set runs [file join $folder spec cw]
 
 # Both non-overlaps at the corner and the chosen code of one cw run
 proc corner_figures {run} {
-    set figures [measure::read_figures [file join $run command.log]]
-    foreach name {code nol_ps} count {1 2} {
-        if {![dict exists $figures $name] || [llength [dict get $figures $name]] != $count} {
-            error "yield: [file join $run command.log] does not hold $count value(s) of $name"
-        }
-    }
+    set figures [measure::read_counted_figures [file join $run command.log] {code 1 nol_ps 2}]
     return [list [dict get $figures code] {*}[dict get $figures nol_ps]]
 }
 

@@ -728,3 +728,17 @@ test combined-fallout-order {the order of the terms does not matter} -body {
 test combined-fallout-empty {no terms is refused} -body {
     measure::combined_fallout {}
 } -returnCodes error -match glob -result {*no fractions*}
+
+test counted-figures-known {figures printed the named number of times are read} -body {
+    set path [makeFile "code = 3\nnol_ps = 12.5\nnol_ps = 13.0\n" counted.txt]
+    dict get [measure::read_counted_figures $path {code 1 nol_ps 2}] nol_ps
+} -result {12.5 13.0}
+
+test counted-figures-short {one nol_ps where two are needed fails} -body {
+    set path [makeFile "code = 3\nnol_ps = 12.5\n" counted_short.txt]
+    measure::read_counted_figures $path {code 1 nol_ps 2}
+} -returnCodes error -match glob -result {*does not hold 2 value(s) of nol_ps*}
+
+test counted-figures-missing {a missing log fails} -body {
+    measure::read_counted_figures [file join $cases absent.log] {code 1}
+} -returnCodes error -match glob -result {*no such file*}
