@@ -732,11 +732,15 @@ test combined-fallout-empty {no terms is refused} -body {
 test counted-figures-known {figures printed the named number of times are read} -body {
     set path [makeFile "code = 3\nnol_ps = 12.5\nnol_ps = 13.0\n" counted.txt]
     dict get [measure::read_counted_figures $path {code 1 nol_ps 2}] nol_ps
+} -cleanup {
+    removeFile counted.txt
 } -result {12.5 13.0}
 
 test counted-figures-short {one nol_ps where two are needed fails} -body {
     set path [makeFile "code = 3\nnol_ps = 12.5\n" counted_short.txt]
     measure::read_counted_figures $path {code 1 nol_ps 2}
+} -cleanup {
+    removeFile counted_short.txt
 } -returnCodes error -match glob -result {*does not hold 2 value(s) of nol_ps*}
 
 test counted-figures-missing {a missing log fails} -body {
