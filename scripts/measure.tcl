@@ -261,17 +261,25 @@ proc measure::first_after {crossings at} {
 }
 
 # Bit errors of an output against its input, with the latency taken from the
-# first output edge after the preamble. A latency outside 0 to the limit, or
-# no such edge, counts every bit as an error. Returns {errors latency}, the
-# latency empty where there is none.
+# first output edge of the same direction after the first input edge past the
+# preamble. A latency outside 0 to the limit, or no such edge, counts every
+# bit as an error. Returns {errors latency}, the latency empty where there is
+# none. Without a preamble a periodic stream gives its latency less whole
+# periods, and its bits are the same either way.
 proc measure::compare_stream {input_times input_values output_times output_values level first_bit bit_time count preamble_bits max_latency} {
     set sent [sample_bits $input_times $input_values 0.0 $first_bit $bit_time $count 0.0]
     set start [expr {$first_bit + $preamble_bits * $bit_time}]
-    set input_edge [first_after [crossings $input_times $input_values 0.0] $start]
+    set input_edge ""
+    foreach crossing [crossings $input_times $input_values 0.0] {
+        if {[lindex $crossing 0] >= $start} {
+            lassign $crossing input_edge direction
+            break
+        }
+    }
     if {$input_edge eq ""} {
         error "measure: the input has no edge after the preamble"
     }
-    set output_edge [first_after [crossings $output_times $output_values $level] $input_edge]
+    set output_edge [first_after [edges [crossings $output_times $output_values $level] $direction] $input_edge]
     if {$output_edge eq ""} {
         return [list $count ""]
     }

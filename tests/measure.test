@@ -186,6 +186,32 @@ test stream-lost-pulse {an output that loses the isolated 1 has exactly one bit 
     set errors
 } -result 1
 
+# Midway through a running 1100 stream, as the start bench reads it. A copy
+# 900 ps late has a falling edge 344 ps after each rising input edge, which
+# would give the inverted bits if taken as the latency.
+proc periodic_case {out_bits delay} {
+    global bit_time
+    set bits [repeat {1 1 0 0} 8]
+    lassign [bit_wave $bits $bit_time -0.15 0.15 20e-12 2e-12] ti vi
+    lassign [bit_wave $out_bits $bit_time 0.0 1.2 20e-12 2e-12 $delay] to vo
+    measure::compare_stream $ti $vi $to $vo 0.6 [expr {16 * $bit_time}] $bit_time 12 0 1.5e-9
+}
+
+test stream-periodic-midway {bits read midway through a periodic copy 900 ps late have no errors and the rising edge's latency} -body {
+    lassign [periodic_case [repeat {1 1 0 0} 8] 900e-12] errors latency
+    list $errors [expr {round($latency * 1e12)}]
+} -result {0 900}
+
+test stream-periodic-stopped {a periodic copy that stops switching before the bits read counts every bit as an error} -body {
+    lassign [periodic_case [concat [repeat {1 1 0 0} 4] [repeat 0 16]] 900e-12] errors latency
+    list $errors $latency
+} -result {12 {}}
+
+test stream-periodic-runt {a periodic copy with one 1 cut short gives bit errors} -body {
+    lassign [periodic_case [concat [repeat {1 1 0 0} 5] {1 0 0 0} [repeat {1 1 0 0} 2]] 900e-12] errors latency
+    set errors
+} -result 1
+
 # Receiver valid time
 
 # Input edges of an alternating pattern every 278 ps from 0 to 45 ns
