@@ -86,6 +86,11 @@ proc stimulus::pulse_bits {} {
     concat [repeat 0 4] 1 [repeat 0 24] [repeat 1 24] 0 [repeat 1 4]
 }
 
+# start: 1100 from the start of the run, through the EN rise or the supply ramp
+proc stimulus::start_bits {} {
+    repeat {1 1 0 0} 26
+}
+
 proc stimulus::write {path title text} {
     set channel [open $path w]
     puts $channel "* $title"
@@ -103,4 +108,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         [stimulus::sources [stimulus::pulse_bits] 1e-9]
     stimulus::write [file join $folder enable.inc] "enable input: PRBS7 from the start" \
         [stimulus::sources [stimulus::prbs7 180] 0.5e-9]
+    stimulus::write [file join $folder start.inc] "start input: 1100 from the start" \
+        [stimulus::sources [stimulus::start_bits] 0.5e-9]
 }
