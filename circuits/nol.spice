@@ -195,39 +195,55 @@ xs3n bias_on forced vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xs3p bias_on forced vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * data delay, tapered up to the gate
-* The data gate and its driver add about 320 ps at tt and 510 ps at ss_cold
-* to both paths alike, with rising and falling d within 2.2 ps of each other
-* on sharp input edges. d2c's slower rising edge (54 against 41 ps, 20 to 80%,
-* at ff) shortens an isolated 1 through the gate by about 8 ps. A stronger
-* pull-down in the first stage evens that out in the macro but parts the
-* turn-on delays of the nol block bench by 7 ps at tt, so we keep the gate
-* balanced for sharp edges.
-xw1n dw1 data vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw1p dw1 data vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xw2n dw2 dw1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xw2p dw2 dw1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xw3n dw3 dw2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xw3p dw3 dw2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The data gate and its driver add about 315 ps at tt and 500 ps at ss_cold
+* to both paths alike, with rising and falling d within 4 ps of each other
+* on sharp input edges. d2c's slower rising edge (54 against 41 ps, 20 to
+* 80%, at ff) shortens an isolated 1 through the gate by about 8 ps. A
+* stronger pull-down in the first stage evens that out in the macro but
+* parts the turn-on delays of the nol block bench by 7 ps at tt, so we keep
+* the gate balanced for sharp edges. The first three stages are wider than
+* the gate alone needs, so that they carry the latch clock's inputs without
+* adding to the latency.
+xw1n dw1 data vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xw1p dw1 data vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xw2n dw2 dw1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xw2p dw2 dw1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xw3n dw3 dw2 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xw3p_1 dw3 dw2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=0.57p ps=6.68u pd=3.38u
+xw3p_2 dw3 dw2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=0.57p ps=6.68u pd=3.38u
 xw4n dd dw3 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xw4p_1 dd dw3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 xw4p_2 dd dw3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=0.76p ps=8.68u pd=4.38u
 
 * latch clock
-* open = not (data or dd). The latch closes as data rises, four stages before
-* dd reaches the gate, and opens only once dd has fallen, so the latch output
-* never moves while the gate passes a 1 and no 1 is cut into a runt.
-xk1n open data vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk2n open dd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk1p km data vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xk2p open dd km vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xk3n shut open vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk3p shut open vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Each half of the latch has its own clock, open only while data and dd are
+* both low. shut = not (dw1 and dw3) gates the release (pass rising) and
+* open = not (data or dd) the stop (pass falling). open closes one stage
+* after data rises and shut two, both ahead of dd at the gate, so the latch
+* output never moves while the gate passes a 1 and no 1 is cut into a runt.
+* Since shut takes dw3 rather than dd, it opens as dd falls, and a two-bit
+* zero run leaves about 440 ps at ss to write the release. A NOR of data and
+* dd with an inverter after it left about 210 ps, too little at ss and
+* ss_cold to write pass through the wiring the layout puts on it.
+* The layout puts 16 to 22 fF of wiring on each of open, shut, pass and dd
+* (Magic's extraction). LVS refuses plain capacitors in this netlist, so the
+* clocks and the latch are sized for that wiring here instead.
+xk1n shut dw1 km vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ opens the release within a stage of dw3
+xk2n km dw3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xk1p shut dw1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xk2p shut dw3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, shut is already high when dw3 falls
+xk3n open data vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xk4n open dd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small, open is already low when dd rises
+xk3p om data vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ wide stack, so open swings fully at ss
+xk4p_1 open dd om vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xk4p_2 open dd om vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
 
-* release latch, pass = not hold while open
-xq1p qp hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xq2p pass shut qp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xq2n pass open qn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xq1n qn hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* release latch, pass = not hold while its clock is open
+xq1p qp hold vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ writes pass past the keeper within one window
+xq2p_1 pass shut qp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xq2p_2 pass shut qp vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.38p ps=4.68u pd=2.38u
+xq2n pass open qn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xq1n qn hold vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xq3n passb pass vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xq3p passb pass vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xq4p lp passb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeper

@@ -84,27 +84,29 @@ array set device {
     xe1p {pmos 2 0.13 1 enb en vdd}
     xe2p {pmos 2 0.13 1 ena enb vdd}
 
-    xw1n {nmos 1 0.13 1 dw1 data vss}
-    xw2n {nmos 1 0.13 1 dw2 dw1 vss}
-    xw3n {nmos 2 0.13 1 dw3 dw2 vss}
+    xw1n {nmos 2 0.13 1 dw1 data vss}
+    xw2n {nmos 2 0.13 1 dw2 dw1 vss}
+    xw3n {nmos 3 0.13 1 dw3 dw2 vss}
     xw4n {nmos 4 0.13 1 dd dw3 vss}
-    xk1n {nmos 1 0.13 1 open data vss}
-    xk2n {nmos 1 0.13 1 open dd vss}
-    xk3n {nmos 1 0.13 1 shut open vss}
-    xq1n {nmos 1 0.13 1 qn hold vss}
-    xq2n {nmos 1 0.13 1 pass open qn}
+    xk1n {nmos 2 0.13 1 shut dw1 km}
+    xk2n {nmos 2 0.13 1 km dw3 vss}
+    xk3n {nmos 2 0.13 1 open data vss}
+    xk4n {nmos 1 0.13 1 open dd vss}
+    xq1n {nmos 2 0.13 1 qn hold vss}
+    xq2n {nmos 2 0.13 1 pass open qn}
     xq3n {nmos 1 0.13 1 passb pass vss}
     xq4n {nmos 1 0.13 1 ln passb vss}
     xq5n {nmos 1 0.13 1 pass shut ln}
-    xw1p {pmos 2 0.13 1 dw1 data vdd}
-    xw2p {pmos 2 0.13 1 dw2 dw1 vdd}
-    xw3p {pmos 4 0.13 1 dw3 dw2 vdd}
+    xw1p {pmos 4 0.13 1 dw1 data vdd}
+    xw2p {pmos 4 0.13 1 dw2 dw1 vdd}
+    xw3p {pmos 3 0.13 2 dw3 dw2 vdd}
     xw4p {pmos 4 0.13 2 dd dw3 vdd}
-    xk1p {pmos 2 0.13 1 km data vdd}
-    xk2p {pmos 2 0.13 1 open dd km}
-    xk3p {pmos 2 0.13 1 shut open vdd}
-    xq1p {pmos 1 0.13 1 qp hold vdd}
-    xq2p {pmos 1 0.13 1 pass shut qp}
+    xk1p {pmos 3 0.13 1 shut dw1 vdd}
+    xk2p {pmos 1 0.13 1 shut dw3 vdd}
+    xk3p {pmos 4 0.13 1 om data vdd}
+    xk4p {pmos 2 0.13 2 open dd om}
+    xq1p {pmos 4 0.13 1 qp hold vdd}
+    xq2p {pmos 2 0.13 2 pass shut qp}
     xq3p {pmos 2 0.13 1 passb pass vdd}
     xq4p {pmos 1 0.13 1 lp passb vdd}
     xq5p {pmos 1 0.13 1 pass open lp}
@@ -170,7 +172,8 @@ set slots {
     {xw4n xl1n xw4p xl1p}
     {xk1n xl2n xk1p xl2p}
     {xk2n xh1n xk2p xh1p}
-    {xk3n xh2n xk3p xh2p}
+    {xk3n - xk3p -}
+    {xk4n xh2n xk4p xh2p}
     {xq1n xs1n xq1p xs1p}
     {xq2n xs2n xq2p xs2p}
     {xq3n xs3n xq3p xs3p}
@@ -185,10 +188,10 @@ set slots {
 # Track of each net, counted from the NMOS tier. Nets of the paths and of the
 # enable logic share tracks where their spans do not overlap.
 array set track {
-    p,tp1 0 p,en 0 p,dw1 0 p,hold 0 p,tp4 1 p,enb 1 p,dw2 1 p,qn 1
+    p,tp1 0 p,en 0 p,dw1 0 p,hold 0 p,tp4 1 p,enb 1 p,dw2 1 p,km 1 p,qn 1
     p,iref 2 p,dw3 2 p,qp 2 p,idac 3 p,dd 3 p,vdd 4 p,passb 4
-    p,d 5 p,ena 5 p,dp 6 p,data 6 p,ap 7 p,open 7 p,bp 8 p,km 8 p,shut 8
-    p,cp 9 p,pass 9 p,cpb 10 p,ln 10 p,sp 11 p,lp 11 p,forced 12 p,bias_on 13
+    p,d 5 p,ena 5 p,dp 6 p,data 6 p,ap 7 p,open 7 p,bp 8 p,shut 8
+    p,cp 9 p,pass 9 p,cpb 10 p,ln 10 p,sp 11 p,lp 11 p,forced 12 p,bias_on 13 p,om 14
     n,tn1 0 n,rc1 0 n,tn4 1 n,rc1b 1 n,late 1 n,ga 1 n,iref 2 n,endl 2 n,gc 2
     n,idac 3 n,ena 3 n,vdd 4 n,gm 4 n,hm 4 n,m2 4 n,d 5 n,dout 5
     n,dn 6 n,goodb 6 n,rc2b 6 n,hold 6 n,m1 6 n,an 7 n,good 7 n,bn 8 n,rc2 8
@@ -425,11 +428,14 @@ foreach row $rows {
 
 # Rails. The VSS rail on the axis runs from the bias capacitors to xr1's
 # ring, and the VDD rails at the outer edges meet on a Metal3 strap at the left.
+# Magic centres the Via1 array of a rail, and at some lengths the end cuts
+# lose their Metal1 enclosure (V1.c); the VDD rails end 0.1 um past the last
+# slot, where the present length is clear.
 set strap_x -2.0
 set rail_left [expr {$cref_x - 8.0}]
 rect via1 $rail_left -$rail_half [expr {$r1_x - 0.73}] $rail_half
 foreach side {1 -1} {
-    rect via1 [expr {$strap_x - 0.5}] [expr {$side * $vdd_rail_inner}] $rows_right [expr {$side * $vdd_rail_outer}]
+    rect via1 [expr {$strap_x - 0.5}] [expr {$side * $vdd_rail_inner}] [expr {$rows_right + 0.1}] [expr {$side * $vdd_rail_outer}]
     rect nwell [expr {$strap_x + 1.0}] [expr {$side * ($tier_p - 3.05)}] [expr {$rows_right + 0.4}] [expr {$side * $vdd_rail_inner}]
     rect via2 [expr {$strap_x - 0.4}] [expr {$side * ($vdd_rail_inner + 0.1)}] [expr {$strap_x + 0.4}] [expr {$side * ($vdd_rail_outer - 0.1)}]
 }
@@ -445,11 +451,11 @@ riser d [slot_gap 2]
 riser idac [slot_gap 7]
 riser iref [slot_gap 8]
 riser ena [slot_gap 15]
-riser hold [slot_gap 22]
-riser forced [slot_gap 24]
-riser bias_on [slot_gap 25]
-riser pass [slot_gap 26]
-riser dd [slot_gap 27]
+riser hold [slot_gap 23]
+riser forced [slot_gap 25]
+riser bias_on [slot_gap 26]
+riser pass [slot_gap 27]
+riser dd [slot_gap 28]
 
 # The gated d runs from its driver at the right end to stage 1 on Metal5 just
 # above the rail. On a Metal4 track across the paths it loaded the N path's
