@@ -84,7 +84,41 @@ rload out 0 50
 "
 }
 
-set deck "* wavbolt model bench: core, gate path and whole macro
+# The gate edges and dead times come from the whole macro's switch gates,
+# or, in dsm mode, which runs no macro, from a gate path of its own
+set gate_path ""
+set gate_nets {v(xdut.xcore.pgate) v(xdut.xcore.ngate)}
+if {$dsm_only} {
+    set gate_nets {v(xpcore.pgate) v(xpcore.ngate)}
+    set gate_path "[cmos_pwl vpath pathin $bits $first_bit]
+xpb1n pathb pathin 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
+xpb1p pathb pathin vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xpb2n pathd pathb 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
+xpb2p pathd pathb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+xpdac ibias2 bias_on2 trim0 trim1 trim2 trim3 iref2 idac2 irx2 id2c2 vdd 0 dac
+xpnol pathd en2 iref2 idac2 sp2 sn2 bias_on2 vdd 0 nol
+xpdrvp sp2 pdrive2 vdd 0 drvp
+xpdrvn sn2 ndrive2 vdd 0 drvn
+xpcore pdrive2 ndrive2 sw2 vddpab 0 vdd 0 core
+xprx irx2 irx2 0 0 sg13_lv_nmos w=4u l=0.3u ng=4
+xpd2c id2c2 id2c2 0 0 sg13_lv_nmos w=4u l=0.3u ng=4
+cpd pathd 0 5f
+cpiref iref2 0 10f
+cpidac idac2 0 10f
+cpsp sp2 0 2f
+cpsn sn2 0 2f
+cppd pdrive2 0 5f
+cpnd ndrive2 0 5f
+xpres sw2 out2 resonator
+rpload out2 0 50
+iibias2 ibias2 0 10u
+ribias2 ibias2 0 1meg
+ven2 en2_source 0 {vdd}
+ren2 en2 en2_source 1k
+"
+}
+
+set deck "* wavbolt model bench: core, whole macro or gate path
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 [bench::macro_top $root]
@@ -116,36 +150,9 @@ vswoff swoff 0 pwl(0 0 $ramp_start 0 [expr {$ramp_start + $ramp_time}] {vdd} $ra
 xcres cres 0 cap_cmim w=37.18u l=37.18u
 vcres cres 0 pwl(0 0 $ramp_start 0 [expr {$ramp_start + $ramp_time}] {vdd})
 
-* trim pins, code $code, shared by the gate path and the whole macro
+* trim pins, code $code
 $trim_sources
-* gate path: dac, nol, drivers and core from a CMOS bit source
-[cmos_pwl vpath pathin $bits $first_bit]
-xpb1n pathb pathin 0 0 sg13_lv_nmos w=2u l=0.13u ng=2
-xpb1p pathb pathin vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xpb2n pathd pathb 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
-xpb2p pathd pathb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
-xpdac ibias2 bias_on2 trim0 trim1 trim2 trim3 iref2 idac2 irx2 id2c2 vdd 0 dac
-xpnol pathd en2 iref2 idac2 sp2 sn2 bias_on2 vdd 0 nol
-xpdrvp sp2 pdrive2 vdd 0 drvp
-xpdrvn sn2 ndrive2 vdd 0 drvn
-xpcore pdrive2 ndrive2 sw2 vddpab 0 vdd 0 core
-xprx irx2 irx2 0 0 sg13_lv_nmos w=4u l=0.3u ng=4
-xpd2c id2c2 id2c2 0 0 sg13_lv_nmos w=4u l=0.3u ng=4
-cpd pathd 0 5f
-cpiref iref2 0 10f
-cpidac idac2 0 10f
-cpsp sp2 0 2f
-cpsn sn2 0 2f
-cppd pdrive2 0 5f
-cpnd ndrive2 0 5f
-xpres sw2 out2 resonator
-rpload out2 0 50
-iibias2 ibias2 0 10u
-ribias2 ibias2 0 1meg
-ven2 en2_source 0 {vdd}
-ren2 en2 en2_source 1k
-
-$macro.end
+$gate_path$macro.end
 "
 set path [file join $folder model.sp]
 bench::write_file $path $deck
@@ -163,9 +170,9 @@ if {!$dsm_only} {
 
 bench::open_session $path [file join $folder ngspice.log]
 bench::send [list \
-    "save v(swpf) v(swpw) v(swnf) v(swnw) i(vswoff) i(vcres) v(xpcore.pgate) v(xpcore.ngate) v(out2) [expr {$dsm_only ? "" : "v(out) i(vvddpa)"}] $stress_saves" \
+    "save v(swpf) v(swpw) v(swnf) v(swnw) i(vswoff) i(vcres) [join $gate_nets] [expr {$dsm_only ? "v(out2)" : "v(out) i(vvddpa)"}] $stress_saves" \
     "tran 1p [format %.6e $stop]" \
-    "let gate_p = v(xpcore.pgate)" "let gate_n = v(xpcore.ngate)" \
+    "let gate_p = [lindex $gate_nets 0]" "let gate_n = [lindex $gate_nets 1]" \
     "let vout = [expr {$dsm_only ? "v(out2)" : "v(out)"}]" "let ivddpa = [expr {$dsm_only ? "0 * v(out2)" : "-i(vvddpa)"}]" "let ioff = -i(vswoff)" "let icres = -i(vcres)" \
     "let vpf = v(swpf)" "let vpw = v(swpw)" "let vnf = v(swnf)" "let vnw = v(swnw)" {*}$stress_vectors \
     "set wr_vecnames" "set wr_singlescale" \
@@ -207,7 +214,7 @@ set fall_charge [charge $time $ioff [expr {$ramp_back - 10e-12}] [expr {$ramp_ba
 set c_sw [expr {($rise_charge - $fall_charge) / (2.0 * $vdd)}]
 set c_res [expr {[charge $time $icres [expr {$ramp_start - 10e-12}] [expr {$ramp_start + $ramp_time + 100e-12}]] / $vdd}]
 
-# Gate edges and dead time of the gate path
+# Gate edges and dead times
 set low [expr {0.1 * $vdd}]
 set high [expr {0.9 * $vdd}]
 set edge_p_on [measure::transition_time $time $gate_p $low $high -1 $measured_from $measured_to]
