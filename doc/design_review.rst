@@ -245,7 +245,8 @@ Review of the drawn timing path
 -------------------------------
 
 A review of commit 9f766b8, with the whole CI rerun on a clean clone, gave
-T1 to T5, and a reading of the revised plan gave U1 to U5. Their figures
+T1 to T5, a reading of the revised plan gave U1 to U5, and a run of EN
+rising into a running stream gave U6. Their figures
 come from the CI run of commit 41f7433 on the drawn path (core, nol, dac,
 drvp and drvn extracted), from make yield before (commit 9f766b8) and
 after (commit ab37993), and from the runs that each row names.
@@ -354,3 +355,9 @@ after (commit ab37993), and from the runs that each row names.
      - The plan says so. No detuning was tried, since the waveforms show
        the coil current zero or aiding on the typ and pulse patterns.
      - None needed.
+   * - U6
+     - EN rising into a running 1100 stream never releases the drawn latch
+       at tt, ss and ss_cold.
+     - serious
+     - A clock for each latch half, the release's opening as dd falls.
+     - start bench, start_en met at every corner.

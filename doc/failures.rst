@@ -660,6 +660,55 @@ dac_nol bench reading code 0 before the bias had settled
    their final value until then. From code 2 up idac settles first and the
    start-up only adds non-overlap.
 
+Release latch never opening with a CW stream running
+   Cause: EN rising into a running 1100 stream left SW still at tt, ss and
+   ss_cold (start bench, EN case, on the drawn blocks). The latch was
+   transparent only while open = NOR(data, dd) was high, the gap that a
+   two-bit zero run leaves. The extraction puts 17.7 fF on open and 20.2 fF
+   on pass, so at ss open rose through its 2u PMOS stack to 0.85 V for
+   200 ps, shut behind its inverter fell only to 0.45 V, and the 1 um write
+   stack lifted pass to 0.12 V (0.70 V at tt) before the keeper took it
+   back. Every window started again from 0. The benches of the time held
+   EN high from the operating point or drove PRBS7, whose longer zero runs
+   release the latch.
+   Attempt A: the NOR stack and write stacks at 4u, shut's inverter at
+   2u / 4u. Every corner started, ss_cold only 14.5 ns after EN, since open
+   still peaked at 0.98 V over 240 ps and shut came two stages after dd.
+   Attempt B: shut = NAND(dw1, dw3), which opens as dd falls, with open
+   after an inverter. The release window grew to 390 ps at ss_cold, but
+   open now fell 6 ps before dd reached the gate, too late to keep the
+   stop half from cutting a 1, and a NOR(data, shut) for open peaked at
+   0.59 V.
+   Fix: a clock for each half. shut = NAND(dw1, dw3) gates the release and
+   open = NOR(data, dd), with a 4u / 2 x 2u stack, gates the stop. At ss the
+   release window is 438 ps and closes 97 ps before dd reaches the gate
+   (40 ps at ff), and open closes 192 ps before it (79 ps at ff). The
+   clock's inputs added 35 ps to the latency at ss, so the first three
+   delay stages were widened (2u / 4u, 2u / 4u, 3u / 2 x 3u), which gives
+   1351 ps against 1356 ps before. nol's turn-on skew row moved from 4.83
+   to 7.39 ps at ss_cold and from 6.67 to 7.38 ps at ff; a 1.5u / 3u or a
+   1u / 2u first stage moved it to 8.4 or 11.0 ps at ff, so 2u / 4u stayed.
+   The layout took a slot for the data-side NOR devices and a track for the
+   series node, drew the 4u series PMOS devices with their own sources as
+   two fingers, since 4u fingers put their source bus 0.2 um from the VDD
+   rail (M2.b), and lengthened the VDD rails by 0.1 um, whose Via1 array
+   had lost its end enclosure at the new length (V1.c). start_en is met at
+   every corner, SW switching 7.06, 9.78, 10.86 and 5.68 ns after EN at tt,
+   ss, ss_cold and ff (signoff sim of the commit that made the change).
+
+Supply ramp leaving the bias 20 ns to recover
+   Cause: the start bench's supply case misses at ss_cold, before and after
+   the latch change alike. A 1 ns ramp lifts IBIAS to 0.93 V through the
+   gate capacitance of the dac's mirrors, so the diode is off and only the
+   10 uA bench current pulls the node down, to 0.44 V by 20 ns. The
+   receiver's output stays near mid-supply until about 14 ns and nol's bias
+   lines follow later, and SW first switches 22.1 ns after EN. The same
+   ramp turns the P switch on for about 150 ps while the N switch is on,
+   73, 40 and 113 mA through both at tt, ss and ff.
+   Fix: none yet. Both are on signoff/pending. A ramp this fast only occurs
+   in the bench, but a start-up aid on the IBIAS node would be needed to
+   meet the row, and the drivers would need holding during the ramp.
+
 Benches
 -------
 
@@ -852,6 +901,12 @@ cw bench over the CPU budget
    1 ps step read within 0.01 ps and 2 mV. A sweep of 1 settling and 1
    measured period a code was also tried and refused: at tt it stopped the
    search at code 3 instead of 2, since the bias had not settled.
+   The start bench added 16 whole-macro runs, so it takes the same 2 ps
+   largest step (about 1.05 CPU-minutes a run at tt and ff, with bit errors,
+   shoot-through and stress within 0.2 mA and 3 mV of the 1 ps step), and
+   the model bench now reads its gate edges from the whole macro instead of
+   a second gate path (137 s against 227 s at tt, every printed figure the
+   same).
 
 Edge time of 588 ps at ff in the output bench
    Cause: the SW rise lifts the idle N gate to 0.134 V, just over its 10%

@@ -7,7 +7,7 @@ set generator scripts/datasheet.tcl
 set output doc/datasheet.md
 set plot_folder doc/plots
 set work build/datasheet
-set whole_macro_benches {cw pulse typ enable}
+set whole_macro_benches {cw pulse typ enable start}
 
 proc fail {message} {
     puts stderr "datasheet: $message"

@@ -82,9 +82,13 @@ The cw bench caps ngspice's time step at 2 ps (doc/failures.rst, cw bench over t
 
 ## Enable order
 
-When EN falls, nol forces its data input to 0 through a data gate, so the last edge passes both paths with the normal trimmed non-overlap and the macro ends with the P switch off and the N switch on. EN reaches the gate through a release latch that is transparent only while the data is low, so a 1 that has started is never cut into a runt, and a copy of EN delayed by about 1 ns ends a longer 1 as a normal edge. Only after that copy are the static forcing devices switched on and the dac's outputs turned off (nol's bias_on output, about 3 ns after EN at tt). When EN rises, bias_on comes on at once with the data still held at 0, which is the state the forcing holds, and the data is released through the same latch after the bias-good delay (5.7 ns at tt). The gate adds about 320 ps at tt and 510 ps at ss_cold to both paths alike, which puts the latency at ss at 1.36 ns, inside the 1.5 ns window.
+When EN falls, nol forces its data input to 0 through a data gate, so the last edge passes both paths with the normal trimmed non-overlap and the macro ends with the P switch off and the N switch on. EN reaches the gate through a release latch that is written only while the data is low at both ends of the gate's delay line, so a 1 that has started is never cut into a runt, and a copy of EN delayed by about 1 ns ends a longer 1 as a normal edge. Only after that copy are the static forcing devices switched on and the dac's outputs turned off (nol's bias_on output, about 3 ns after EN at tt). When EN rises, bias_on comes on at once with the data still held at 0, which is the state the forcing holds, and the data is released after the bias-good delay with the stream running, through the same latch.
 
-`make en-phase` places the EN falling edge 0 to 60 ps after a rising d edge in 5 ps steps, at ff and ss_cold, codes 8 and 15. On the design of the EN order (the branch merged in commit 3ae1e5a, nol before Attempt 6's last step) it gave 13.0 ps with both switches off at ff and code 8 against 12.5 ps on the same run's normal edges, and 14.8 to 14.9 ps against 14.2 ps at code 15, flat over the phase, with 1.49 V of stress after the EN edge; at ss_cold the gates never both sit off. The enable bench takes EN at the sweep's worst phase and prints the longest time with both switches off over the EN edges beside that of the normal edges.
+Each half of the latch has its own clock. The release opens as the delayed data at the gate falls and closes two stages after the data rises, and the stop closes one stage after it. A two-bit zero run of a 1100 stream therefore leaves 438 ps at ss to write the release, and the latch is written in the first such run after the bias-good delay at every corner. On the start bench (signoff sim of commit dfea476, the drawn blocks extracted) SW follows a running 1100 stream from 7.06, 9.78, 10.86 and 5.68 ns after EN rises at tt, ss, ss_cold and ff. The gate adds about 315 ps at tt and 500 ps at ss_cold to both paths alike, which puts the latency at ss at 1.35 ns, inside the 1.5 ns window.
+
+A supply ramp with EN tied high is not yet within the start bench's 20 ns at ss_cold. A 1 ns ramp lifts IBIAS to 0.93 V through the gate capacitance of the dac's mirrors, and only the 10 uA bench current pulls it down again, so at ss_cold SW first switches 22.1 ns after the ramp. The same ramp turns both switches on for about 150 ps (113 mA at ff). Both are open items.
+
+`make en-phase` places the EN falling edge 0 to 60 ps after a rising d edge in 5 ps steps, at ff and ss_cold, codes 8 and 15. On commit dfea476 both switches were off for 2.9 ps at ff and code 8 against 2.6 ps on the same run's normal edges, and 4.5 to 4.6 ps against 4.3 ps at code 15, flat over the phase, with 1.488 V of stress after the EN edge; at ss_cold the gates never both sit off. The enable bench takes EN at the sweep's worst phase and prints the longest time with both switches off over the EN edges beside that of the normal edges.
 
 ## Yield of the non-overlap
 
