@@ -1,4 +1,4 @@
-dac alone: idac over iref at code 8, idac at every code
+dac alone: idac over iref at code 8, idac at every code, bit weights
 .param vdd=1.2
 
 vdd vdd 0 {vdd}
@@ -76,5 +76,20 @@ foreach probe v.xc0.vmdac v.xc1.vmdac v.xc2.vmdac v.xc3.vmdac v.xc4.vmdac v.xc5.
   let code = code + 1
 end
 echo "min_step_ua = $&step_min"
+
+* bit weights: each bit's step from code 0 over bit 0's, against 2, 4 and 8
+let unit_step = i(v.xc1.vmdac) - i(v.xc0.vmdac)
+let weight1 = (i(v.xc2.vmdac) - i(v.xc0.vmdac)) / unit_step
+let weight2 = (i(v.xc4.vmdac) - i(v.xc0.vmdac)) / unit_step
+let weight3 = (i(v.xc8.vmdac) - i(v.xc0.vmdac)) / unit_step
+let error1 = abs(weight1 / 2 - 1) * 100
+let error2 = abs(weight2 / 4 - 1) * 100
+let error3 = abs(weight3 / 8 - 1) * 100
+echo "bit_weight = $&weight1"
+echo "bit_weight = $&weight2"
+echo "bit_weight = $&weight3"
+echo "weight_error_pct = $&error1"
+echo "weight_error_pct = $&error2"
+echo "weight_error_pct = $&error3"
 .endc
 .end
