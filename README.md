@@ -173,7 +173,7 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 
 | Port | Direction | Description |
 |---|---|---|
-| INP, INN | in | bitstream, 300 mV p-p differential at 0.8 V common mode; INP above INN is a 1 and drives SW high |
+| INP, INN | in | bitstream, 300 mV p-p differential at the pins (600 mV p-p open circuit from 50 ohm on each pin), 0.8 V common mode; INP above INN is a 1 and drives SW high |
 | EN | in | high enables; low powers the receiver and bias outputs down and holds SW low |
 | TRIM[3:0] | in | non-overlap trim code; 0 gives the least non-overlap, 8 is the untrimmed default |
 | IBIAS | in | 10 uA drawn out of the pin |

@@ -8,7 +8,7 @@ wavbolt is a voltage-mode class-D output macro for IHP SG13G2. It takes a 1-bit 
 
 | Port | Direction | Description |
 |---|---|---|
-| INP, INN | in | Bitstream, 300 mV p-p differential at 0.8 V common mode. INP above INN is a 1 and drives SW high. |
+| INP, INN | in | Bitstream, 300 mV p-p differential at the pins (600 mV p-p open circuit from 50 ohm on each pin), 0.8 V common mode. INP above INN is a 1 and drives SW high. |
 | EN | in | High enables. Low powers the receiver and bias outputs down and holds SW low. |
 | TRIM[3:0] | in | Non-overlap trim code. Code 0 gives the least non-overlap and 8 is the untrimmed default. |
 | IBIAS | in | 10 uA drawn out of the pin |
