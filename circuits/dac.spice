@@ -42,9 +42,12 @@ xrefsw refs vss refm vdd sg13_lv_pmos w=11u l=0.13u ng=11 $ always on
 xrefen iref enb refs vdd sg13_lv_pmos w=4u l=0.13u ng=2 $ EN switch
 
 * trim branch
-* The non-overlap goes as the difference of 1/iref and 1/idac, so a base of 18
-* units and binary steps of 15 give large steps through the overlap and a flat
-* top: idac runs from 0.56 to 7.6 times iref.
+* The non-overlap goes as the difference of 1/iref and 1/idac. Bits of 15, 60,
+* 76 and 152 units over a base of 18 take one large step from code 1 to 2
+* through the overlap and leave a flat top from code 2, where the supply-current
+* search stops, and idac runs from 0.56 to 10.0 times iref. The bits are not
+* binary: equal steps of one unit stop the search 1.5 to 3 ps lower, or with
+* a base small enough to land as high they starve code 0.
 xbase basem ibias vdd vdd sg13_lv_pmos w=5.4u l=0.3u ng=18 $ 36 uA
 xbit0 bit0 ibias vdd vdd sg13_lv_pmos w=4.5u l=0.3u ng=15 $ 30 uA
 xbit1 bit1 ibias vdd vdd sg13_lv_pmos w=18u l=0.3u ng=60

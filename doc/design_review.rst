@@ -42,7 +42,7 @@ drvp and drvn are drawn and extracted too.
        point.
      - serious
      - Superseded by L3 and V3: the trim branch is a base of 18 units with
-       binary steps of 15 against a reference of 32. The search takes the
+       bits of 15, 60, 76 and 152 (not binary, U7) against a reference of 32. The search takes the
        first code whose VDDPA current falls by less than 1%, else 15.
      - Row trim_efficiency (cw.trim_gap_pts) and the printed code, every
        corner and 8 samples: 0 to 0.49 point, met after attempt 4.
@@ -245,9 +245,10 @@ Review of the drawn timing path
 -------------------------------
 
 A review of commit 9f766b8, with the whole CI rerun on a clean clone, gave
-T1 to T5, a reading of the revised plan gave U1 to U5, and a run of EN
-rising into a running stream gave U6. Their figures
-come from the CI run of commit 41f7433 on the drawn path (core, nol, dac,
+T1 to T5 and a reading of the revised plan gave U1 to U5. A run of EN
+rising into a running stream gave U6, and a reading of the dac gave U7.
+Their figures come from the CI run of commit 41f7433 on the drawn path
+(core, nol, dac,
 drvp and drvn extracted), from make yield before (commit 9f766b8) and
 after (commit ab37993), and from the runs that each row names.
 
@@ -361,3 +362,9 @@ after (commit ab37993), and from the runs that each row names.
      - serious
      - A clock for each latch half, the release's opening as dd falls.
      - start bench, start_en met at every corner.
+   * - U7
+     - The trim DAC's bits weigh 1 : 4 : 5.07 : 10.1, not binary.
+     - minor
+     - Kept after three attempts: binary bits stop the search lower or
+       starve code 0.
+     - dac bench, bit_weights open.

@@ -484,8 +484,8 @@ Attempt 4 at the nonoverlap and trim_efficiency rows
 
    Changed, in three steps:
 
-   - The trim DAC's binary weights went from 15, 30, 60 and 120 units to
-     15, 60, 76 and 152 above the base of 18 (EN and bit switches widened
+   - The trim DAC's bits went from the binary 15, 30, 60 and 120 units to
+     15, 60, 76 and 152 above the base of 18, no longer binary (EN and bit switches widened
      alike). Code 2 now carries 78 units, which puts it on the flat top of
      the curve, so codes 2 and 3 lie within about 2 ps of each other and 4
      to 6 ps below code 15, and it no longer matters where the search stops.
@@ -708,6 +708,38 @@ Supply ramp leaving the bias 20 ns to recover
    Fix: none yet. Both are on signoff/pending. A ramp this fast only occurs
    in the bench, but a start-up aid on the IBIAS node would be needed to
    meet the row, and the drivers would need holding during the ramp.
+
+Binary trim weights
+   Cause: the trim branch's bits are 15, 60, 76 and 152 units over a base of
+   18 (Attempt 4 above), weights of 1 : 3.98 : 5.03 : 9.93 on the extracted
+   dac at tt, where the specification asks for a binary-weighted DAC. The
+   dac bench's bit_weights row reads them 19.5 to 99.3% off 2, 4 and 8. With
+   equal steps the supply-current search stops at the first step that moves
+   the VDDPA current by less than 1%, and the current flattens from about 60
+   units up, so the search lands where one step of the unit first gets there.
+   The old bits take one large step from 33 to 78 units and stop at 93.
+   Screen: the trim bench at 27 C and 1.2 V with the dac on its schematic
+   and the drawn blocks extracted, nominal parts. The design kept stops at
+   code 3 (93 units) with 11.15 / 11.65 ps at tt. Bits of 19 units over 18,
+   25 over 18 and 21 over 6 stop at 75, 68 and 69 units, 1.5 to 3 ps lower
+   at every process.
+   Attempt 1, bits of 20 units over a base of 10 (code 8 stays at 170
+   units): stops at code 3, 70 units, 8.60 / 9.30 ps at tt. cw at ss over 8
+   samples on the same netlists (the dac's instances keep their order, so
+   the samples are the same parts): 5 of 16 values outside 5 to 25 ps
+   against 4, worst -3.96 against -1.28 ps, trim gap up to 0.94 against
+   0.67 point. Left out.
+   Attempt 2, bits of 30 units over 18 (code 8 at 258, code 15 at 468
+   units): stops at code 2, 78 units, 9.54 / 10.15 ps at tt. Over 8 samples
+   at ss and ss_cold 9 of 32 values outside against 8, and the trim gap up
+   to 0.96 against 0.67 point. Left out.
+   Attempt 3, bits of 30 units over 3: stops at code 3, 93 units, within
+   0.2 ps of the design kept at every process, but at code 0 idac is 6 uA and
+   the pulse bench finds no isolated low pulse at SW at any corner. Left
+   out.
+   Fix: none. The bits stay as they are, and bit_weights stays open on
+   signoff/pending. A binary DAC that lands as high would need a larger
+   unit with a larger reference, which moves nol's turn-on delays.
 
 Benches
 -------
