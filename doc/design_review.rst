@@ -248,9 +248,8 @@ A review of commit 9f766b8, with the whole CI rerun on a clean clone, gave
 T1 to T5 and a reading of the revised plan gave U1 to U5. A run of EN
 rising into a running stream gave U6, and a reading of the dac gave U7.
 Their figures come from the CI run of commit 41f7433 on the drawn path
-(core, nol, dac,
-drvp and drvn extracted), from make yield before (commit 9f766b8) and
-after (commit ab37993), and from the runs that each row names.
+(core, nol, dac, drvp and drvn extracted), from make yield before (commit
+9f766b8) and after (commit ab37993), and from the runs that each row names.
 
 .. list-table::
    :header-rows: 1
