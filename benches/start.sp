@@ -20,6 +20,9 @@ save v(inp) v(inn) v(en) v(sw) i(vvddpa) i(vvsspa)
 save v(xdut.xcore.pgate) v(xdut.xcore.ngate) v(xdut.pdrive) v(xdut.ndrive) v(vddpa) v(vsspa) v(vdd)
 set wr_vecnames
 set wr_singlescale
+* A largest step of 2 ps, as in the cw bench, keeps CI within its CPU
+* budget. Against 1 ps it moved the shoot-through by 0.2 mA and the device
+* stress by 3 mV at most, at tt and ff.
 foreach ramp 0 1
   alterparam ramp=$ramp
   reset
