@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: typ test unit signoff stimulus cw pulse enable en-phase model trim dsm datasheet layout core-png dac-png nol-png drivers-png crossings yield rating
+.PHONY: typ test unit signoff stimulus cw pulse enable start en-phase model trim dsm datasheet layout core-png dac-png nol-png drivers-png crossings yield rating
 
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -18,7 +18,7 @@ typ: $(EXTRACTED)
 
 # Other whole-macro benches at one corner (CORNER=tt by default)
 CORNER ?= tt
-cw pulse enable model: $(EXTRACTED)
+cw pulse enable start model: $(EXTRACTED)
 	signoff sim signoff/wavbolt.toml $@ --corner $(CORNER)
 
 # Trim search alone over the 8 fixed-seed mismatch samples of one process
