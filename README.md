@@ -142,7 +142,7 @@ Each exception was measured before it was made (doc/failures.rst, Attempt 4 and 
 
 model/ holds a timed real-number SystemVerilog model of the output stage, one module a file, which scripts/model.tcl compiles and runs in Icarus Verilog. The bitstream places the ramps of the two switch gates: each gate ramps linearly over its edge time, and the gate that turns its switch on waits for the dead time of that edge. Above its threshold each switch conducts g = (vgs - vth) / ((vdd - vth) ron). The switch node with its switched capacitance c_sw is stepped by backward Euler and the series resonator (15 nH, 4.24 ohm and c_res into 50 ohm) by the trapezoidal rule, at a fixed 0.5 ps step, and the model writes the load voltage and the VDDPA current averaged over each output interval. With zero on-resistance, edges and capacitance it is the ideal-switch reference. A missing or garbled parameter file, an unknown or repeated key, or a bitstream holding anything but 0 and 1 stops it with a message and exit status 1 (tests/model.test).
 
-The model bench (benches/model.tcl) finds the parameters at the corner it runs at, in one ngspice run of its own: the on-resistance of each extracted switch at full and at 80% gate drive gives ron and vth, a ramp at SW with both switches off gives c_sw, the kit's cap_cmim gives c_res, and the gate path from the DAC through nol, drvp and drvn into the extracted core at code 8 gives the four edge times and the two dead times. It then runs the model on the CW pattern and on bitstreams at 0, 6 and 12 dB back-off, the ideal switches on the same bitstreams, and the whole macro on transistors at code 8 on the CW pattern. As it simulates the whole macro, its cell list names all seven blocks. It prints pout_error_db (model against transistors, CW), gain_error_db (the gain change from 12 to 0 dB back-off of the model less that of the ideal switches) and ampm_deg (the carrier phase at 12 dB against 0 dB back-off), and writes the model's spectrum at 12 dB back-off for the datasheet.
+The model bench (benches/model.tcl) finds the parameters at the corner it runs at, in one ngspice run of its own: the on-resistance of each extracted switch at full and at 80% gate drive gives ron and vth, a ramp at SW with both switches off gives c_sw, the kit's cap_cmim gives c_res, and the switch gates of the whole macro on transistors at code 8 on the CW pattern, in the same run, give the four edge times and the two dead times. It then runs the model on the CW pattern and on bitstreams at 0, 6 and 12 dB back-off and the ideal switches on the same bitstreams. As it simulates the whole macro, its cell list names all seven blocks. `make dsm`, which runs no whole macro, takes the edges from a gate path of its own (the DAC through nol, drvp and drvn into the extracted core, driven from a CMOS source). It prints pout_error_db (model against transistors, CW), gain_error_db (the gain change from 12 to 0 dB back-off of the model less that of the ideal switches) and ampm_deg (the carrier phase at 12 dB against 0 dB back-off), and writes the model's spectrum at 12 dB back-off for the datasheet.
 
 scripts/dsm.tcl is the bitstream generator: a second-order bandpass error-feedback modulator with NTF 1 + z^-2, whose zeros sit at fs/4, STF 1 and a 1-bit quantiser, with a dither of +-0.02 from a seeded generator. The carrier falls on bin N/4 - 3 of an N-bit record, 897.4 MHz for 4096 bits, so that every record holds whole periods. The highest stable amplitude, 1.005 of the output levels, was found by dsm::find_max_amplitude: amplitudes from 0.9 upward in steps of 0.0025, four seeds of 65536 bits each, stable while the quantiser input stays within 2.04 and the carrier tracks the input within 0.01 dB. It first failed at 1.0075. Back-off of 0, 6 or 12 dB is taken from that amplitude, and any other back-off is refused. tests/dsm.test checks the notch of the noise transfer at fs/4, the carrier amplitude against the input, bits of only 0 and 1, the same stream for the same seed, and the refusal. The command line is `tclsh scripts/dsm.tcl -backoff 6 -count 4224 -seed 1 -out FILE`.
 
