@@ -17,7 +17,7 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 |---|---|---|
 | rx | circuits/rx.spice | 100 ohm termination, NMOS pair with rppd loads, tail mirrored from `irx` |
 | d2c | circuits/d2c.spice | differential to CMOS `d` through a push-pull mirror output |
-| dac | circuits/dac.spice | PMOS diode on IBIAS, reference branch of 32 units, trim branch of 18 units plus 15, 60, 76 and 152 units, receiver bias; the reference and base branches pass copies of the bit switches, so every mirror drain sits alike; nol's bias_on gates the outputs |
+| dac | circuits/dac.spice | PMOS diode on IBIAS, reference branch of 32 units, trim branch of 18 units plus bits of 15, 60, 76 and 152 units (1 : 4 : 5.07 : 10.1, not binary), receiver bias; the reference and base branches pass copies of the bit switches, so every mirror drain sits alike; nol's bias_on gates the outputs |
 | nol | circuits/nol.spice | data gate with a release latch and a 1 ns backstop for the EN order, then P and N paths of starved, plain, plain, starved inverters whose starving currents are steered, not switched; enable forcing and the dac's bias_on |
 | drvp, drvn | circuits/drvp.spice, circuits/drvn.spice | four-stage tapered chains, the first stage the same reader cell as in nol |
 | core | circuits/core.spice | final drivers, 520 um PMOS and 165 um NMOS switches |
