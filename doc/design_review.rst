@@ -360,10 +360,10 @@ Their figures come from the CI run of commit 41f7433 on the drawn path
        at tt, ss and ss_cold.
      - serious
      - A clock for each latch half, the release's opening as dd falls.
-     - start bench, start_en met at every corner.
+     - start bench, start_en met at every corner (CI run of b5d6d3c).
    * - U7
      - The trim DAC's bits weigh 1 : 4 : 5.07 : 10.1, not binary.
      - minor
      - Kept after three attempts: binary bits stop the search lower or
        starve code 0.
-     - dac bench, bit_weights open.
+     - dac bench, bit_weights open (CI run of b5d6d3c).

@@ -26,67 +26,73 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 
 ## Results
 
-The figures below come from the `signoff run` of commit 41f7433 that `.ci/run` made on a clean clone with an empty HOME (the benches cw, pulse, typ, enable and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The commits after 41f7433 change only README.md, doc/ and signoff/pending's reasons, and were not rerun through CI. The core, nol, dac, drvp and drvn are drawn and extracted, and rx and d2c are on their schematics, with the netlists and mismatch draws given in a later section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
+The figures below come from the `signoff run` of commit b5d6d3c that `.ci/run` made on a clean clone with an empty HOME (the benches cw, pulse, typ, enable, start and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The commits after b5d6d3c change only README.md, doc/ and signoff/pending's reasons, and were not rerun through CI. The core, nol, dac, drvp and drvn are drawn and extracted, and rx and d2c are on their schematics, with the netlists and mismatch draws given in a later section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
 | function_typ, bit errors (typ) | 0 at tt | 0 | | | | met |
 | function, bit errors (typ) | 0 | 0 | 0 | 0 | 0 | met |
-| latency, input to SW (typ, printed) | 0 to 1.5 ns window | 882 ps | 1356 ps | 1345 ps | 621 ps | |
+| latency, input to SW (typ, printed) | 0 to 1.5 ns window | 881 ps | 1351 ps | 1337 ps | 622 ps | |
 | pout, output power (cw) | at least 4 dBm | 6.34 | 5.08 | 5.22 | 7.21 | met |
-| drain_efficiency (cw) | at least 55% | 73.1 | 73.3 | 74.9 | 72.3 | met |
-| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | 5.82 to 18.8 | -1.61 to 22.6 | 1.30 to 23.1 | 10.6 to 20.2 | open at ss and ss_cold, 2 of 64 values outside |
+| drain_efficiency (cw) | at least 55% | 73.1 | 73.3 | 74.9 | 72.2 | met |
+| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | 8.53 to 16.6 | 6.48 to 20.3 | 8.19 to 22.8 | 10.4 to 20.9 | met |
 | nonoverlap after trim, nominal, rise and fall (cw) | 5 to 25 ps | 12.1, 12.6 | 10.1, 13.3 | 12.9, 15.0 | 16.8, 14.9 | |
-| trim_efficiency, 8 samples (cw) | at most 1 point | 0.19 to 0.42 | 0.47 to 0.66 | 0.47 to 0.66 | 0 to 0.05 | met |
+| trim_efficiency, 8 samples (cw) | at most 1 point | 0.21 to 0.44 | 0.50 to 0.70 | 0.50 to 0.70 | 0 to 0.06 | met |
 | trimmed code, nominal and 8 samples (cw) | | 3 | 3 | 3 | 3 | |
-| pulse_width, high and low, codes 0 and 15 (pulse) | 222 to 334 ps | 265 to 282 | 245 to 269 | 246 to 277 | 264 to 286 | met |
-| supply_power (cw) | at most 22 mW at tt | 20.0 | | | | met |
-| enable_time (enable) | at most 20 ns | 3.52 | 4.35 | 4.07 | 1.85 | met |
+| pulse_width, high and low, codes 0 and 15 (pulse) | 222 to 334 ps | 264 to 281 | 243 to 262 | 246 to 270 | 263 to 287 | met |
+| supply_power (cw) | at most 22 mW at tt | 20.1 | | | | met |
+| enable_time (enable) | at most 20 ns | 3.52 | 4.35 | 4.35 | 2.41 | met |
 | enable_shoot_through, project row (enable) | at most 30 mA | 0 | 0 | 0 | 0 | met |
-| both switches off over the EN edges, against the normal edges (enable, printed) | | 0, 0 ps | 0, 0 | 0, 0 | 2.8, 2.7 | |
-| enable peak VDDPA current (enable, printed) | | 41.3 | 15.4 | 17.0 | 71.8 | |
-| stress, project row, largest terminal-pair voltage of a core device (cw) | at most 1.6 V | 1.39 | 1.31 | 1.31 | 1.595 | met |
-| stress_typ (typ) | at most 1.6 V | 1.42 | 1.23 | 1.32 | 1.604 | open at ff |
+| both switches off over the EN edges, against the normal edges (enable, printed) | | 0, 0 ps | 0, 0 | 0, 0 | 2.7, 2.7 | |
+| enable peak VDDPA current (enable, printed) | | 43.1 | 15.3 | 16.8 | 71.8 | |
+| start_en, bit errors from 20 ns after EN rises into 1100 (start) | 0 | 0 | 0 | 0 | 0 | met |
+| first SW edge after EN rises into 1100 (start, printed) | | 7.06 ns | 9.78 | 10.86 | 5.68 | |
+| start_shoot_through, EN rising into 1100 (start) | at most 30 mA | 0 | 1.47 | 0 | 0 | met |
+| start_supply, bit errors from 20 ns after a 1 ns supply ramp, EN tied high (start) | 0 | 0 | 0 | 9 | 0 | open at ss_cold |
+| start_supply_shoot_through, 1 ns supply ramp (start) | at most 30 mA | 72.7 | 39.9 | 0.92 | 112.6 | open at tt, ss and ff |
+| stress, project row, largest terminal-pair voltage of a core device (cw) | at most 1.6 V | 1.39 | 1.31 | 1.31 | 1.594 | met |
+| stress_typ (typ) | at most 1.6 V | 1.41 | 1.23 | 1.32 | 1.603 | open at ff |
 | stress_pulse (pulse) | at most 1.6 V | 1.46 | 1.29 | 1.37 | 1.633 | open at ff |
-| stress_enable (enable) | at most 1.6 V | 1.51 | 1.33 | 1.43 | 1.697 | open at ff |
-| stress_model (transistor CW run of the model bench) | at most 1.6 V | 1.41 | 1.23 | 1.32 | 1.604 | open at ff |
-| model_agreement, model against transistors, CW output power (model) | at most 0.5 dB | 0.009 | 0.020 | 0.022 | 0.009 | met |
-| model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.048 | 0.122 | 0.133 | 0.026 | met |
+| stress_enable (enable) | at most 1.6 V | 1.51 | 1.34 | 1.44 | 1.697 | open at ff |
+| stress_start (start) | at most 1.6 V | 1.43 | 1.24 | 1.31 | 1.588 | met |
+| stress_model (transistor CW run of the model bench) | at most 1.6 V | 1.41 | 1.23 | 1.32 | 1.603 | open at ff |
+| model_agreement, model against transistors, CW output power (model) | at most 0.5 dB | 0.009 | 0.021 | 0.025 | 0.008 | met |
+| model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.048 | 0.122 | 0.134 | 0.026 | met |
 | CW drain efficiency, model and transistors at code 8 (model, printed) | | 75.0, 73.3% | 75.2, 73.6 | 77.2, 75.2 | 75.0, 72.4 | |
-| nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 6.61 to 20.1 | 0.46 to 24.9 | 3.19 to 25.2 | 10.9 to 20.0 | missed (stretch) |
+| nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 9.39 to 17.9 | 8.38 to 22.5 | 9.84 to 24.9 | 11.1 to 20.1 | met (stretch) |
 | drain_efficiency_typ | at least 70% | 73.1 | | | | met (stretch) |
 | ampm, carrier phase at 12 dB against 0 dB back-off (model) | at most 3 deg | 0.13 | 0.25 | 0.27 | 0.11 | met (stretch) |
-| h3_dbc, third harmonic (cw, printed) | | -21.5 dBc | -21.4 | -21.5 | -21.4 | |
+| h3_dbc, third harmonic (cw, printed) | | -21.5 dBc | -21.4 | -21.5 | -21.5 | |
 
-The whole macro works at every corner on its drawn timing path, and every binding row of the specification but the non-overlap is met in every sample. The trim DAC is flat from code 2, so the supply-current search stops at code 3 and lies within 0.66 point of the best code's efficiency. Attempt 6 of nol (doc/failures.rst) moved the nominal parts from 9.41 to 20.45 ps over the corners to 10.1 to 16.8 ps, with the drift from the trim point now about -1.1 / -0.4 ps at ss, +1.6 / +1.4 ps at ss_cold and +4.6 / +2.8 ps at ff. The non-overlap misses in two values of 64, -1.61 and 1.30 ps on the rising edge of sample 8 at ss and ss_cold, which was already the lowest sample before Attempt 6 (4.74 ps). The yield over 32 samples is in the section after next, and it shows that the sample sigma at the ss process (6 to 7 ps), not the drift, now sets the fallout. The extractions also reorder the kit's mismatch draws, so the samples are new parts on every change of the drawn netlists.
+The whole macro works at every corner on its drawn timing path, and every binding row of the specification is met in every sample of this run. The trim DAC is flat from code 2, so the supply-current search stops at code 3 and lies within 0.70 point of the best code's efficiency. The nominal parts lie at 10.1 to 16.8 ps over the corners, with the drift from the trim point about -1.1 / -0.4 ps at ss, +1.6 / +1.4 ps at ss_cold and +4.6 / +2.8 ps at ff. The new release latch put devices into nol's extraction, which reorders the kit's mismatch draws, so the 8 samples are new parts against the last run, and on them every value lies inside 5 to 25 ps (the least 6.48 ps at ss). That says little about the yield, which `make yield` gives in the section after next from 32 samples: the sample sigma at the ss process (5.8 to 7.0 ps) still loses about half of that process.
 
-The stress rows are the project's own, at the 1.6 V that the kit's sg13_lv cards give every terminal pair. At ff, with 1.32 V on both supplies, the turning-off switch's gate charge (0.18 pC for P, 0.08 pC for N) moves SW past a rail while both switches are off, and on PRBS7 an opposing coil current adds to it, so four rows miss there (worst 1.697 V on the enable bench, in steady PRBS7 switching; the cw row is met at 1.595 V now that the dead time at ff is shorter). Three more levers were tried (doc/failures.rst, Switch node beyond the rails at ff: the term found). `make rating` gives the supplies at which every row holds, in doc/rating.md and the datasheet: at the ff process and -40 C every stress row holds up to 1.24 V on VDD and VDDPA together, typ and cw up to 1.30 V and pulse up to 1.28 V. The EN edges no longer leave both switches off longer than a normal edge.
+The macro starts within 20 ns of EN rising into a running stream at every corner. After a 1 ns supply ramp with EN tied high it does at tt, ss and ff but not at ss_cold, and during that ramp both switches conduct at once for about 150 ps (Enable order, and the open items).
 
-The model follows the transistors' output power within 0.022 dB at every corner and the change of gain with back-off within 0.133 dB. Its drain efficiency reads 1.7 to 2.6 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
+The stress rows are the project's own, at the 1.6 V that the kit's sg13_lv cards give every terminal pair. At ff, with 1.32 V on both supplies, the turning-off switch's gate charge (0.18 pC for P, 0.08 pC for N) moves SW past a rail while both switches are off, and on PRBS7 an opposing coil current adds to it, so four rows miss there (worst 1.697 V on the enable bench, in steady PRBS7 switching; the cw row is met at 1.594 V). Three more levers were tried (doc/failures.rst, Switch node beyond the rails at ff: the term found). `make rating` gives the supplies at which every row holds, in doc/rating.md and the datasheet: at the ff process and -40 C every stress row holds up to 1.24 V on VDD and VDDPA together, typ and cw up to 1.30 V and pulse up to 1.28 V (make rating on an earlier commit, named in doc/rating.md). The EN edges do not leave both switches off longer than a normal edge.
 
-CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit 41f7433 (tcltest, `make layout`, `signoff run` on signoff/core.toml, dac.toml, drivers.toml, nol.toml and wavbolt.toml, then `make datasheet`) took 184.1 CPU-minutes (11001 s user, 45 s system), 16 CPU-minutes under the 200 CPU-minute budget, and ended with exit status 0. It ran while `make yield` used all 8 cores of the machine, so its 39.7 minutes of wall time are not the time of an idle machine, and the wall times of the single-threaded runs below overstate each bench's CPU time by the same contention (their sum is 274 minutes against the 184 CPU-minutes that the whole run took). Summed over their runs:
+The model follows the transistors' output power within 0.025 dB at every corner and the change of gain with back-off within 0.134 dB. Its drain efficiency reads 1.7 to 2.6 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
 
-| Bench | Runs | Wall time of its runs, loaded (minutes) |
+CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit b5d6d3c (tcltest, `make layout`, `signoff run` on signoff/core.toml, dac.toml, drivers.toml, nol.toml and wavbolt.toml, then `make datasheet`) took 194.6 CPU-minutes (11629 s user, 47 s system) and 27.6 minutes of wall time on an otherwise idle machine, 5.4 CPU-minutes under the 200 CPU-minute budget, and ended with exit status 0. The run of commit 179a06a before it took 194.8 CPU-minutes and stopped on a pending row that nothing failed under. Summed over their runs, with 8 run at a time:
+
+| Bench | Runs | Wall time of its runs (minutes) |
 |---|---|---|
-| cw | 36 | 220.3 |
-| typ | 4 | 17.7 |
-| enable | 4 | 14.8 |
-| model | 4 | 13.0 |
-| pulse | 4 | 8.4 |
-| faults check (typ at tt, pulse at four corners, each after its block's rebuild) | 5 | 137 s of check time |
-| block configurations (core, dac, drivers and nol, each with DRC, LVS, extraction and its benches at four corners) | 4 | 15 to 67 s of check time each |
+| cw | 36 | 131.0 |
+| enable | 4 | 15.4 |
+| pulse | 4 | 8.1 |
+| model | 4 | 8.1 |
+| typ | 4 | 8.0 |
+| start | 4 | 7.2 |
+| faults check (typ at tt, pulse at four corners, each after its block's rebuild) | 5 | 164 s of check time |
 
-A second run of `.ci/run` on commit 4e22cb4 (the docs after 41f7433), made in the working checkout rather than a clean clone, on an otherwise idle machine, ended with exit status 0 and the same figures and verdicts. It took 197.0 CPU-minutes (11774 s user, 48 s system) and 27.6 minutes of wall time, only 3 CPU-minutes under the budget, with the runs of cw taking 128.4 minutes, enable 16.3, model 14.6, typ 11.4 and pulse 8.4. The two measurements of the same benches differ by 13 CPU-minutes, so the budget has no room for the high-power variant until the benches are made shorter.
-
-The cw bench caps ngspice's time step at 2 ps (doc/failures.rst, cw bench over the CPU budget). The enable bench now runs 30.5 ns rather than 50 ns. The last lines were SIGNOFF PASS for the core, the dac and the drivers and SIGNOFF OPEN for nol and wavbolt, whose failed items are all on the open list, signoff/pending, so the macro is not signed off yet. The faults check caught all four planted faults.
+The cw and start benches cap ngspice's time step at 2 ps, and the model bench reads its gate edges from the whole macro (doc/failures.rst, cw bench over the CPU budget). The budget has no room for the high-power variant until the benches are made shorter. The last lines were SIGNOFF PASS for the core and the drivers and SIGNOFF OPEN for nol, the dac and wavbolt, whose failed items are all on the open list, signoff/pending, so the macro is not signed off yet. The faults check caught all four planted faults.
 
 ## Enable order
 
 When EN falls, nol forces its data input to 0 through a data gate, so the last edge passes both paths with the normal trimmed non-overlap and the macro ends with the P switch off and the N switch on. EN reaches the gate through a release latch that is written only while the data is low at both ends of the gate's delay line, so a 1 that has started is never cut into a runt, and a copy of EN delayed by about 1 ns ends a longer 1 as a normal edge. Only after that copy are the static forcing devices switched on and the dac's outputs turned off (nol's bias_on output, about 3 ns after EN at tt). When EN rises, bias_on comes on at once with the data still held at 0, which is the state the forcing holds, and the data is released after the bias-good delay with the stream running, through the same latch.
 
-Each half of the latch has its own clock. The release opens as the delayed data at the gate falls and closes two stages after the data rises, and the stop closes one stage after it. A two-bit zero run of a 1100 stream therefore leaves 438 ps at ss to write the release, and the latch is written in the first such run after the bias-good delay at every corner. On the start bench (signoff sim of commit dfea476, the drawn blocks extracted) SW follows a running 1100 stream from 7.06, 9.78, 10.86 and 5.68 ns after EN rises at tt, ss, ss_cold and ff. The gate adds about 315 ps at tt and 500 ps at ss_cold to both paths alike, which puts the latency at ss at 1.35 ns, inside the 1.5 ns window.
+Each half of the latch has its own clock. The release opens as the delayed data at the gate falls and closes two stages after the data rises, and the stop closes one stage after it. A two-bit zero run of a 1100 stream therefore leaves 438 ps at ss to write the release, and the latch is written in the first such run after the bias-good delay at every corner. In the CI run of commit b5d6d3c the start bench, with EN rising into a running 1100 stream, saw the first SW edge 7.06, 9.78, 10.86 and 5.68 ns after EN at tt, ss, ss_cold and ff, and no bit error from 20 ns on. The gate adds about 315 ps at tt and 500 ps at ss_cold to both paths alike, which puts the latency at ss at 1.35 ns, inside the 1.5 ns window.
 
-A supply ramp with EN tied high is not yet within the start bench's 20 ns at ss_cold. A 1 ns ramp lifts IBIAS to 0.93 V through the gate capacitance of the dac's mirrors, and only the 10 uA bench current pulls it down again, so at ss_cold SW first switches 22.1 ns after the ramp. The same ramp turns both switches on for about 150 ps (113 mA at ff). Both are open items.
+A supply ramp with EN tied high is not yet within the start bench's 20 ns at ss_cold. A 1 ns ramp lifts IBIAS to 0.93 V through the gate capacitance of the dac's mirrors, and only the 10 uA bench current pulls it down again, so at ss_cold SW first switches 22.1 ns after EN crosses half supply on the ramp. The same ramp turns both switches on for about 150 ps (113 mA at ff). Both are open items.
 
 `make en-phase` places the EN falling edge 0 to 60 ps after a rising d edge in 5 ps steps, at ff and ss_cold, codes 8 and 15. On commit dfea476 both switches were off for 2.9 ps at ff and code 8 against 2.6 ps on the same run's normal edges, and 4.5 to 4.6 ps against 4.3 ps at code 15, flat over the phase, with 1.488 V of stress after the EN edge; at ss_cold the gates never both sit off. The enable bench takes EN at the sweep's worst phase and prints the longest time with both switches off over the EN edges beside that of the normal edges.
 
@@ -123,6 +129,22 @@ After Attempt 6, the dac's series path and the EN order (commit ab37993):
 Estimated fallout: tt 5.72%, ss 47.54%, ff 0.31%.
 
 Against the sweep's offset at tt (1.2 ps), Attempt 6 brought the drift of the nominal parts to about -1.1 / -0.4 ps at ss, +1.6 / +1.4 ps at ss_cold and +4.6 / +2.8 ps at ff (rise / fall), against about -5.5, -1.9 and +5 ps before. The ss process's fallout fell from 72% to 48% and the ff process's from 3.5% to 0.3%, while tt rose from 2.4% to 5.7%, because the trimmed values now sit near 12 ps at tt rather than 15. Neither the 5% target nor the 3.2 ps sigma budget is met: the sample sigma at the ss process is 6 to 7 ps on each edge (its 90% upper bound 7.2 to 8.3 ps), and with all four means at 15 ps a sigma of 6.4 ps alone would still lose about 39% of that process. The drift budget is met at ss and ss_cold and missed at ff. The trim search cannot take a sample's offset out, since it stops on the flat top of the trim curve whatever the offset (doc/failures.rst, Attempt 4), so what is left is the mismatch of the devices that set the two starved edges, whose share at the slow process was last measured on 8 samples (doc/failures.rst, Attempt 4) and not yet on the 32 that show this spread.
+
+With the release latch of the enable order (make yield on commit 00f87eb, whose circuits are those of dfea476 and of the CI run above):
+
+| Corner | Edge | Nominal (ps) | Drift (ps) | Mean (ps) | Sigma (ps) | Sigma, 90% bound (ps) | Outside | p out (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | rise | 12.06 | 1.22 | 12.62 | 4.14 | 4.98 | 1/32 | 3.44 |
+| tt | fall | 12.57 | 1.20 | 10.71 | 3.58 | 4.30 | 2/32 | 5.54 |
+| ss | rise | 10.14 | 0.11 | 11.31 | 6.61 | 7.95 | 4/32 | 18.93 |
+| ss | fall | 13.26 | 0.83 | 10.33 | 5.76 | 6.93 | 6/32 | 18.30 |
+| ss_cold | rise | 12.86 | 2.83 | 14.11 | 7.00 | 8.42 | 5/32 | 15.67 |
+| ss_cold | fall | 15.03 | 2.60 | 11.49 | 6.16 | 7.41 | 5/32 | 16.02 |
+| ff | rise | 16.81 | 5.82 | 16.92 | 3.22 | 3.88 | 1/32 | 0.62 |
+| ff | fall | 14.86 | 4.03 | 13.43 | 2.56 | 3.08 | 0/32 | 0.05 |
+Estimated fallout: tt 8.79%, ss 53.09%, ff 0.67%.
+
+The nominal parts are the same as at ab37993 within 0.02 ps, since the latch sits ahead of both paths, and every sigma lies within the 90% bound of the other run's. The extraction of the new nol reorders the kit's draws, so these are 32 new parts, whose means sit up to 2.4 ps from the last run's (the falling edge at ss). Two sets of 32 samples of the same two paths thus give 47.5% and 53.1% at the ss process, which is about the spread of the estimate itself.
 
 ## Netlists and mismatch draws
 
@@ -163,7 +185,7 @@ make en-phase           # EN falling 0 to 60 ps after a rising d edge at ff and 
 
 `make trim` prints, for each sample, the code the search stopped at, both non-overlaps, the drain efficiency and its gap to the best code of the full sweep, then the worst of each. It runs the cw bench's own search and stops after it. `make dsm` prints the model's parameters at that corner, the carrier power, the signal-to-noise ratio over 20.2 MHz about the carrier, and the gain and phase against 0 dB back-off. In the clone of commit 73235f8 that CI ran, `make dsm BACKOFF=6` gave -2.825 dBm, 49.52 dB, -6.031 dB and 0.033 deg at tt, and `make trim CORNER=ss` stopped at codes 2 and 3 with non-overlaps of 7.60 to 23.81 ps, drain efficiencies of 75.20 to 76.95% and gaps of 0.777 to 1.124 points. `make model` runs the model bench at one corner.
 
-`make cw`, `make pulse` and `make enable` run one whole-macro bench at one corner (`CORNER=ss`, for example), over the 8 mismatch samples too where a row asks for them, and `make stimulus` rewrites the generated input files under benches/stimulus. `make layout` draws and extracts every drawn block under build/ (the whole-macro benches need it, and `make test` runs it first; `make core`, `make nol`, `make dac`, `make drvp` and `make drvn` do one block each), and `make crossings` runs the block benches at the crossings of doc/crossings.rst, outside CI.
+`make cw`, `make pulse`, `make enable` and `make start` run one whole-macro bench at one corner (`CORNER=ss`, for example), over the 8 mismatch samples too where a row asks for them, and `make stimulus` rewrites the generated input files under benches/stimulus. `make layout` draws and extracts every drawn block under build/ (the whole-macro benches need it, and `make test` runs it first; `make core`, `make nol`, `make dac`, `make drvp` and `make drvn` do one block each), and `make crossings` runs the block benches at the crossings of doc/crossings.rst, outside CI.
 
 `make yield` runs the cw bench at the four corners over 32 fixed-seed samples (about 330 CPU-minutes, `YIELD_JOBS=8` by default) and prints, for each corner and edge, the nominal part, its drift from the same part's sweep at 27 C and 1.2 V, the mean, the sample sigma with its 90% upper confidence bound, and the share outside 5 to 25 ps under a normal approximation. Each process's fallout is then estimated as 1 - product(1 - p) over its corners and both edges (tt alone, ss with ss_cold, ff alone). `make rating` runs typ, pulse, cw and enable at the ff process and -40 C over a sweep of the supplies, together and apart (`--at vddpa=` moves VDDPA alone through the benches' vddpa parameter), and writes the table of the worst terminal-pair voltage and the largest supply where every stress row holds to doc/rating.md, which the datasheet includes. `make en-phase` places the EN falling edge 0 to 60 ps after a rising d edge in 5 ps steps at ff and ss_cold, codes 8 and 15, and prints the longest time with both switches off and the stress for each phase.
 
@@ -215,8 +237,8 @@ nol, dac, drvp and drvn are drawn by their own Magic scripts in layout/ with the
 
 | Block | Script | Configuration and bench | Row | Area |
 |---|---|---|---|---|
-| nol | layout/nol.tcl | signoff/nol.toml, benches/nol.sp | P-against-N turn-on path at code 8 to the reader cells of sp and sn, at most 8 ps; drift of the output non-overlap at code 8 from 27 C and 1.2 V to the corner, each edge, at most 1.5 ps | 8860 um2 |
-| dac | layout/dac.tcl | signoff/dac.toml, benches/dac.sp | idac over iref at code 8 within 5% of 170/32 | 5907 um2 |
+| nol | layout/nol.tcl | signoff/nol.toml, benches/nol.sp | P-against-N turn-on path at code 8 to the reader cells of sp and sn, at most 8 ps; drift of the output non-overlap at code 8 from 27 C and 1.2 V to the corner, each edge, at most 1.5 ps | 9132 um2 |
+| dac | layout/dac.tcl | signoff/dac.toml, benches/dac.sp | idac over iref at code 8 within 5% of 170/32; each bit's step over bit 0's within 5% of 2, 4 and 8 | 5907 um2 |
 | drvp, drvn | layout/drvp.tcl, layout/drvn.tcl (layout/chain.tcl shared) | signoff/drivers.toml, benches/drivers.sp | drvp's rising against drvn's falling output delay, at most 8 ps | 1227 um2 each |
 
 nol places its P path above the VSS rail and the N path as its mirror image below, slot for slot. The four starving devices sit around the two bias diodes on the axis, each diode beside one of the devices it feeds and across the rail from the other, and the forcing devices and their dummies take the same slots on both paths. Each net has its own Metal4 track, and the bias capacitors sit at the ends of the iref and idac tracks. The enable logic and the data gate sit at the right end, and the gated d runs back to both first stages on Metal5 just above the VSS rail, where it couples to neither path.
@@ -231,14 +253,15 @@ drvp and drvn share one floorplan, mirrored about their VSS rail as the core's f
 
 ![drvp and drvn layout](doc/drivers_layout.png)
 
-The block rows from the clean-clone CI run of commit 41f7433:
+The block rows from the clean-clone CI run of commit b5d6d3c:
 
 | Configuration | Row | tt | ss | ss_cold | ff | Verdict |
 |---|---|---|---|---|---|---|
-| nol | P-against-N turn-on path to the reader cells, at most 8 ps | 0.27 | 5.12 | 4.83 | 6.67 | SIGNOFF OPEN, the drift row on the open list |
-| nol | drift of the output non-overlap at code 8, rise and fall, at most 1.5 ps | 0, 0 | 1.21, 1.89 | 0.54, 1.07 | 6.03, 2.46 | missed at ss and ff |
-| dac | idac over iref at code 8 against 170/32, at most 5% | 0.34 | 2.25 | 0.44 | 0.03 | SIGNOFF PASS |
+| nol | P-against-N turn-on path to the reader cells, at most 8 ps | 0.11 | 6.36 | 7.39 | 7.38 | SIGNOFF OPEN, the drift row on the open list |
+| nol | drift of the output non-overlap at code 8, rise and fall, at most 1.5 ps | 0, 0 | 1.21, 1.90 | 0.55, 1.08 | 6.03, 2.46 | missed at ss and ff |
+| dac | idac over iref at code 8 against 170/32, at most 5% | 0.34 | 2.25 | 0.44 | 0.03 | SIGNOFF OPEN, the bit weights on the open list |
+| dac | bit weights against 2, 4 and 8, at most 5% | 24.1 to 98.9 | 19.5 to 97.6 | 22.0 to 98.2 | 25.1 to 99.3 | missed at every corner |
 | drivers | drvp's rising against drvn's falling output delay, at most 8 ps | 2.65 | 7.81 | 7.24 | 3.19 | SIGNOFF PASS |
 
-DRC, LVS and extraction pass for every drawn block. nol's turn-on skew is taken to the reader cells of sp and sn (the first stage of drvp and drvn, nol's reader cell), where both paths have passed one starved edge, one plain pull-up and a reader of each. At sp and sn themselves the P path has read its starved edge and the N path only its plain one, which at ss is about 30 ps slower to read, and that figure is still printed (turn_on_skew_outputs_ps, 15.1, 32.3, 34.4 and 0.08 ps at tt, ss, ss_cold and ff; doc/failures.rst, nol's turn-on skew row measured at the reader cells). The drift row holds nol alone at code 8, where each idac stage carries 4 mA and is switch-limited, and misses at ff by 4.5 ps on the rising edge (doc/failures.rst, nol's drift row at code 8). The dac's ratio is a DC figure, the same on the schematic and the extraction. signoff's extraction figures are 773 fF for nol, 1422 fF for the dac and 186 and 177 fF for drvp and drvn, counting for nol and the dac the fringe capacitors that the finger merge adds. IBIAS carries 109 fF of wiring in the drawn dac and 350 fF of devices (an AC run of the dac at 1 GHz, tt, code 2), against the 0.6 pF budget; the budget's condition, that a code step settles within the trim search's time per code, does not hold (doc/failures.rst, Trim steps outlast the search's settling time, and the open item trim_settling). The planted layout fault tests/faults/dac_unit_open.patch leaves the drain of one bit-3 unit pair unconnected, and LVS in signoff/dac.toml catches it.
+DRC, LVS and extraction pass for every drawn block. nol's turn-on skew is taken to the reader cells of sp and sn (the first stage of drvp and drvn, nol's reader cell), where both paths have passed one starved edge, one plain pull-up and a reader of each. At sp and sn themselves the P path has read its starved edge and the N path only its plain one, which at ss is about 30 ps slower to read, and that figure is still printed (turn_on_skew_outputs_ps, 14.9, 33.5, 37.0 and 0.79 ps at tt, ss, ss_cold and ff; doc/failures.rst, nol's turn-on skew row measured at the reader cells). The drift row holds nol alone at code 8, where each idac stage carries 4 mA and is switch-limited, and misses at ff by 4.5 ps on the rising edge (doc/failures.rst, nol's drift row at code 8). The nol row's skew grew by up to 2.6 ps with the latch clock's loads on the data delay line (doc/failures.rst, Release latch never opening with a CW stream running). The dac's ratio and bit weights are DC figures, the same on the schematic and the extraction; the bits are 15, 60, 76 and 152 units, not binary (doc/failures.rst, Binary trim weights). signoff's extraction figures are 805 fF for nol, 1422 fF for the dac and 186 and 177 fF for drvp and drvn, counting for nol and the dac the fringe capacitors that the finger merge adds. IBIAS carries 109 fF of wiring in the drawn dac and 350 fF of devices (an AC run of the dac at 1 GHz, tt, code 2), against the 0.6 pF budget; the budget's condition, that a code step settles within the trim search's time per code, does not hold (doc/failures.rst, Trim steps outlast the search's settling time, and the open item trim_settling). The planted layout fault tests/faults/dac_unit_open.patch leaves the drain of one bit-3 unit pair unconnected, and LVS in signoff/dac.toml catches it.
 
