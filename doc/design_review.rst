@@ -274,10 +274,11 @@ Their figures come from the CI run of commit 41f7433 on the drawn path
      - make yield before and after (README, Yield of the non-overlap):
        estimated fallout of the ss process 72% before and 48% after, ff 3.5%
        and 0.3%, tt 2.4% and 5.7%, with a sample sigma of 6.0 to 6.9 ps
-       at the ss process. Row nonoverlap: 2 of 64 values outside (-1.61 and
-       1.30 ps, sample 8 at ss and ss_cold), open. The 2 ps drift budget is
-       missed by about 2.6 ps at ff, and the sample sigma, not the drift,
-       now sets the fallout.
+       at the ss process. Row nonoverlap: met on the new draws of the CI
+       run of b5d6d3c (6.48 to 22.8 ps); on commit 00f87eb make yield gives
+       53% at the ss process, open as nonoverlap_yield. The 2 ps drift
+       budget is missed by about 2.6 ps at ff, and the sample sigma, not
+       the drift, now sets the fallout.
    * - T2
      - nol's turn-on skew row read 35.8 and 38.7 ps at ss and ss_cold.
      - serious
