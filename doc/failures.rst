@@ -933,7 +933,7 @@ cw bench over the CPU budget
    1 ps step read within 0.01 ps and 2 mV. A sweep of 1 settling and 1
    measured period a code was also tried and refused: at tt it stopped the
    search at code 3 instead of 2, since the bias had not settled.
-   The start bench added 16 whole-macro runs, so it takes the same 2 ps
+   The start bench added 8 whole-macro transients, so it takes the same 2 ps
    largest step (about 1.05 CPU-minutes a run at tt and ff, with bit errors,
    shoot-through and stress within 0.2 mA and 3 mV of the 1 ps step), and
    the model bench now reads its gate edges from the whole macro instead of
