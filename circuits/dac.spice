@@ -65,4 +65,18 @@ xrx rxm ibias vdd vdd sg13_lv_pmos w=3u l=0.3u ng=10 $ 10 units
 xrxen irx enb rxm vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ EN switch
 xd2c d2cm ibias vdd vdd sg13_lv_pmos w=3u l=0.3u ng=10 $ 10 units
 xd2cen id2c enb d2cm vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ EN switch
+
+* start-up aid
+* After a 1 ns supply ramp the mirror gates hold IBIAS within 0.15 V of VDD,
+* and with only the 10 uA bench current to pull it down SW first switched
+* 22 ns after the ramp at ss_cold. A detector of eight unit fingers against a
+* long NMOS holds sdet low while the mirrors carry less than 17 to 59% of
+* their current (over the corners), and xstk pulls IBIAS down until then. It
+* is off whenever IBIAS carries its current, also while EN is low. With no
+* current drawn at IBIAS it would bias the mirrors in bursts.
+xstd sdet ibias vdd vdd sg13_lv_pmos w=2.4u l=0.3u ng=8 $ 16 uA at 10 uA IBIAS
+xstl sdet vdd vss vss sg13_lv_nmos w=0.3u l=8u ng=1 $ 2.7 to 9.4 uA at half supply over the corners, under the detector's 16 uA
+xstp kick sdet vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xstn kick sdet vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xstk ibias kick vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ brings IBIAS down in about 4 ns at ss_cold, 36 mV past its value
 .ends

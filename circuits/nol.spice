@@ -135,14 +135,18 @@ xn4s tn4 iref vss vss sg13_lv_nmos w=65u l=0.26u ng=13 as=13.3p ad=13.3p ps=76.2
 * forcing
 * Stage 1 nodes are pulled high and sp, sn low, which is the d = 0 state of both
 * paths. Every starved node carries one forcing device and one off dummy of the
-* other type, so stage 1 and stage 4 see the same load.
+* other type, so stage 1 and stage 4 see the same load. The stage 1 forcing
+* ends with bias_on, at once when EN rises. sp and sn are held until the
+* bias-good delay has passed (rc1b), because after a supply ramp the starved
+* pull-downs have no current yet: left to float, sp rose to 0.48 V at ff and
+* drvp's reader turned the P switch on for 100 ps while the N switch was on.
 xpfa ap bias_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ beats the starved pull-down
 xpda ap vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dummy, matches xpfs
-xpfs sp forced vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds sp low once cp is high
+xpfs sp rc1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds sp low once cp is high
 xpds sp vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dummy, matches xpfa
 xnfa an bias_on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xpfa
 xnda an vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ dummy, matches xnfs
-xnfs sn forced vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xpfs
+xnfs sn rc1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xpfs
 xnds sn vdd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ dummy, matches xnfa
 
 * EN buffer

@@ -238,14 +238,17 @@ set bands [list \
         [switch_row xrxen 2 1 rxm irx enb] [switch_row xd2cen 2 1 d2cm id2c enb]] \
     [list {xenp pmos 1 0.13 {vdd enb} {en}} {xt0p pmos 1 0.13 {vdd trimb0} {trim0}} \
         {xt1p pmos 1 0.13 {vdd trimb1} {trim1}} {xt2p pmos 1 0.13 {vdd trimb2} {trim2}} \
-        {xt3p pmos 1 0.13 {vdd trimb3} {trim3}}] \
+        {xt3p pmos 1 0.13 {vdd trimb3} {trim3}} \
+        [list xstd pmos 0.3 0.3 {vdd sdet vdd sdet vdd sdet vdd sdet vdd} [lrepeat 8 ibias]] \
+        {xstp pmos 0.5 0.13 {vdd kick} {sdet}}] \
     [list {xenn nmos 0.5 0.13 {vss enb} {en}} {xt0n nmos 0.5 0.13 {vss trimb0} {trim0}} \
         {xt1n nmos 0.5 0.13 {vss trimb1} {trim1}} {xt2n nmos 0.5 0.13 {vss trimb2} {trim2}} \
-        {xt3n nmos 0.5 0.13 {vss trimb3} {trim3}}]]
+        {xt3n nmos 0.5 0.13 {vss trimb3} {trim3}} {xstl nmos 0.3 8 {vss sdet} {vdd}} \
+        {xstn nmos 0.5 0.13 {vss kick} {sdet}} {xstk nmos 0.3 0.5 {vss ibias} {kick}}]]
 set array_bands 5
 
 # Spines, left to right. IBIAS comes first to keep its tracks short.
-set spine_order {ibias refm refs dacm basem bit0 bit1 bit2 bit3 rxm d2cm diode iref idac irx id2c
+set spine_order {ibias sdet kick refm refs dacm basem bit0 bit1 bit2 bit3 rxm d2cm diode iref idac irx id2c
     enb trimb0 trimb1 trimb2 trimb3 en trim0 trim1 trim2 trim3 vdd vss}
 proc track_width {net} {
     return [expr {$net in {vdd vss} ? 0.5 : 0.26}]
@@ -308,7 +311,8 @@ for {set b 0} {$b < [llength $bands]} {incr b} {
 
 # Place the rows. The array rows are centred on x = 0, and the diode row is
 # placed so that the odd unit of bit 0 sits at x = -1.36, where the pairs of
-# bit 0 balance it.
+# bit 0 balance it. The start-up aid's rows end at the array's right edge,
+# next to the spines, which keeps the weakly driven sdet short.
 set placed {}
 set array_left [expr {-$array_width / 2.0}]
 for {set b 0} {$b < [llength $bands]} {incr b} {
@@ -320,7 +324,17 @@ for {set b 0} {$b < [llength $bands]} {incr b} {
     } else {
         set x $array_left
     }
+    set start_width 0.0
     foreach row $rows {
+        if {[string match xst* [lindex $row 0]]} {
+            set start_width [expr {$start_width + [row_width $row] + 0.6}]
+        }
+    }
+    foreach row $rows {
+        if {[string match xst* [lindex $row 0]] && $start_width > 0} {
+            set x [expr {-$array_left - $start_width + 0.6}]
+            set start_width 0.0
+        }
         lappend placed [list $b [place_row $row $x $y_base]]
         set x [expr {$x + [row_width $row] + 0.6}]
     }

@@ -47,7 +47,7 @@ array set device {
     xp4x {nmos 1 0.13 3 vdd cpb tp4}
     xp4n {nmos 1 0.13 3 sp cp tp4}
     xp5n {nmos 1 0.13 2 cpb cp vss}
-    xpfs {nmos 1 0.13 1 sp forced vss}
+    xpfs {nmos 1 0.13 1 sp rc1b vss}
     xp3p {pmos 4 0.13 4 cp bp vdd}
     xp2p {pmos 2 0.13 2 bp ap vdd}
     xp0p {pmos 2 0.13 2 dp d vdd}
@@ -69,7 +69,7 @@ array set device {
     xn4x {nmos 0.8 0.13 3 vdd cnb tn4}
     xn4n {nmos 0.8 0.13 3 sn cn tn4}
     xn5n {nmos 1 0.13 2 cnb cn vss}
-    xnfs {nmos 1 0.13 1 sn forced vss}
+    xnfs {nmos 1 0.13 1 sn rc1b vss}
     xn3p {pmos 4 0.13 4 cn bn vdd}
     xn2p {pmos 2 0.13 2 bn an vdd}
     xn0p {pmos 2 0.13 2 dn d vdd}
@@ -191,7 +191,7 @@ array set track {
     p,tp1 0 p,en 0 p,dw1 0 p,hold 0 p,tp4 1 p,enb 1 p,dw2 1 p,km 1 p,qn 1
     p,iref 2 p,dw3 2 p,qp 2 p,idac 3 p,dd 3 p,vdd 4 p,passb 4
     p,d 5 p,ena 5 p,dp 6 p,data 6 p,ap 7 p,open 7 p,bp 8 p,shut 8
-    p,cp 9 p,pass 9 p,cpb 10 p,ln 10 p,sp 11 p,lp 11 p,forced 12 p,bias_on 13 p,om 14
+    p,cp 9 p,pass 9 p,cpb 10 p,ln 10 p,sp 11 p,lp 11 p,rc1b 12 p,bias_on 13 p,om 14
     n,tn1 0 n,rc1 0 n,tn4 1 n,rc1b 1 n,late 1 n,ga 1 n,iref 2 n,endl 2 n,gc 2
     n,idac 3 n,ena 3 n,vdd 4 n,gm 4 n,hm 4 n,m2 4 n,d 5 n,dout 5
     n,dn 6 n,goodb 6 n,rc2b 6 n,hold 6 n,m1 6 n,an 7 n,good 7 n,bn 8 n,rc2 8
@@ -450,9 +450,9 @@ foreach half {p n} {
 riser d [slot_gap 2]
 riser idac [slot_gap 7]
 riser iref [slot_gap 8]
+riser rc1b [slot_gap 13]
 riser ena [slot_gap 15]
 riser hold [slot_gap 23]
-riser forced [slot_gap 25]
 riser bias_on [slot_gap 26]
 riser pass [slot_gap 27]
 riser dd [slot_gap 28]
