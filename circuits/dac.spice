@@ -78,5 +78,5 @@ xstd sdet ibias vdd vdd sg13_lv_pmos w=2.4u l=0.3u ng=8 $ 16 uA at 10 uA IBIAS
 xstl sdet vdd vss vss sg13_lv_nmos w=0.3u l=8u ng=1 $ 2.7 to 9.4 uA at half supply over the corners, under the detector's 16 uA
 xstp kick sdet vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xstn kick sdet vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xstk ibias kick vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ brings IBIAS down in about 4 ns at ss_cold, 36 mV past its value
+xstk ibias kick vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 $ fast enough to act within the start bench's 20 ns, weak enough to overshoot little
 .ends

@@ -851,7 +851,7 @@ wavbolt is a voltage-mode class-D output macro for IHP SG13G2. It takes a 1-bit 
     {{INP, INN} in {Bitstream, 300 mV p-p differential at the pins (600 mV p-p open circuit from 50 ohm on each pin), 0.8 V common mode. INP above INN is a 1 and drives SW high.}}
     {EN in {High enables. Low powers the receiver and bias outputs down and holds SW low.}}
     {{TRIM[3:0]} in {Non-overlap trim code. Code 0 gives the least non-overlap and 8 is the untrimmed default.}}
-    {IBIAS in {10 uA drawn out of the pin}}
+    {IBIAS in {10 uA drawn out of the pin whenever VDD is up. Below about 6 uA (ff, -40 C) the start-up aid has no off state and biases the mirrors in bursts.}}
     {SW out {Switch node, to the series resonator}}
     {{VDDPA, VSSPA} supply {Output switches only. Drain efficiency counts VDDPA alone.}}
     {{VDD, VSS} supply {Everything else, final drivers included}}
