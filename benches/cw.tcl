@@ -94,6 +94,7 @@ ren en enable_source 1k
 [trim_source 0][trim_source 1][trim_source 2][trim_source 3]
 [stimulus::sources $bits $first_bit]
 xdut inp inn en trim0 trim1 trim2 trim3 ibias sw vddpa 0 vdd 0 wavbolt
+.include [file join $root benches nodeset.inc]
 xres sw out resonator
 rload out 0 50
 .end

@@ -50,6 +50,7 @@ ven en_source 0 pwl(0 {vdd} {en_fall-22p} {vdd} {en_fall+22p} 0)
 ren en en_source 1k
 [stimulus::sources $bits $first_bit]
 xdut inp inn en trim0 trim1 trim2 trim3 ibias sw vddpa vsspa vdd 0 wavbolt
+.include [file join $root benches nodeset.inc]
 xres sw out resonator
 rload out 0 50
 .end

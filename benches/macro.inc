@@ -21,5 +21,6 @@ rtrim3 trim3 trim3_source 1k
 ren en en_source 1k
 
 xdut inp inn en trim0 trim1 trim2 trim3 ibias sw vddpa vsspa vdd 0 wavbolt
+.include nodeset.inc
 xres sw out resonator
 rload out 0 50

@@ -79,6 +79,7 @@ venable enable_source 0 {vdd}
 ren en enable_source 1k
 [stimulus::sources $bits $first_bit]
 xdut inp inn en trim0 trim1 trim2 trim3 ibias sw vddpa 0 vdd 0 wavbolt
+.include [file join $root benches nodeset.inc]
 xres sw out resonator
 rload out 0 50
 "
