@@ -44,6 +44,11 @@ set corner_stop [expr {$corner_switch + $corner_untrimmed_periods * $period}]
 # non-overlap up to 0.09 ps low and the device stress up to 5 mV low in the
 # nominal parts at tt and ff (1 ps: 0.01 ps and 2 mV).
 set max_step 2p
+# The trim search reads mean supply current and output power over whole
+# periods at 1.2 V, so its sweep takes a 4 ps cap. At tt over the 8 samples
+# that moved the current by 0.27% and the efficiency by 0.14 point at most,
+# chose the same codes, and took 167 s a run against 247 s.
+set sweep_step 4p
 
 proc code_bit {code bit} {
     expr {($code >> $bit) & 1}
@@ -124,7 +129,7 @@ set saves "save v(out) i(vvdd) i(vvddpa) v(xdut.xcore.pgate) v(xdut.xcore.ngate)
 # are ground in this bench.
 lassign [bench::stress_probes] stress_columns stress_saves stress_vectors
 bench::send [list "alterparam vdd=$trim_vdd" "alterparam vddpa=$trim_vdd" reset "option temp=$trim_temp" $saves "save $stress_saves" \
-    "tran 1p [format %.6e [expr {$sweep_stop + 20e-12}]] 0 $max_step" {*}$vectors {*}$stress_vectors \
+    "tran 1p [format %.6e [expr {$sweep_stop + 20e-12}]] 0 $sweep_step" {*}$vectors {*}$stress_vectors \
     "wrdata [file join $folder sweep.dat] vout ivdd ivddpa gate_p gate_n $stress_columns"] "@@sweep-done"
 
 # Trim search
