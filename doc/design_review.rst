@@ -274,9 +274,10 @@ Their figures come from the CI run of commit 41f7433 on the drawn path
      - make yield before and after (README, Yield of the non-overlap):
        estimated fallout of the ss process 72% before and 48% after, ff 3.5%
        and 0.3%, tt 2.4% and 5.7%, with a sample sigma of 6.0 to 6.9 ps
-       at the ss process. Row nonoverlap: met on the new draws of the CI
-       run of b5d6d3c (6.48 to 22.8 ps); on commit 00f87eb make yield gives
-       53% at the ss process, open as nonoverlap_yield. The 2 ps drift
+       at the ss process. Row nonoverlap: open again on the draws of the
+       CI run of fde0d1a (5 of 64 values outside, least 0.89 ps); on commit
+       00f87eb make yield gives 53% at the ss process, open as
+       nonoverlap_yield. The 2 ps drift
        budget is missed by about 2.6 ps at ff, and the sample sigma, not
        the drift, now sets the fallout.
    * - T2
@@ -368,3 +369,9 @@ Their figures come from the CI run of commit 41f7433 on the drawn path
      - Kept after three attempts: binary bits stop the search lower or
        starve code 0.
      - dac bench, bit_weights open (CI run of b5d6d3c).
+   * - U8
+     - A 1 ns supply ramp leaves IBIAS near VDD and sp floating.
+     - serious
+     - An IBIAS start-up aid in the dac; sp and sn forced until the
+       bias-good delay.
+     - start bench, both supply rows met (CI run of fde0d1a).

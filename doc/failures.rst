@@ -697,17 +697,62 @@ Release latch never opening with a CW stream running
    ss, ss_cold and ff (signoff sim of the commit that made the change).
 
 Supply ramp leaving the bias 20 ns to recover
-   Cause: the start bench's supply case misses at ss_cold, before and after
+   Cause: the start bench's supply case missed at ss_cold, before and after
    the latch change alike. A 1 ns ramp lifts IBIAS to 0.93 V through the
    gate capacitance of the dac's mirrors, so the diode is off and only the
    10 uA bench current pulls the node down, to 0.44 V by 20 ns. The
    receiver's output stays near mid-supply until about 14 ns and nol's bias
-   lines follow later, and SW first switches 22.1 ns after EN. The same
-   ramp turns the P switch on for about 150 ps while the N switch is on,
-   73, 40 and 113 mA through both at tt, ss and ff.
-   Fix: none yet. Both are on signoff/pending. A ramp this fast only occurs
-   in the bench, but a start-up aid on the IBIAS node would be needed to
-   meet the row, and the drivers would need holding during the ramp.
+   lines follow later, and SW first switched 22.1 ns after EN. The same
+   ramp turned the P switch on for about 100 ps while the N switch was on,
+   73, 40 and 113 mA through both at tt, ss and ff: nol's static forcing of
+   sp and sn ended with EN, and with no current in the starved pull-downs
+   sp floated up with the supply to 0.48 V at ff, where drvp's reader
+   switched.
+   Attempt A (dac on its schematic, the rest extracted): a detector of four
+   unit fingers against a 0.3u / 16u NMOS, an inverter, and a 0.3u / 1u
+   NMOS pulling IBIAS down while the detector reads the mirrors off; sp and
+   sn held by rc1b, the inverted bias-good delay, instead of forced. Every
+   corner met both rows (SW from 5.9 to 14.5 ns after EN, at most 2.1 mA
+   through both switches), but the long NMOS's gate charge lifted sdet with
+   the supply, and the pull-down started only about 5 ns after the ramp (7
+   ns at ss).
+   Fix: eight detector fingers against a 0.3u / 8u NMOS (quarter the gate
+   charge, twice the current) and a 0.3u / 0.5u pull-down, which at ss_cold
+   brings IBIAS from 0.79 V at 3.5 ns to 0.376 V at 8 ns, 36 mV under its
+   final 0.412 V, and within 21 mV of it by 10 ns. Drawn as the generic rows of the dac put it, at the
+   left of the bands, sdet carried 64 to 95 fF of track, 34 fF of it beside
+   kick; the start-up rows now end at the array's right edge, beside the
+   spines, and sdet carries 16 fF. With the extraction, SW first switches
+   8.36, 13.32, 12.01 and 5.74 ns after the ramp at tt, ss, ss_cold and ff,
+   every bit from 20 ns on is right, and at most 2.2 mA passes through both
+   switches (signoff sim of the start bench on the commit that made the
+   change). On EN rising into the stream SW now starts about one 1100
+   period later at tt, ss and ss_cold (8.17, 10.87 and 11.97 ns against
+   7.06, 9.78 and 10.86), the release falling in a later zero run. This
+   was not traced. The forcing devices' gates and wiring on rc1b, about
+   10 fF on a node driven from the slow RC, would delay endl by a few
+   hundred ps by arithmetic, which is enough to miss a zero run.
+   With less than about 6 uA drawn at IBIAS (ff, -40 C, by arithmetic:
+   the detector carries 1.6 times the pin current against 9.4 uA of load)
+   the aid has no off state and biases the mirrors in bursts, as it does
+   with no current at all (start bench with the IBIAS source removed, tt,
+   ss and ff).
+
+No operating point for one mismatch sample at ss_cold
+   Cause: in the CI run of commit bec8e8c the cw bench stopped at ss_cold,
+   sample 1: gmin and source stepping both failed, with NaN on every node
+   ("trouble with node ibias"). Holding the start-up aid's pull-down off
+   did not help, so the aid was not the cause. Against a run with 1 Tohm
+   from every node to ground, only nol's enable-logic stack nodes sm, qn
+   and ln moved by more than 0.1 mV between 1e12 and 1e10 ohm: they float
+   between two off devices, and at -40 C leakage alone defines them.
+   Attempt A: rshunt=1e12 in the whole-macro configuration's ngspice
+   options. Every run converged, but the CI run of commit 4adbe80 took
+   206.6 CPU-minutes against 194.6 before, over the 200 of the budget.
+   Fix: a nodeset on those three nodes (benches/nodeset.inc, included by
+   every whole-macro deck). It moves no solution, and the cw bench at
+   ss_cold over its 8 samples converged everywhere with the figures of the
+   rshunt run.
 
 Binary trim weights
    Cause: the trim branch's bits are 15, 60, 76 and 152 units over a base of
@@ -939,6 +984,15 @@ cw bench over the CPU budget
    the model bench now reads its gate edges from the whole macro instead of
    a second gate path (137 s against 227 s at tt, every printed figure the
    same).
+   On the start-up aid's commits the same CI took 206.6 and 213.8
+   CPU-minutes (4adbe80, f56e8b8) against 194.6, though typ at tt took 137
+   and 136 s on the commits before and after the change, run side by side,
+   so the machine ran slower than on the day of the 194.6 and left no
+   margin. The trim search's sweep now takes a 4 ps largest step (the
+   corner run keeps 2 ps): at tt over the 8 samples the supply current per
+   code moved by 0.27% and the efficiency by 0.14 point at most, every
+   chosen code and every figure of the corner run stayed the same, and a
+   run took 167 s against 247 s.
 
 Edge time of 588 ps at ff in the output bench
    Cause: the SW rise lifts the idle N gate to 0.134 V, just over its 10%

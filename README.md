@@ -17,7 +17,7 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 |---|---|---|
 | rx | circuits/rx.spice | 100 ohm termination, NMOS pair with rppd loads, tail mirrored from `irx` |
 | d2c | circuits/d2c.spice | differential to CMOS `d` through a push-pull mirror output |
-| dac | circuits/dac.spice | PMOS diode on IBIAS, reference branch of 32 units, trim branch of 18 units plus bits of 15, 60, 76 and 152 units (1 : 4 : 5.07 : 10.1, not binary), receiver bias; the reference and base branches pass copies of the bit switches, so every mirror drain sits alike; nol's bias_on gates the outputs |
+| dac | circuits/dac.spice | PMOS diode on IBIAS, reference branch of 32 units, trim branch of 18 units plus bits of 15, 60, 76 and 152 units (1 : 4 : 5.07 : 10.1, not binary), receiver bias; the reference and base branches pass copies of the bit switches, so every mirror drain sits alike; nol's bias_on gates the outputs; a start-up aid pulls IBIAS down while the mirrors are off after a supply ramp |
 | nol | circuits/nol.spice | data gate with a release latch and a 1 ns backstop for the EN order, then P and N paths of starved, plain, plain, starved inverters whose starving currents are steered, not switched; enable forcing and the dac's bias_on |
 | drvp, drvn | circuits/drvp.spice, circuits/drvn.spice | four-stage tapered chains, the first stage the same reader cell as in nol |
 | core | circuits/core.spice | final drivers, 520 um PMOS and 165 um NMOS switches |
@@ -26,7 +26,7 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 
 ## Results
 
-The figures below come from the `signoff run` of commit b5d6d3c that `.ci/run` made on a clean clone with an empty HOME (the benches cw, pulse, typ, enable, start and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The commits after b5d6d3c change only README.md, doc/ and signoff/pending's reasons, and were not rerun through CI. The core, nol, dac, drvp and drvn are drawn and extracted, and rx and d2c are on their schematics, with the netlists and mismatch draws given in a later section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
+The figures below come from the `signoff run` of commit fde0d1a that `.ci/run` made on a clean clone with an empty HOME (the benches cw, pulse, typ, enable, start and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The commits after fde0d1a change only README.md, doc/ and signoff/pending's reasons, and were not rerun through CI. The core, nol, dac, drvp and drvn are drawn and extracted, and rx and d2c are on their schematics, with the netlists and mismatch draws given in a later section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
@@ -34,71 +34,72 @@ The figures below come from the `signoff run` of commit b5d6d3c that `.ci/run` m
 | function, bit errors (typ) | 0 | 0 | 0 | 0 | 0 | met |
 | latency, input to SW (typ, printed) | 0 to 1.5 ns window | 881 ps | 1351 ps | 1337 ps | 622 ps | |
 | pout, output power (cw) | at least 4 dBm | 6.34 | 5.08 | 5.22 | 7.21 | met |
-| drain_efficiency (cw) | at least 55% | 73.1 | 73.3 | 74.9 | 72.2 | met |
-| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | 8.53 to 16.6 | 6.48 to 20.3 | 8.19 to 22.8 | 10.4 to 20.9 | met |
-| nonoverlap after trim, nominal, rise and fall (cw) | 5 to 25 ps | 12.1, 12.6 | 10.1, 13.3 | 12.9, 15.0 | 16.8, 14.9 | |
-| trim_efficiency, 8 samples (cw) | at most 1 point | 0.21 to 0.44 | 0.50 to 0.70 | 0.50 to 0.70 | 0 to 0.06 | met |
-| trimmed code, nominal and 8 samples (cw) | | 3 | 3 | 3 | 3 | |
-| pulse_width, high and low, codes 0 and 15 (pulse) | 222 to 334 ps | 264 to 281 | 243 to 262 | 246 to 270 | 263 to 287 | met |
+| drain_efficiency (cw) | at least 55% | 73.1 | 73.2 | 74.9 | 72.2 | met |
+| nonoverlap after trim, 8 samples (cw) | 5 to 25 ps | 4.24 to 16.9 | 0.89 to 17.9 | 3.06 to 23.1 | 7.90 to 21.4 | open, 5 of 64 values outside |
+| nonoverlap after trim, nominal, rise and fall (cw) | 5 to 25 ps | 13.2, 11.9 | 12.0, 12.2 | 14.8, 14.0 | 17.6, 14.3 | |
+| trim_efficiency, 8 samples (cw) | at most 1 point | 0.21 to 0.59 | 0.45 to 0.70 | 0.45 to 0.70 | 0 to 0.12 | met |
+| trimmed code, nominal and 8 samples (cw) | | 3 (one sample 2) | 3 | 3 | 3 (one sample 2) | |
+| pulse_width, high and low, codes 0 and 15 (pulse) | 222 to 334 ps | 263 to 282 | 242 to 263 | 245 to 270 | 262 to 288 | met |
 | supply_power (cw) | at most 22 mW at tt | 20.1 | | | | met |
-| enable_time (enable) | at most 20 ns | 3.52 | 4.35 | 4.35 | 2.41 | met |
+| enable_time (enable) | at most 20 ns | 3.52 | 4.07 | 3.79 | 1.85 | met |
 | enable_shoot_through, project row (enable) | at most 30 mA | 0 | 0 | 0 | 0 | met |
-| both switches off over the EN edges, against the normal edges (enable, printed) | | 0, 0 ps | 0, 0 | 0, 0 | 2.7, 2.7 | |
-| enable peak VDDPA current (enable, printed) | | 43.1 | 15.3 | 16.8 | 71.8 | |
+| both switches off over the EN edges, against the normal edges (enable, printed) | | 0, 0 ps | 0, 0 | 0, 0 | 2.8, 2.9 | |
+| enable peak VDDPA current (enable, printed) | | 43.1 | 15.2 | 16.7 | 71.8 | |
 | start_en, bit errors from 20 ns after EN rises into 1100 (start) | 0 | 0 | 0 | 0 | 0 | met |
-| first SW edge after EN rises into 1100 (start, printed) | | 7.06 ns | 9.78 | 10.86 | 5.68 | |
-| start_shoot_through, EN rising into 1100 (start) | at most 30 mA | 0 | 1.47 | 0 | 0 | met |
-| start_supply, bit errors from 20 ns after a 1 ns supply ramp, EN tied high (start) | 0 | 0 | 0 | 9 | 0 | open at ss_cold |
-| start_supply_shoot_through, 1 ns supply ramp (start) | at most 30 mA | 72.7 | 39.9 | 0.92 | 112.6 | open at tt, ss and ff |
-| stress, project row, largest terminal-pair voltage of a core device (cw) | at most 1.6 V | 1.39 | 1.31 | 1.31 | 1.594 | met |
-| stress_typ (typ) | at most 1.6 V | 1.41 | 1.23 | 1.32 | 1.603 | open at ff |
-| stress_pulse (pulse) | at most 1.6 V | 1.46 | 1.29 | 1.37 | 1.633 | open at ff |
-| stress_enable (enable) | at most 1.6 V | 1.51 | 1.34 | 1.44 | 1.697 | open at ff |
-| stress_start (start) | at most 1.6 V | 1.43 | 1.24 | 1.31 | 1.588 | met |
-| stress_model (transistor CW run of the model bench) | at most 1.6 V | 1.41 | 1.23 | 1.32 | 1.603 | open at ff |
-| model_agreement, model against transistors, CW output power (model) | at most 0.5 dB | 0.009 | 0.021 | 0.025 | 0.008 | met |
-| model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.048 | 0.122 | 0.134 | 0.026 | met |
-| CW drain efficiency, model and transistors at code 8 (model, printed) | | 75.0, 73.3% | 75.2, 73.6 | 77.2, 75.2 | 75.0, 72.4 | |
-| nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 9.39 to 17.9 | 8.38 to 22.5 | 9.84 to 24.9 | 11.1 to 20.1 | met (stretch) |
+| first SW edge after EN rises into 1100 (start, printed) | | 8.17 ns | 10.87 | 11.97 | 5.68 | |
+| start_shoot_through, EN rising into 1100 (start) | at most 30 mA | 0 | 0.68 | 0 | 0 | met |
+| start_supply, bit errors from 20 ns after a 1 ns supply ramp, EN tied high (start) | 0 | 0 | 0 | 0 | 0 | met |
+| first SW edge after the supply ramp (start, printed) | | 8.36 ns | 13.32 | 12.01 | 5.74 | |
+| start_supply_shoot_through, 1 ns supply ramp (start) | at most 30 mA | 1.94 | 1.63 | 0.92 | 2.19 | met |
+| stress, project row, largest terminal-pair voltage of a core device (cw) | at most 1.6 V | 1.39 | 1.31 | 1.31 | 1.590 | met |
+| stress_typ (typ) | at most 1.6 V | 1.42 | 1.25 | 1.33 | 1.602 | open at ff |
+| stress_pulse (pulse) | at most 1.6 V | 1.46 | 1.28 | 1.36 | 1.632 | open at ff |
+| stress_enable (enable) | at most 1.6 V | 1.50 | 1.33 | 1.45 | 1.698 | open at ff |
+| stress_start (start) | at most 1.6 V | 1.40 | 1.23 | 1.35 | 1.590 | met |
+| stress_model (transistor CW run of the model bench) | at most 1.6 V | 1.42 | 1.24 | 1.33 | 1.602 | open at ff |
+| model_agreement, model against transistors, CW output power (model) | at most 0.5 dB | 0.008 | 0.018 | 0.023 | 0.008 | met |
+| model_gain_change, gain change from 12 to 0 dB back-off against ideal switches (model) | at most 1 dB | 0.045 | 0.116 | 0.131 | 0.024 | met |
+| CW drain efficiency, model and transistors at code 8 (model, printed) | | 75.0, 73.3% | 75.2, 73.5 | 77.2, 75.2 | 75.0, 72.4 | |
+| nonoverlap_untrimmed, code 8, 8 samples (cw) | 5 to 25 ps | 5.38 to 17.9 | 2.96 to 19.7 | 4.77 to 24.6 | 8.19 to 21.1 | missed (stretch), 3 of 64 values outside |
 | drain_efficiency_typ | at least 70% | 73.1 | | | | met (stretch) |
-| ampm, carrier phase at 12 dB against 0 dB back-off (model) | at most 3 deg | 0.13 | 0.25 | 0.27 | 0.11 | met (stretch) |
+| ampm, carrier phase at 12 dB against 0 dB back-off (model) | at most 3 deg | 0.13 | 0.24 | 0.27 | 0.11 | met (stretch) |
 | h3_dbc, third harmonic (cw, printed) | | -21.5 dBc | -21.4 | -21.5 | -21.5 | |
 
-The whole macro works at every corner on its drawn timing path, and every binding row of the specification is met in every sample of this run. The trim DAC is flat from code 2, so the supply-current search stops at code 3 and lies within 0.70 point of the best code's efficiency. The nominal parts lie at 10.1 to 16.8 ps over the corners, with the drift from the trim point about -1.1 / -0.4 ps at ss, +1.6 / +1.4 ps at ss_cold and +4.6 / +2.8 ps at ff. The new release latch put devices into nol's extraction, which reorders the kit's mismatch draws, so the 8 samples are new parts against the last run, and on them every value lies inside 5 to 25 ps (the least 6.48 ps at ss). That says little about the yield, which `make yield` gives in the section after next from 32 samples: the sample sigma at the ss process (5.8 to 7.0 ps) still loses about half of that process.
+The whole macro works at every corner on its drawn timing path, and every binding row of the specification is met in every sample of this run except the non-overlap, which 5 of its 64 values miss (the least 0.89 ps, at ss in sample 8). The trim DAC is flat from code 2, so the supply-current search stops at code 3 (code 2 in one sample at tt and ff) and lies within 0.70 point of the best code's efficiency. The nominal parts lie at 11.9 to 17.6 ps over the corners. The start-up aid put devices into the dac's extraction, which reorders the kit's mismatch draws, so the 8 samples are new parts against the last run, whose values all lay inside 5 to 25 ps. Both say little about the yield, which `make yield` gives in the section after next from 32 samples: the sample sigma at the ss process (5.8 to 7.0 ps on commit 00f87eb; 5.1 and 5.7 ps at ss and ss_cold over both edges of the 8 samples here) loses about half of that process. `make yield` was not run on the start-up aid's commits.
 
-The macro starts within 20 ns of EN rising into a running stream at every corner. After a 1 ns supply ramp with EN tied high it does at tt, ss and ff but not at ss_cold, and during that ramp both switches conduct at once for about 150 ps (Enable order, and the open items).
+The macro starts within 20 ns of EN rising into a running stream, and within 20 ns of a 1 ns supply ramp with EN tied high, at every corner, with at most 2.2 mA through both switches at once (Enable order).
 
-The stress rows are the project's own, at the 1.6 V that the kit's sg13_lv cards give every terminal pair. At ff, with 1.32 V on both supplies, the turning-off switch's gate charge (0.18 pC for P, 0.08 pC for N) moves SW past a rail while both switches are off, and on PRBS7 an opposing coil current adds to it, so four rows miss there (worst 1.697 V on the enable bench, in steady PRBS7 switching; the cw row is met at 1.594 V). Three more levers were tried (doc/failures.rst, Switch node beyond the rails at ff: the term found). `make rating` gives the supplies at which every row holds, in doc/rating.md and the datasheet: at the ff process and -40 C every stress row holds up to 1.24 V on VDD and VDDPA together, typ and cw up to 1.30 V and pulse up to 1.28 V (make rating on an earlier commit, named in doc/rating.md). The EN edges do not leave both switches off longer than a normal edge.
+The stress rows are the project's own, at the 1.6 V that the kit's sg13_lv cards give every terminal pair. At ff, with 1.32 V on both supplies, the turning-off switch's gate charge (0.18 pC for P, 0.08 pC for N) moves SW past a rail while both switches are off, and on PRBS7 an opposing coil current adds to it, so four rows miss there (worst 1.698 V on the enable bench, in steady PRBS7 switching; the cw row is met at 1.590 V). Three more levers were tried (doc/failures.rst, Switch node beyond the rails at ff: the term found). `make rating` gives the supplies at which every row holds, in doc/rating.md and the datasheet: at the ff process and -40 C every stress row holds up to 1.24 V on VDD and VDDPA together, typ and cw up to 1.30 V and pulse up to 1.28 V (make rating on an earlier commit, named in doc/rating.md). The EN edges do not leave both switches off longer than a normal edge.
 
 The model follows the transistors' output power within 0.025 dB at every corner and the change of gain with back-off within 0.134 dB. Its drain efficiency reads 1.7 to 2.6 points above the transistors'. The cause was not measured: the model takes the switched capacitance as one linear value and has no gate-to-drain coupling of the switches, and either may account for it. No row judges the model's efficiency.
 
-CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit b5d6d3c (tcltest, `make layout`, `signoff run` on signoff/core.toml, dac.toml, drivers.toml, nol.toml and wavbolt.toml, then `make datasheet`) took 194.6 CPU-minutes (11629 s user, 47 s system) and 27.6 minutes of wall time on an otherwise idle machine, 5.4 CPU-minutes under the 200 CPU-minute budget, and ended with exit status 0. The run of commit 179a06a before it took 194.8 CPU-minutes and stopped on a pending row that nothing failed under. Summed over their runs, with 8 run at a time:
+CPU time, measured on this machine with one ngspice thread a run: `.ci/run` on a clean clone of commit fde0d1a (tcltest, `make layout`, `signoff run` on signoff/core.toml, dac.toml, drivers.toml, nol.toml and wavbolt.toml, then `make datasheet`) took 157.5 CPU-minutes (9406 s user, 42 s system) and 22.8 minutes of wall time on an otherwise idle machine, 42.5 CPU-minutes under the 200 CPU-minute budget, and ended with exit status 0. The runs before it took 206.6 and 213.8 CPU-minutes (commits 4adbe80 and f56e8b8), on a day when the machine ran slower than on the 194.6 CPU-minute run of b5d6d3c, and the trim search's sweep now takes a 4 ps largest step (doc/failures.rst, cw bench over the CPU budget). Summed over their runs, with 8 run at a time:
 
 | Bench | Runs | Wall time of its runs (minutes) |
 |---|---|---|
-| cw | 36 | 131.0 |
-| enable | 4 | 15.4 |
-| pulse | 4 | 8.1 |
+| cw | 36 | 92.1 |
+| enable | 4 | 16.5 |
+| pulse | 4 | 8.8 |
+| typ | 4 | 8.2 |
 | model | 4 | 8.1 |
-| typ | 4 | 8.0 |
 | start | 4 | 7.2 |
-| faults check (typ at tt, pulse at four corners, each after its block's rebuild) | 5 | 164 s of check time |
+| faults check (typ at tt, pulse at four corners, each after its block's rebuild) | 5 | 146 s of check time |
 
-The cw and start benches cap ngspice's time step at 2 ps, and the model bench reads its gate edges from the whole macro (doc/failures.rst, cw bench over the CPU budget). The budget has no room for the high-power variant until the benches are made shorter. The last lines were SIGNOFF PASS for the core and the drivers and SIGNOFF OPEN for nol, the dac and wavbolt, whose failed items are all on the open list, signoff/pending, so the macro is not signed off yet. The faults check caught all four planted faults.
+The corner runs of cw and the start bench cap ngspice's time step at 2 ps and the cw sweep at 4 ps, and the model bench reads its gate edges from the whole macro. The last lines were SIGNOFF PASS for the core and the drivers and SIGNOFF OPEN for nol, the dac and wavbolt, whose failed items are all on the open list, signoff/pending, so the macro is not signed off yet. The faults check caught all four planted faults.
 
 ## Enable order
 
 When EN falls, nol forces its data input to 0 through a data gate, so the last edge passes both paths with the normal trimmed non-overlap and the macro ends with the P switch off and the N switch on. EN reaches the gate through a release latch that is written only while the data is low at both ends of the gate's delay line, so a 1 that has started is never cut into a runt, and a copy of EN delayed by about 1 ns ends a longer 1 as a normal edge. Only after that copy are the static forcing devices switched on and the dac's outputs turned off (nol's bias_on output, about 3 ns after EN at tt). When EN rises, bias_on comes on at once with the data still held at 0, which is the state the forcing holds, and the data is released after the bias-good delay with the stream running, through the same latch.
 
-Each half of the latch has its own clock. The release opens as the delayed data at the gate falls and closes two stages after the data rises, and the stop closes one stage after it. A two-bit zero run of a 1100 stream therefore leaves 438 ps at ss to write the release, and the latch is written in the first such run after the bias-good delay at every corner. In the CI run of commit b5d6d3c the start bench, with EN rising into a running 1100 stream, saw the first SW edge 7.06, 9.78, 10.86 and 5.68 ns after EN at tt, ss, ss_cold and ff, and no bit error from 20 ns on. The gate adds about 315 ps at tt and 500 ps at ss_cold to both paths alike, which puts the latency at ss at 1.35 ns, inside the 1.5 ns window.
+Each half of the latch has its own clock. The release opens as the delayed data at the gate falls and closes two stages after the data rises, and the stop closes one stage after it. A two-bit zero run of a 1100 stream therefore leaves 438 ps at ss to write the release, and the latch is written in a zero run soon after the bias-good delay at every corner. In the CI run of commit fde0d1a the start bench, with EN rising into a running 1100 stream, saw the first SW edge 8.17, 10.87, 11.97 and 5.68 ns after EN at tt, ss, ss_cold and ff, and no bit error from 20 ns on. The gate adds about 315 ps at tt and 500 ps at ss_cold to both paths alike, which puts the latency at ss at 1.35 ns, inside the 1.5 ns window.
 
-A supply ramp with EN tied high is not yet within the start bench's 20 ns at ss_cold. A 1 ns ramp lifts IBIAS to 0.93 V through the gate capacitance of the dac's mirrors, and only the 10 uA bench current pulls it down again, so at ss_cold SW first switches 22.1 ns after EN crosses half supply on the ramp. The same ramp turns both switches on for about 150 ps (113 mA at ff). Both are open items.
+When the supply comes up with EN tied high, two things hold the macro until its bias is there. nol keeps sp and sn forced low (P switch off, N switch on) until the bias-good delay has passed, not just until EN, because the starved pull-downs carry no current yet and sp would float up to the reader's threshold. In the dac, a fast ramp leaves IBIAS within 0.15 V of VDD through the gate capacitance of the mirrors, and the 10 uA pin current alone would take about 20 ns at ss_cold to bring it back. A start-up aid there, a detector of eight unit fingers against a long NMOS, pulls IBIAS down while the mirrors carry less than 17 to 59% of their current (over the corners). It is off whenever IBIAS carries its current, also while EN is low. In the same CI run, a 1 ns ramp from 0 V gave the first SW edge 8.36, 13.32, 12.01 and 5.74 ns after EN crossed half supply at tt, ss, ss_cold and ff, no bit error from 20 ns on, and at most 2.2 mA through both switches. The start bench runs the nominal parts and code 3 only. Scratch runs of its supply case on the netlists of commit bec8e8c, at ss_cold and ff, gave no bit error from 20 ns after EN with 10 and 30 ns ramps (at most 1.4 mA through both switches), and none from 20 ns after the supply came back from a 50 ns dip to 0.8 V.
 
 `make en-phase` places the EN falling edge 0 to 60 ps after a rising d edge in 5 ps steps, at ff and ss_cold, codes 8 and 15. On commit dfea476 both switches were off for 2.9 ps at ff and code 8 against 2.6 ps on the same run's normal edges, and 4.5 to 4.6 ps against 4.3 ps at code 15, flat over the phase, with 1.488 V of stress after the EN edge; at ss_cold the gates never both sit off. The enable bench takes EN at the sweep's worst phase and prints the longest time with both switches off over the EN edges beside that of the normal edges.
 
 ## Yield of the non-overlap
 
-The non-overlap row holds 8 fixed samples, but a part is good only if both edges stay in 5 to 25 ps at every corner of its process. `make yield` estimates that from 32 samples a corner (see Use). Before Attempt 6 (commit 9f766b8, the drawn path of Attempt 5) it printed:
+The non-overlap row judges 8 fixed samples, of which samples 4 and 8 at ss and ss_cold and sample 4 at tt miss in the CI run of commit fde0d1a, and a part is good only if both edges stay in 5 to 25 ps at every corner of its process. `make yield` estimates that from 32 samples a corner (see Use). Before Attempt 6 (commit 9f766b8, the drawn path of Attempt 5) it printed:
 
 | Corner | Edge | Nominal (ps) | Drift (ps) | Mean (ps) | Sigma (ps) | Sigma, 90% bound (ps) | Outside | p out (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -198,7 +199,7 @@ The project needs `signoff`, the sign-off command installed on these machines, t
 | INP, INN | in | bitstream, 300 mV p-p differential at the pins (600 mV p-p open circuit from 50 ohm on each pin), 0.8 V common mode; INP above INN is a 1 and drives SW high |
 | EN | in | high enables; low powers the receiver and bias outputs down and holds SW low |
 | TRIM[3:0] | in | non-overlap trim code; 0 gives the least non-overlap, 8 is the untrimmed default |
-| IBIAS | in | 10 uA drawn out of the pin |
+| IBIAS | in | 10 uA drawn out of the pin whenever VDD is up; below about 6 uA (ff, -40 C) the start-up aid has no off state and biases the mirrors in bursts |
 | SW | out | switch node, to the series resonator |
 | VDDPA, VSSPA | supply | output switches only; drain efficiency counts VDDPA alone |
 | VDD, VSS | supply | everything else, final drivers included |
@@ -243,7 +244,7 @@ nol, dac, drvp and drvn are drawn by their own Magic scripts in layout/ with the
 
 nol places its P path above the VSS rail and the N path as its mirror image below, slot for slot. The four starving devices sit around the two bias diodes on the axis, each diode beside one of the devices it feeds and across the rail from the other, and the forcing devices and their dummies take the same slots on both paths. Each net has its own Metal4 track, and the bias capacitors sit at the ends of the iref and idac tracks. The enable logic and the data gate sit at the right end, and the gated d runs back to both first stages on Metal5 just above the VSS rail, where it couples to neither path.
 
-The dac's mirror is an array of 0.3 um x 0.3 um unit pairs in four rows of 44, in common-centroid order, so that the centroid of every branch lands on the array's centre (the base, 9 pairs, sits 0.08 um off). Every row ends in dummies, and the IBIAS diode sits in a short row in the middle with the receiver tails on either side. The trim switches and the base branch's copy of a bit switch share one row with the same wiring for every finger, and the reference branch's copy has its own row beside its EN switch.
+The dac's mirror is an array of 0.3 um x 0.3 um unit pairs in four rows of 44, in common-centroid order, so that the centroid of every branch lands on the array's centre (the base, 9 pairs, sits 0.08 um off). Every row ends in dummies, and the IBIAS diode sits in a short row in the middle with the receiver tails on either side. The trim switches and the base branch's copy of a bit switch share one row with the same wiring for every finger, and the reference branch's copy has its own row beside its EN switch. The start-up aid's devices sit at the right end of the two pin-buffer bands, next to the spines, which keeps its weakly driven detector node at 16 fF of wiring.
 
 drvp and drvn share one floorplan, mirrored about their VSS rail as the core's final drivers are. Every stage's gate bar and output bar lie in one band at the same distance from the axis, and each out port sits at the mirrored place on the edge that faces the core.
 
@@ -253,15 +254,15 @@ drvp and drvn share one floorplan, mirrored about their VSS rail as the core's f
 
 ![drvp and drvn layout](doc/drivers_layout.png)
 
-The block rows from the clean-clone CI run of commit b5d6d3c:
+The block rows from the clean-clone CI run of commit fde0d1a:
 
 | Configuration | Row | tt | ss | ss_cold | ff | Verdict |
 |---|---|---|---|---|---|---|
-| nol | P-against-N turn-on path to the reader cells, at most 8 ps | 0.11 | 6.36 | 7.39 | 7.38 | SIGNOFF OPEN, the drift row on the open list |
-| nol | drift of the output non-overlap at code 8, rise and fall, at most 1.5 ps | 0, 0 | 1.21, 1.90 | 0.55, 1.08 | 6.03, 2.46 | missed at ss and ff |
+| nol | P-against-N turn-on path to the reader cells, at most 8 ps | 0.64 | 5.25 | 6.23 | 7.96 | SIGNOFF OPEN, the drift row on the open list |
+| nol | drift of the output non-overlap at code 8, rise and fall, at most 1.5 ps | 0, 0 | 0.96, 1.99 | 0.74, 1.15 | 5.93, 2.48 | missed at ss and ff |
 | dac | idac over iref at code 8 against 170/32, at most 5% | 0.34 | 2.25 | 0.44 | 0.03 | SIGNOFF OPEN, the bit weights on the open list |
 | dac | bit weights against 2, 4 and 8, at most 5% | 24.1 to 98.9 | 19.5 to 97.6 | 22.0 to 98.2 | 25.1 to 99.3 | missed at every corner |
 | drivers | drvp's rising against drvn's falling output delay, at most 8 ps | 2.65 | 7.81 | 7.24 | 3.19 | SIGNOFF PASS |
 
-DRC, LVS and extraction pass for every drawn block. nol's turn-on skew is taken to the reader cells of sp and sn (the first stage of drvp and drvn, nol's reader cell), where both paths have passed one starved edge, one plain pull-up and a reader of each. At sp and sn themselves the P path has read its starved edge and the N path only its plain one, which at ss is about 30 ps slower to read, and that figure is still printed (turn_on_skew_outputs_ps, 14.9, 33.5, 37.0 and 0.79 ps at tt, ss, ss_cold and ff; doc/failures.rst, nol's turn-on skew row measured at the reader cells). The drift row holds nol alone at code 8, where each idac stage carries 4 mA and is switch-limited, and misses at ff by 4.5 ps on the rising edge (doc/failures.rst, nol's drift row at code 8). The nol row's skew grew by up to 2.6 ps with the latch clock's loads on the data delay line (doc/failures.rst, Release latch never opening with a CW stream running). The dac's ratio and bit weights are DC figures, the same on the schematic and the extraction; the bits are 15, 60, 76 and 152 units, not binary (doc/failures.rst, Binary trim weights). signoff's extraction figures are 805 fF for nol, 1422 fF for the dac and 186 and 177 fF for drvp and drvn, counting for nol and the dac the fringe capacitors that the finger merge adds. IBIAS carries 109 fF of wiring in the drawn dac and 350 fF of devices (an AC run of the dac at 1 GHz, tt, code 2), against the 0.6 pF budget; the budget's condition, that a code step settles within the trim search's time per code, does not hold (doc/failures.rst, Trim steps outlast the search's settling time, and the open item trim_settling). The planted layout fault tests/faults/dac_unit_open.patch leaves the drain of one bit-3 unit pair unconnected, and LVS in signoff/dac.toml catches it.
+DRC, LVS and extraction pass for every drawn block. nol's turn-on skew is taken to the reader cells of sp and sn (the first stage of drvp and drvn, nol's reader cell), where both paths have passed one starved edge, one plain pull-up and a reader of each. At sp and sn themselves the P path has read its starved edge and the N path only its plain one, which at ss is about 30 ps slower to read, and that figure is still printed (turn_on_skew_outputs_ps, 14.5, 33.0, 36.4 and 1.19 ps at tt, ss, ss_cold and ff; doc/failures.rst, nol's turn-on skew row measured at the reader cells). The drift row holds nol alone at code 8, where each idac stage carries 4 mA and is switch-limited, and misses at ff by 4.4 ps on the rising edge (doc/failures.rst, nol's drift row at code 8). The nol row's skew grew by up to 2.6 ps with the latch clock's loads on the data delay line (doc/failures.rst, Release latch never opening with a CW stream running), and at ff from 7.38 to 7.96 ps with the sp and sn forcing moved to rc1b, whose cause was not traced. The dac's ratio and bit weights are DC figures, the same on the schematic and the extraction; the bits are 15, 60, 76 and 152 units, not binary (doc/failures.rst, Binary trim weights). signoff's extraction figures are 793 fF for nol, 1480 fF for the dac and 186 and 177 fF for drvp and drvn, counting for nol and the dac the fringe capacitors that the finger merge adds. IBIAS carries 436 fF in the drawn dac of commit bec8e8c, 120 fF of it wiring and 7 fF of it the start-up aid's devices (a scratch AC run of the extracted dac alone at 1 GHz, tt, code 2, its outputs held at 0.55 to 0.6 V), against the 0.6 pF budget; the budget's condition, that a code step settles within the trim search's time per code, does not hold (doc/failures.rst, Trim steps outlast the search's settling time, and the open item trim_settling). The planted layout fault tests/faults/dac_unit_open.patch leaves the drain of one bit-3 unit pair unconnected, and LVS in signoff/dac.toml catches it.
 
