@@ -72,8 +72,9 @@ xd2cen id2c enb d2cm vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ EN switch
 * 22 ns after the ramp at ss_cold. A detector of eight unit fingers against a
 * long NMOS holds sdet low while the mirrors carry less than 17 to 59% of
 * their current (over the corners), and xstk pulls IBIAS down until then. It
-* is off whenever IBIAS carries its current, also while EN is low. With no
-* current drawn at IBIAS it would bias the mirrors in bursts.
+* is off whenever IBIAS carries its current, also while EN is low. Below
+* about 6 uA at IBIAS (ff, -40 C) it has no off state and biases the mirrors
+* in bursts.
 xstd sdet ibias vdd vdd sg13_lv_pmos w=2.4u l=0.3u ng=8 $ 16 uA at 10 uA IBIAS
 xstl sdet vdd vss vss sg13_lv_nmos w=0.3u l=8u ng=1 $ 2.7 to 9.4 uA at half supply over the corners, under the detector's 16 uA
 xstp kick sdet vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
