@@ -26,7 +26,7 @@ The NMOS and PMOS switches get separate gate paths (dual-input drive). In each p
 
 ## Results
 
-The figures below come from the `signoff run` of commit fde0d1a that `.ci/run` made on a clean clone with an empty HOME (the benches cw, pulse, typ, enable, start and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The commits after fde0d1a change only README.md, doc/ and signoff/pending's reasons, and were not rerun through CI. The core, nol, dac, drvp and drvn are drawn and extracted, and rx and d2c are on their schematics, with the netlists and mismatch draws given in a later section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
+The figures below come from the `signoff run` of commit fde0d1a that `.ci/run` made on a clean clone with an empty HOME (the benches cw, pulse, typ, enable, start and model at all four corners, cw over the 8 fixed-seed mismatch samples as well), and doc/datasheet.md is generated from that run. The commits after fde0d1a change only README.md, doc/, signoff/pending's reasons and a comment in circuits/dac.spice, and were not rerun through CI. The core, nol, dac, drvp and drvn are drawn and extracted, and rx and d2c are on their schematics, with the netlists and mismatch draws given in a later section. Rows with 8 samples give the range over the samples at each corner. The corners are tt (1.2 V, 27 C), ss (1.08 V, 105 C), ss_cold (1.08 V, -40 C) and ff (1.32 V, -40 C). The trim runs at 27 C and 1.2 V for each process corner, so ss and ss_cold share their trimmed codes.
 
 | Row | Limit | tt | ss | ss_cold | ff | Status |
 |---|---|---|---|---|---|---|
